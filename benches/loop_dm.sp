@@ -1,0 +1,36 @@
+tisal loop_dm: differential loop gain by double injection at the core inputs
+.include circuits/tisal.sp
+.include benches/parts.sp
+
+vsup vdd 0 {vdd}
+xdut inp inn cinp cinn outp outn outp outn cm cm vdd 0 tisal_split
+xload outp outn 0 next_stage
+iin inn inp dc 0 ac 0
+rsrc inp inn 400
+
+* break between the network (inp, inn) and the core pins (cinp, cinn)
+vinjp bp inp dc 0 ac 0.5
+vinjn bn inn dc 0 ac 0.5 180
+iinjp 0 bp dc 0 ac 0
+iinjn 0 bn dc 0 ac 0
+vsbp bp cinp 0
+vsbn bn cinn 0
+
+.control
+ac dec 40 100k 3g
+let tv = -(v(inp) - v(inn)) / (v(bp) - v(bn))
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0.5
+alter @iinjn[acmag] = 0.5
+alter @iinjn[acphase] = 180
+ac dec 40 100k 3g
+let ti = (i(vinjp) - i(vinjn)) / (i(vsbp) - i(vsbn))
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_re = real(loop)
+let loop_im = imag(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat loop_re loop_im
+.endc
+.end

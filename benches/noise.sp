@@ -1,0 +1,18 @@
+tisal noise: input-referred noise current at 1 MHz
+.include circuits/tisal.sp
+.include benches/parts.sp
+
+vsup vdd 0 {vdd}
+xdut inp inn outp outn vdd 0 tisal
+xload outp outn 0 next_stage
+iin inn inp dc 0 ac 1
+rsrc inp inn 400
+
+.control
+noise v(outp, outn) iin lin 1 1meg 1meg 1
+setplot noise1
+let in_pa = inoise_spectrum[0] * 1e12
+echo "in_pa = $&in_pa"
+print all > noise_parts.txt
+.endc
+.end

@@ -1,0 +1,21 @@
+tisal tran: transimpedance and supply power from a 1 MHz tone
+.include circuits/tisal.sp
+.include benches/parts.sp
+
+vsup vdd 0 {vdd}
+xdut inp inn outp outn vdd 0 tisal
+xload outp outn 0 next_stage
+iin inn inp dc 0 sin(0 0.1m 1meg)
+rsrc inp inn 400
+
+.options method=gear reltol=1e-4
+.control
+tran 2n 5u 0 2n
+meas tran vout_pp pp v(outp,outn) from=3u to=5u
+meas tran isup avg i(vsup) from=3u to=5u
+let zt = db(vout_pp / 2 / 0.1m)
+let power = -isup * vdd * 1e3
+echo "zt_dbohm = $&zt"
+echo "power_mw = $&power"
+.endc
+.end

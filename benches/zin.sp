@@ -1,0 +1,24 @@
+tisal zin: differential input impedance from 20 to 200 MHz
+.include circuits/tisal.sp
+.include benches/parts.sp
+
+vsup vdd 0 {vdd}
+xdut inp inn outp outn vdd 0 tisal
+xload outp outn 0 next_stage
+
+* the sense sources carry only the current that enters the tia
+iin sn sp dc 0 ac 1
+rsrc sp sn 400
+vsp sp inp 0
+vsn inn sn 0
+
+.control
+ac dec 100 20meg 200meg
+let zin = mag((v(inp) - v(inn)) / i(vsp))
+meas ac zin_peak max zin from=20e6 to=200e6
+meas ac f_peak when zin=zin_peak
+let f_peak_mhz = f_peak / 1e6
+echo "zin_max_ohm = $&zin_peak"
+echo "zin_peak_at_mhz = $&f_peak_mhz"
+.endc
+.end

@@ -1,0 +1,28 @@
+.subckt tisal_core inp inn outp outn cmo cmi vcm ibn ibp vdd vss
+
+* bias distribution
+* ibn is sunk by the bias block; the diode and its copies sit beside the stages
+xmbd ibn ibn vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmb1 ib1 ibn vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmb2 ib2 ibn vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmb4 ib4 ibn vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+
+* three stages, no miller capacitor
+x1 inp inn o1p o1n ib1 vdd vss tisal_stage1
+x2 o1p o1n o2p o2n vq ib2 vdd vss tisal_stage2
+x3 o2p o2n outp outn cmi vq ibp vdd vss tisal_stage3
+
+* output common mode
+x4 outp outn vcm cmo ib4 vdd vss tisal_cmfb
+
+* wire loads until the core is drawn
+xwop outp vss cparasitic c=40f
+xwon outn vss cparasitic c=40f
+xwip inp vss cparasitic c=30f
+xwin inn vss cparasitic c=30f
+xw1p o1p vss cparasitic c=8f
+xw1n o1n vss cparasitic c=8f
+xw2p o2p vss cparasitic c=8f
+xw2n o2n vss cparasitic c=8f
+
+.ends tisal_core

@@ -1,0 +1,1 @@
+"""Measurement code called by the benches: spectra, loop gain, intercepts."""

@@ -1,0 +1,55 @@
+"""IM3 of the two-tone bench: python3 -m measure.post_im3."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .intercept import im3_dbc, input_intercept
+from .spectrum import tone_amplitude
+from .table import MeasureError, column, read_columns
+
+TONE_AMPS = 0.3e-3
+TONES_HZ = (40e6, 75e6)
+PRODUCT_HZ = 2 * TONES_HZ[0] - TONES_HZ[1]
+WINDOW_S = (300e-9, 700e-9)
+
+
+def main(folder):
+    folder = Path(folder)
+    ac_path = folder / "im3_ac.dat"
+    ac = read_columns(ac_path)
+    frequency = column(ac, "frequency", ac_path)
+    if len(frequency) != 1 or abs(frequency[0] - PRODUCT_HZ) > 1:
+        raise MeasureError(f"{ac_path}: expected one point at {PRODUCT_HZ:g} Hz")
+    zt = abs(complex(column(ac, "zt5_re", ac_path)[0], column(ac, "zt5_im", ac_path)[0]))
+
+    tran_path = folder / "im3_tran.dat"
+    tran = read_columns(tran_path)
+    time = np.array(column(tran, "time", tran_path))
+    vout = np.array(column(tran, "vout", tran_path))
+    product = tone_amplitude(time, vout, PRODUCT_HZ, *WINDOW_S)
+    tones = [tone_amplitude(time, vout, f, *WINDOW_S) for f in TONES_HZ]
+    rejection = im3_dbc(product, zt, TONE_AMPS)
+
+    inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
+    swing = max(np.ptp(np.array(column(tran, name, tran_path))[inside]) / 2 for name in ("vop", "von"))
+    peak = max(np.max(np.abs(np.array(column(tran, name, tran_path))[inside]
+                             - np.mean(np.array(column(tran, name, tran_path))[inside])))
+               for name in ("iop", "ion"))
+
+    print(f"im3_dbc = {rejection:.2f}")
+    print(f"zt5_dbohm = {20 * np.log10(zt):.2f}")
+    print(f"tone40_out_mv = {tones[0] * 1e3:.2f}")
+    print(f"tone75_out_mv = {tones[1] * 1e3:.2f}")
+    print(f"iip3_ma = {input_intercept(TONE_AMPS, rejection) * 1e3:.2f}")
+    print(f"out_swing_mv = {swing * 1e3:.1f}")
+    print(f"stage3_peak_ma = {peak * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        sys.exit(f"post_im3: {error}")

@@ -1,0 +1,188 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.intercept import im3_dbc, input_intercept
+from measure.loop import middlebrook, phase_margin
+from measure.post_noise import shares
+from measure.spectrum import tone_amplitude
+from measure.table import MeasureError, read_assignments, read_columns
+
+CASES = Path(__file__).parent / "cases"
+
+
+def two_tone(amplitudes, start=300e-9, stop=700e-9, step=0.05e-9):
+    time = np.arange(start - 20e-9, stop + 1e-12, step)
+    values = sum(a * np.cos(2 * np.pi * f * time + 0.3 * k)
+                 for k, (f, a) in enumerate(amplitudes.items()))
+    return time, values
+
+
+# spectrum
+
+def test_tone_amplitude_finds_small_product_beside_large_tones():
+    time, values = two_tone({40e6: 0.19, 75e6: 0.15, 5e6: 1.7e-4})
+    assert tone_amplitude(time, values, 5e6, 300e-9, 700e-9) == pytest.approx(1.7e-4, rel=2e-3)
+    assert tone_amplitude(time, values, 40e6, 300e-9, 700e-9) == pytest.approx(0.19, rel=1e-4)
+
+
+def test_tone_amplitude_sees_no_tone_that_is_absent():
+    time, values = two_tone({40e6: 0.19, 75e6: 0.15})
+    assert tone_amplitude(time, values, 5e6, 300e-9, 700e-9) < 1e-7
+
+
+def test_tone_amplitude_refuses_swapped_window():
+    time, values = two_tone({5e6: 1.0})
+    with pytest.raises(MeasureError, match="follow"):
+        tone_amplitude(time, values, 5e6, 700e-9, 300e-9)
+
+
+def test_tone_amplitude_refuses_window_outside_data():
+    time, values = two_tone({5e6: 1.0})
+    with pytest.raises(MeasureError, match="outside"):
+        tone_amplitude(time, values, 5e6, 300e-9, 900e-9)
+
+
+def test_tone_amplitude_refuses_fractional_periods():
+    time, values = two_tone({5e6: 1.0})
+    with pytest.raises(MeasureError, match="whole number"):
+        tone_amplitude(time, values, 6e6, 300e-9, 700e-9)
+
+
+def test_tone_amplitude_refuses_time_running_backwards():
+    time, values = two_tone({5e6: 1.0})
+    with pytest.raises(MeasureError, match="increasing"):
+        tone_amplitude(time[::-1], values, 5e6, 300e-9, 700e-9)
+
+
+# loop gain
+
+def two_pole(frequency, dc=1000.0, first=1e6, second=100e6):
+    s = 1j * frequency
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(3, 10, 2000)
+    loop = two_pole(frequency, second=300e6)
+    margin, crossover = phase_margin(frequency, loop)
+    exact_f = frequency[np.argmin(abs(abs(loop) - 1))]
+    exact_pm = 180 - math.degrees(math.atan(exact_f / 1e6) + math.atan(exact_f / 300e6))
+    assert crossover == pytest.approx(exact_f, rel=0.01)
+    assert margin == pytest.approx(exact_pm, abs=0.3)
+    assert 40 < margin < 60
+
+
+def test_phase_margin_refuses_inverted_loop():
+    frequency = np.logspace(3, 10, 500)
+    with pytest.raises(MeasureError, match="swapped sign"):
+        phase_margin(frequency, -two_pole(frequency))
+
+
+def test_phase_margin_refuses_loop_without_crossing():
+    frequency = np.logspace(3, 6, 100)
+    with pytest.raises(MeasureError, match="never falls"):
+        phase_margin(frequency, two_pole(frequency))
+
+
+def test_phase_margin_refuses_descending_frequency():
+    frequency = np.logspace(3, 10, 100)
+    with pytest.raises(MeasureError, match="increasing"):
+        phase_margin(frequency[::-1], two_pole(frequency))
+
+
+def crossing_pair(low_margin_first):
+    """A loop that falls through unity twice, with unequal margins."""
+    frequency = np.logspace(5, 10, 4000)
+    magnitude = np.interp(np.log10(frequency), [5, 6, 6.5, 7.5, 8, 10], [10, 0.8, 1.5, 1.5, 0.8, 0.01])
+    near, far = (-150.0, -100.0) if low_margin_first else (-100.0, -150.0)
+    phase = np.where(frequency < 2e5, 0.0, np.where(frequency < 1e7, near, far))
+    return frequency, magnitude * np.exp(1j * np.radians(phase))
+
+
+def test_phase_margin_picks_worst_crossing_in_either_order():
+    frequency, loop = crossing_pair(low_margin_first=True)
+    first = phase_margin(frequency, loop)
+    frequency, loop = crossing_pair(low_margin_first=False)
+    second = phase_margin(frequency, loop)
+    assert first[0] == pytest.approx(30, abs=0.5) and first[1] < 1e7
+    assert second[0] == pytest.approx(30, abs=0.5) and second[1] > 1e7
+
+
+def test_middlebrook_recovers_loaded_loop():
+    frequency = np.logspace(3, 9, 50)
+    gain = two_pole(frequency)
+    source, load = 50.0 + 0 * frequency, 1 / (1j * 2 * np.pi * frequency * 1e-12)
+    tv = gain + source / load
+    ti = (1 + gain) * load / source
+    expected = gain * load / (load + source)
+    assert np.allclose(middlebrook(tv, ti), expected, rtol=1e-9)
+
+
+# intercept
+
+def test_im3_dbc_known_value():
+    assert im3_dbc(1e-6, 2000.0, 0.3e-3) == pytest.approx(115.563, abs=1e-3)
+
+
+def test_im3_dbc_follows_product_and_transimpedance():
+    base = im3_dbc(1e-6, 2000.0, 0.3e-3)
+    assert im3_dbc(2e-6, 2000.0, 0.3e-3) == pytest.approx(base - 6.0206, abs=1e-3)
+    assert im3_dbc(1e-6, 4000.0, 0.3e-3) == pytest.approx(base + 6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-6, float("nan"), None])
+def test_im3_dbc_refuses_bad_product(bad):
+    with pytest.raises(MeasureError):
+        im3_dbc(bad, 2000.0, 0.3e-3)
+
+
+def test_input_intercept_half_the_rejection_above_the_tone():
+    assert input_intercept(0.3e-3, 60.0) == pytest.approx(0.3e-3 * 10 ** 1.5)
+    assert input_intercept(0.3e-3, 40.0) == pytest.approx(3e-3)
+
+
+# readers
+
+def test_read_columns_refuses_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_columns(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("name", ["empty.dat", "header_only.dat"])
+def test_read_columns_refuses_empty_table(name):
+    with pytest.raises(MeasureError, match="no data"):
+        read_columns(CASES / name)
+
+
+def test_read_columns_refuses_garbled_rows():
+    with pytest.raises(MeasureError, match="fields"):
+        read_columns(CASES / "garbled.dat")
+
+
+def test_read_columns_keeps_both_halves_of_complex_vector(tmp_path):
+    path = tmp_path / "complex.dat"
+    path.write_text(" frequency h h\n 1e6 0.5 -0.25\n")
+    columns = read_columns(path)
+    assert columns["h"] == [0.5] and columns["h_2"] == [-0.25]
+
+
+def test_read_assignments_refuses_garbled_line():
+    with pytest.raises(MeasureError, match="name = value"):
+        read_assignments(CASES / "noise_garbled.txt")
+
+
+# noise shares
+
+def test_noise_shares_refer_each_group_to_the_input():
+    parts = shares(read_assignments(CASES / "noise_parts.txt"))
+    assert parts["source"] == pytest.approx(6e-12)
+    assert parts["ota"] == pytest.approx(8e-12)
+    assert parts["network"] == 0
+
+
+def test_noise_shares_refuse_device_of_no_group():
+    with pytest.raises(MeasureError, match="no group"):
+        shares(read_assignments(CASES / "noise_stray.txt"))
