@@ -66,10 +66,10 @@ def two_pole(frequency, dc=1000.0, first=1e6, second=100e6):
 
 def test_phase_margin_of_two_pole_loop():
     frequency = np.logspace(3, 10, 2000)
-    loop = two_pole(frequency, second=300e6)
+    loop = two_pole(frequency, second=1e9)
     margin, crossover = phase_margin(frequency, loop)
     exact_f = frequency[np.argmin(abs(abs(loop) - 1))]
-    exact_pm = 180 - math.degrees(math.atan(exact_f / 1e6) + math.atan(exact_f / 300e6))
+    exact_pm = 180 - math.degrees(math.atan(exact_f / 1e6) + math.atan(exact_f / 1e9))
     assert crossover == pytest.approx(exact_f, rel=0.01)
     assert margin == pytest.approx(exact_pm, abs=0.3)
     assert 40 < margin < 60
