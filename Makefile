@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup
+
+.PHONY: all sizing results test pytest signoff clean
+
+all: results
+
+# gm/ID tables and the sizing scripts
+sizing:
+	$(PYTHON) design/size.py
+
+# every bench once at the typical corner, schematic netlists
+results:
+	@mkdir -p build
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/tisal.toml $$bench --corner tt > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
+	  grep -E "^$$bench tt:" build/tt_$$bench.log || { cat build/tt_$$bench.log; exit 1; }; \
+	done
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

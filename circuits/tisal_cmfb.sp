@@ -1,0 +1,24 @@
+* tisal_cmfb
+.subckt tisal_cmfb outp outn vcm cmo ib vdd vss
+
+* output common-mode sense
+xrsp outp cms vss rppd w=1u l=115u b=0 $ 30 kohm
+xrsn outn cms vss rppd w=1u l=115u b=0
+xcsp cms outp cap_cmim w=11.5u l=11.5u $ 0.2 pf bypass
+xcsn cms outn cap_cmim w=11.5u l=11.5u
+
+* bias from ib
+xmb ib ib vss vss sg13_lv_nmos w=9.2u l=1u ng=1 $ gm/id 10
+xmbm pb ib vss vss sg13_lv_nmos w=9.2u l=1u ng=1
+xmpb pb pb vdd vdd sg13_lv_pmos w=110u l=1u ng=5 $ tail reference, 50 ua
+
+* pmos pair with nmos mirror
+xmt tail pb vdd vdd sg13_lv_pmos w=176u l=1u ng=8 $ 80 ua, gm/id 15 for 0.12 v headroom
+xm1 d1 cms tail tail sg13_lv_pmos w=45.6u l=0.5u ng=4 $ gm/id 15, low vsg
+xm2 cmo vcm tail tail sg13_lv_pmos w=45.6u l=0.5u ng=4
+xm3 d1 d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1 $ gm/id 6, vgs near cmo
+xm4 cmo d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1
+
+* dominant pole of the common-mode loop
+xcc cmo vdd cap_cmim w=25.82u l=25.82u $ 5 pf
+.ends tisal_cmfb

@@ -1,0 +1,36 @@
+* tisal_stage1
+.subckt tisal_stage1 inp inn o1p o1n ib vdd vss
+
+* bias mirrors
+xmnb ib ib vss vss sg13_lv_nmos w=15u l=2u ng=3 ; 50 uA, gm/id 9.5
+xmnm pb ib vss vss sg13_lv_nmos w=15u l=2u ng=3
+xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 ; same finger as tail
+
+* tail
+* 27 fingers per diode finger give 1.4 mA, because the nmos mirror output at 0.77 V
+* runs 4 % above its diode
+xmt cs pb vdd vdd sg13_lv_pmos w=5400u l=1u ng=270 ; gm/id 18, vdsat 0.1 V at ss_cold
+
+* input pair
+xm1a o1p inp cs cs sg13_lv_pmos w=100u l=0.2u ng=10 ; 3.5 uA/um, gm/id 12
+xm1b o1p inp cs cs sg13_lv_pmos w=100u l=0.2u ng=10
+xm2a o1n inn cs cs sg13_lv_pmos w=100u l=0.2u ng=10
+xm2b o1n inn cs cs sg13_lv_pmos w=100u l=0.2u ng=10
+
+* degenerated loads
+xm3 o1p g3 s3 vss sg13_lv_nmos w=210u l=0.5u ng=21 ; gm/id 15
+xm4 o1n g4 s4 vss sg13_lv_nmos w=210u l=0.5u ng=21
+xrd3 s3 vss vss rppd w=7u l=6.5u b=0 ; 250 ohm, 0.175 V drop
+xrd4 s4 vss vss rppd w=7u l=6.5u b=0
+
+* local common mode
+xrb1p o1p cm1 vss rppd w=1u l=38.4u b=0 ; 10 kohm
+xrb1n o1n cm1 vss rppd w=1u l=38.4u b=0
+
+* rc cc zero
+* zero near 230 MHz from rc with cc plus the load gate, pole near 12 MHz
+xrc3 g3 cm1 vss rppd w=4u l=2.04u b=0 ; 300 ohm
+xrc4 g4 cm1 vss rppd w=4u l=2.04u b=0
+xcc3 g3 o1p cap_cmim w=63.25u l=63.25u ; 1.8 pF, bottom plate on o1p
+xcc4 g4 o1n cap_cmim w=63.25u l=63.25u
+.ends tisal_stage1
