@@ -11,7 +11,7 @@ rsrc inp inn 400
 .control
 noise v(outp, outn) iin lin 1 1meg 1meg 1
 setplot noise1
-let in_pa = inoise_spectrum[0] * 1e12
+let in_pa = inoise_spectrum * 1e12
 echo "in_pa = $&in_pa"
 print all > noise_parts.txt
 .endc

@@ -11,7 +11,8 @@ rsrc inp inn 400
 .options method=gear reltol=1e-4
 .control
 tran 5n 22u 0 5n uic
-meas tran vout_pp pp v(outp,outn) from=20u to=22u
+let vout = v(outp) - v(outn)
+meas tran vout_pp pp vout from=20u to=22u
 let zt = db(vout_pp / 2 / 0.1m)
 echo "zt_dbohm = $&zt"
 .endc

@@ -12,7 +12,8 @@ rsrc inp inn 400
 .control
 save @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] vdd outp outn vsup#branch
 tran 2n 5u 0 2n
-meas tran vout_pp pp v(outp,outn) from=3u to=5u
+let vout = v(outp) - v(outn)
+meas tran vout_pp pp vout from=3u to=5u
 let psup = -i(vsup) * v(vdd)
 meas tran pavg avg psup from=3u to=5u
 meas tran inp_avg avg @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] from=3u to=5u

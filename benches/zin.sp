@@ -16,9 +16,6 @@ vsn inn sn 0
 ac dec 100 20meg 200meg
 let zin = mag((v(inp) - v(inn)) / i(vsp))
 meas ac zin_peak max zin from=20e6 to=200e6
-meas ac f_peak when zin=zin_peak
-let f_peak_mhz = f_peak / 1e6
 echo "zin_max_ohm = $&zin_peak"
-echo "zin_peak_at_mhz = $&f_peak_mhz"
 .endc
 .end

@@ -10,8 +10,8 @@ xcfp outp inp cap_cmim w=77.4u l=77.4u
 xcfn outn inn cap_cmim w=77.4u l=77.4u
 
 * rin, 20 ohm: zero with cin near 400 MHz, below the loop crossover
-xrinp inp vgp vss rppd w=10u l=0.88u b=0
-xrinn inn vgn vss rppd w=10u l=0.88u b=0
+xrinp inp vgp vss rppd w=10u l=1.27u b=0
+xrinn inn vgn vss rppd w=10u l=1.27u b=0
 
 * cin, 20 pF a side as two 10 pF plates
 xcinp1 vgp vss cap_cmim w=81.6u l=81.6u

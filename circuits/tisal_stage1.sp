@@ -12,10 +12,10 @@ xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 ; same finger as tail
 xmt cs pb vdd vdd sg13_lv_pmos w=5400u l=1u ng=270 ; gm/id 18, vdsat 0.1 V at ss_cold
 
 * input pair
-xm1a o1p inp cs cs sg13_lv_pmos w=100u l=0.2u ng=10 ; 3.5 uA/um, gm/id 12
-xm1b o1p inp cs cs sg13_lv_pmos w=100u l=0.2u ng=10
-xm2a o1n inn cs cs sg13_lv_pmos w=100u l=0.2u ng=10
-xm2b o1n inn cs cs sg13_lv_pmos w=100u l=0.2u ng=10
+xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 ; 3.5 uA/um, gm/id 12
+xm1b o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120
+xm2a o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
+xm2b o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
 
 * degenerated loads
 xm3 o1p g3 s3 vss sg13_lv_nmos w=210u l=0.5u ng=21 ; gm/id 15

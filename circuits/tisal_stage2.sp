@@ -15,10 +15,10 @@ xm8 o2n g8 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8
 
 * rz cz doublet
 * pole near 72 MHz, zero near 22 MHz on the 20 MHz output pole
-xrz7 g7 vb2 vss rppd w=2u l=2.81u b=0 ; 1.3 kohm
-xrz8 g8 vb2 vss rppd w=2u l=2.81u b=0
-xcz7 g7 o1p cap_cmim w=23.80u l=23.80u ; 1.7 pF, bottom plate on o1p
-xcz8 g8 o1n cap_cmim w=23.80u l=23.80u
+xrz7 g7 vb2 vss rppd w=2u l=1.65u b=0 ; 1.3 kohm
+xrz8 g8 vb2 vss rppd w=2u l=1.65u b=0
+xcz7 g7 o1p cap_cmim w=28.28u l=28.28u ; 1.7 pF, bottom plate on o1p
+xcz8 g8 o1n cap_cmim w=28.28u l=28.28u
 
 * common-mode sense
 xrb2p o2p cm2 vss rppd w=0.5u l=116u b=0 ; 60 kohm
@@ -29,9 +29,10 @@ xrb2n o2n cm2 vss rppd w=0.5u l=116u b=0
 * both cz, so this node carries the dominant pole of the common-mode loop
 xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=50 ; 50 uA, 2 um fingers
 xmct ct ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 1 uA tail
-xmca da cm2 ct vss sg13_lv_nmos w=1u l=2u ng=1
-xmcb vb2 vq ct vss sg13_lv_nmos w=1u l=2u ng=1
+xmca da cm2 ct vss sg13_lv_nmos w=8u l=2u ng=2
+xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=2u ng=2
 xmpa da da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 ; vsg near m7
 xmpb vb2 da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
 xccm vb2 vdd cap_cmim w=73.03u l=73.03u ; 2 pF
+xr2 o2p o2n vss rppd w=2u l=11.27u b=0
 .ends tisal_stage2

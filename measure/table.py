@@ -44,7 +44,7 @@ def read_columns(path):
     return columns
 
 
-ASSIGNMENT = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+ASSIGNMENT = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")
 
 
 def read_assignments(path):
