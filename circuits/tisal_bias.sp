@@ -1,4 +1,3 @@
-* tisal_bias
 .subckt tisal_bias ibn ibp vcm vdd vss
 
 * beta multiplier

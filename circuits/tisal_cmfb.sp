@@ -1,4 +1,3 @@
-* tisal_cmfb
 .subckt tisal_cmfb outp outn vcm cmo ib vdd vss
 
 * output common-mode sense
@@ -20,5 +19,5 @@ xm3 d1 d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1 $ gm/id 6, vgs near cmo
 xm4 cmo d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1
 
 * dominant pole of the common-mode loop
-xcc cmo vdd cap_cmim w=25.82u l=25.82u $ 5 pf
+xcc cmo vdd cap_cmim w=25.82u l=25.82u $ 1 pf, crossover above the stage 2 loop
 .ends tisal_cmfb

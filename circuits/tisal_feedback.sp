@@ -9,7 +9,7 @@ xrfn outn inn vss rppd w=4u l=15.1u b=0
 xcfp outp inp cap_cmim w=77.4u l=77.4u
 xcfn outn inn cap_cmim w=77.4u l=77.4u
 
-* rin, 20 ohm: zero with cin near 400 MHz, below the loop crossover
+* rin, 40 ohm: zero with cin near 200 MHz, below the loop crossover
 xrinp inp vgp vss rppd w=10u l=1.27u b=0
 xrinn inn vgn vss rppd w=10u l=1.27u b=0
 

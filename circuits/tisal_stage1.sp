@@ -1,4 +1,3 @@
-* tisal_stage1
 .subckt tisal_stage1 inp inn o1p o1n ib vdd vss
 
 * bias mirrors
@@ -12,7 +11,7 @@ xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 ; same finger as tail
 xmt cs pb vdd vdd sg13_lv_pmos w=5400u l=1u ng=270 ; gm/id 18, vdsat 0.1 V at ss_cold
 
 * input pair
-xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 ; 3.5 uA/um, gm/id 12
+xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 ; 0.58 uA/um, gm/id 19, area for 1/f
 xm1b o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120
 xm2a o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
 xm2b o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
@@ -28,9 +27,9 @@ xrb1p o1p cm1 vss rppd w=1u l=38.4u b=0 ; 10 kohm
 xrb1n o1n cm1 vss rppd w=1u l=38.4u b=0
 
 * rc cc zero
-* zero near 230 MHz from rc with cc plus the load gate, pole near 12 MHz
-xrc3 g3 cm1 vss rppd w=4u l=2.04u b=0 ; 300 ohm
+* zero near 180 MHz from rc with cc, set by the loop sweep
+xrc3 g3 cm1 vss rppd w=4u l=2.04u b=0 ; 150 ohm
 xrc4 g4 cm1 vss rppd w=4u l=2.04u b=0
-xcc3 g3 o1p cap_cmim w=63.25u l=63.25u ; 1.8 pF, bottom plate on o1p
+xcc3 g3 o1p cap_cmim w=63.25u l=63.25u ; 6 pF, bottom plate on o1p
 xcc4 g4 o1n cap_cmim w=63.25u l=63.25u
 .ends tisal_stage1

@@ -1,4 +1,3 @@
-* tisal_stage2
 .subckt tisal_stage2 o1p o1n o2p o2n vq ib vdd vss
 
 * transconductors
@@ -14,10 +13,10 @@ xm7 o2p g7 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ; gm/id 8
 xm8 o2n g8 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8
 
 * rz cz doublet
-* pole near 72 MHz, zero near 22 MHz on the 20 MHz output pole
-xrz7 g7 vb2 vss rppd w=2u l=1.65u b=0 ; 1.3 kohm
+* pole near 530 MHz; below it the pmos gm fades out
+xrz7 g7 vb2 vss rppd w=2u l=1.65u b=0 ; 250 ohm
 xrz8 g8 vb2 vss rppd w=2u l=1.65u b=0
-xcz7 g7 o1p cap_cmim w=28.28u l=28.28u ; 1.7 pF, bottom plate on o1p
+xcz7 g7 o1p cap_cmim w=28.28u l=28.28u ; 1.2 pF, bottom plate on o1p
 xcz8 g8 o1n cap_cmim w=28.28u l=28.28u
 
 * common-mode sense
@@ -33,6 +32,9 @@ xmca da cm2 ct vss sg13_lv_nmos w=8u l=2u ng=2
 xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=2u ng=2
 xmpa da da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 ; vsg near m7
 xmpb vb2 da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
-xccm vb2 vdd cap_cmim w=73.03u l=73.03u ; 2 pF
-xr2 o2p o2n vss rppd w=2u l=11.27u b=0
+xccm vb2 vdd cap_cmim w=73.03u l=73.03u ; 8 pF, keeps this loop below the output one
+* differential load
+* 1.5 kohm across the outputs flattens the stage to about 200 MHz, trading
+* low-frequency gain for phase at the loop crossover
+xr2 o2p o2n vss rppd w=2u l=11.27u b=0 ; 1.5 kohm
 .ends tisal_stage2

@@ -1,4 +1,3 @@
-* tisal_stage3
 .subckt tisal_stage3 o2p o2n outp outn cmi vq ib vdd vss
 
 * nmos output, driven directly

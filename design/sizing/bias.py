@@ -21,8 +21,8 @@ IBP_FLOOR_A = 50e-6
 IBP_SS_HOT_RATIO = 0.935
 PV_FINGERS = 2
 IBP_FINGERS = 11
-REPLICA_W_UM = 10.0
-REPLICA_DENSITY = 3.5e-6
+REPLICA_W_UM = 20.0
+REPLICA_DENSITY = 0.5e-6
 ALLOWANCE_V = 0.165
 CASCODE_HEADROOM_V = 0.16
 WIDE_VDS_V = 0.2
@@ -76,11 +76,11 @@ def beta_multiplier(nmos, pmos):
 
 
 def main():
-    folder = os.environ.get("GMID_TABLES", "/tmp/gmid")
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/gmid_tt"
     if not Path(folder, "n1.dat").exists():
         folder = gmid.sweep(folder)
     tables = gmid.tables(folder)
-    n2, n1, p2, p02 = tables[("n", 2.0)], tables[("n", 1.0)], tables[("p", 2.0)], tables[("p", 0.2)]
+    n2, n1, p2, p03 = tables[("n", 2.0)], tables[("n", 1.0)], tables[("p", 2.0)], tables[("p", 0.3)]
     unit_density = UNIT_A / FINGER_UM
     devices = []
 
@@ -119,7 +119,7 @@ def main():
     # vcm replica at the input pair's density
     replica_a = REPLICA_W_UM * REPLICA_DENSITY
     replica_fingers = round(replica_a / UNIT_A)
-    vsg_replica = at_density(p02, REPLICA_DENSITY, p02.vgs)
+    vsg_replica = at_density(p03, REPLICA_DENSITY, p03.vgs)
     allowance_ohms = ALLOWANCE_V / replica_a
     print(f"replica: {replica_a * 1e6:.1f} uA, vsg {vsg_replica:.3f} V, allowance {allowance_ohms / 1e3:.2f} kOhm, "
           f"vcm {VDD - vsg_replica - ALLOWANCE_V:.3f} V at tt")
@@ -136,8 +136,8 @@ def main():
         gm_id = at_density(table, current / (fingers * FINGER_UM), table.gmid)
         print(f"{name:12} {kind:5} {length:5.1f} {fingers:3d} {fingers * FINGER_UM:6.0f} "
               f"{current * 1e6:6.2f} {gm_id:6.1f}")
-    print(f"{'xmrep':12} {'pmos':5} {0.2:5.1f} {1:3d} {REPLICA_W_UM:6.0f} {replica_a * 1e6:6.2f} "
-          f"{at_density(p02, REPLICA_DENSITY, p02.gmid):6.1f}")
+    print(f"{'xmrep':12} {'pmos':5} {0.3:5.1f} {4:3d} {REPLICA_W_UM:6.0f} {replica_a * 1e6:6.2f} "
+          f"{at_density(p03, REPLICA_DENSITY, p03.gmid):6.1f}")
 
     print()
     print(f"{'resistor':10} {'kOhm':>7} {'w um':>5} {'b':>3} {'l um':>7}")

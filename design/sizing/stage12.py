@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import gmid  # noqa: E402
 
-TABLES = "/tmp/gmid"
+TABLES = sys.argv[1] if len(sys.argv) > 1 else "build/gmid_tt"
 RSH_RPPD = 260.0
 CMIM_F_PER_UM2 = 1.5e-15
 
@@ -39,10 +39,12 @@ def main():
 
     # stage 1 input pair
     i_side = 0.7e-3
-    pair = t[("p", 0.2)].at(12)
+    # gm/ID 19 at L 0.3 um: 1200 um a side is the smallest pair whose 1/f noise
+    # and thermal noise together fit the OTA share of the noise row
+    pair = t[("p", 0.3)].at(19)
     w_pair = i_side / pair["density_a_per_um"]
-    show("m1 m2", f"gm/ID 12, {pair['density_a_per_um'] * 1e6:.2f} uA/um, W {w_pair:.0f} um"
-         f" -> 2 x 100u ng=10 per side, gm {12 * i_side * 1e3:.1f} mS")
+    show("m1 m2", f"gm/ID 19 at L 0.3u, {pair['density_a_per_um'] * 1e6:.2f} uA/um, W {w_pair:.0f} um"
+         f" -> 2 x 600u ng=120 per side, gm {19 * i_side * 1e3:.1f} mS")
 
     # stage 1 tail and its mirror
     i_tail = 1.4e-3
@@ -81,15 +83,13 @@ def main():
     r_b1 = 10e3
     show("rb1", f"{r_b1 / 1e3:.0f} kOhm -> w=1u l={rppd_length_um(r_b1, 1.0):.1f}u")
 
-    r_c = 300.0
+    # rc and cc come from the loop sweep: a small rc keeps the stage 1 gain low
+    # at the crossover, a large cc keeps its zero near 180 MHz
+    r_c = 150.0
     l_c = rppd_length_um(r_c, 4.0)
-    r_c_set = rppd_ohms(round(l_c, 1), 4.0)
-    cgs3 = 0.5e-12
-    f_zero1 = 230e6
-    c_c = 1 / (2 * math.pi * r_c_set * f_zero1) - cgs3
-    show("rc", f"{r_c:.0f} Ohm -> w=4u l={l_c:.1f}u ({r_c_set:.0f} Ohm)")
-    show("cc", f"zero {f_zero1 / 1e6:.0f} MHz with cgs3 0.5 pF -> {c_c * 1e12:.2f} pF,"
-         f" {cmim_side_um(c_c):.1f} um square")
+    c_c = 6e-12
+    show("rc", f"{r_c:.0f} Ohm -> w=4u l={l_c:.2f}u")
+    show("cc", f"{c_c * 1e12:.1f} pF, {cmim_side_um(c_c):.2f} um square, zero {1 / (2 * math.pi * r_c * c_c) / 1e6:.0f} MHz")
 
     # stage 2 transconductors, a 9/21 replica of m3 with 21/9 of rdeg
     i_2 = 0.3e-3
@@ -106,23 +106,29 @@ def main():
     show("m7 m8", f"gm/ID 8 at L 0.5u, W {w7:.0f} um -> {w7_set:.0f}u ng={n7}, gm7 {gm7 * 1e3:.2f} mS,"
          f" gm5 {gm5 * 1e3:.2f} mS")
 
-    # doublet: rz cz pole near 72 MHz, zero near 72 / (1 + gm7/gm5) on the 20 MHz output pole
-    c_z = 1.7e-12
-    f_rzcz = 72e6
-    r_z = 1 / (2 * math.pi * f_rzcz * c_z)
+    # doublet from the loop sweep: pole near 530 MHz, zero at pole / (1 + gm7/gm5)
+    c_z = 1.2e-12
+    r_z = 250.0
+    f_rzcz = 1 / (2 * math.pi * r_z * c_z)
     l_z = rppd_length_um(r_z, 2.0)
-    show("cz", f"{c_z * 1e12:.1f} pF, {cmim_side_um(c_z):.1f} um square")
-    show("rz", f"{r_z:.0f} Ohm -> w=2u l={l_z:.1f}u, zero {f_rzcz / (1 + gm7 / gm5) / 1e6:.0f} MHz")
+    show("cz", f"{c_z * 1e12:.1f} pF, {cmim_side_um(c_z):.2f} um square")
+    show("rz", f"{r_z:.0f} Ohm -> w=2u l={l_z:.2f}u, pole {f_rzcz / 1e6:.0f} MHz,"
+         f" zero {f_rzcz / (1 + gm7 / gm5) / 1e6:.0f} MHz")
+
+    # differential load: flat stage to about 200 MHz at a gain near 3
+    r_2 = 1.5e3
+    show("r2", f"{r_2:.0f} Ohm -> w=2u l={rppd_length_um(r_2, 2.0):.2f}u, gain {(gm5 + gm7) * r_2 / 2:.1f} at high frequency")
 
     r_b2 = 60e3
     show("rb2", f"{r_b2 / 1e3:.0f} kOhm -> w=0.5u l={rppd_length_um(r_b2, 0.5):.0f}u")
 
     # common-mode amplifier, 1 uA tail from ib with 2 um fingers
     show("mnb2 mct", "100u ng=50 and 2u ng=1 at L 2u, tail 1 uA")
+    show("mca mcb", "8u ng=2 at L 2u, 16 um2 each so the offset moves vq by about 1 mV")
     pm = t[("p", 2.0)].at(8)
     show("mpa mpb", f"gm/ID 8 at L 2u so vsg tracks m7, W {0.5e-6 / pm['density_a_per_um']:.2f} um -> 0.45u")
-    c_comp = 2e-12
-    show("ccm", f"{c_comp * 1e12:.0f} pF, {cmim_side_um(c_comp):.1f} um square, cm loop near 5 MHz")
+    c_comp = 8e-12
+    show("ccm", f"{c_comp * 1e12:.0f} pF, {cmim_side_um(c_comp):.2f} um square, cm loop near 1 MHz, below the output loop")
 
 
 if __name__ == "__main__":

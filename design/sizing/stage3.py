@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import gmid  # noqa: E402
 
-TABLES = "/tmp/gmid"
+TABLES = sys.argv[1] if len(sys.argv) > 1 else "build/gmid_tt"
 RPPD_OHM_PER_SQ = 260.0
 CMIM_F_PER_UM2 = 1.5e-15
 
@@ -87,12 +87,14 @@ def main():
     c_bypass = 0.2e-12
     print(f"cs     {math.sqrt(c_bypass / CMIM_F_PER_UM2):.1f}u square")
 
-    # dominant pole at cmo sets the crossover
-    f_cross = 15e6
+    # the pole at cmo alone would put the crossover near 75 MHz; with the whole
+    # tia the output loop must stay above the slower stage 2 common-mode loop,
+    # and 1 pF was chosen in the closed-loop sweep
     gm_pair = 15 * i_tail / 2
     gm_13 = 8 * i_13
-    c_comp = gm_pair * gm_13 * r_out / (2 * math.pi * f_cross)
-    print(f"cc     {c_comp*1e12:.2f} pF, {math.sqrt(c_comp / CMIM_F_PER_UM2):.1f}u square")
+    c_comp = 1e-12
+    print(f"cc     {c_comp*1e12:.2f} pF, {math.sqrt(c_comp / CMIM_F_PER_UM2):.2f}u square,"
+          f" single-pole crossover {gm_pair * gm_13 * r_out / (2 * math.pi * c_comp) / 1e6:.0f} MHz")
 
 
 if __name__ == "__main__":

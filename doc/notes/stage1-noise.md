@@ -25,3 +25,7 @@ The pair area is the only real lever. The same stage with other pair sizes at 0.
 | 1000 um / 1 um | 2.9 nV/rtHz | 6.9 pF |
 
 Even the 1 um pair misses 2.5 nV/rtHz, because the pair's thermal noise (about 2 nV/rtHz) and the loads with their resistors (1.6 nV/rtHz) already fill the budget. Meeting it needs more pair current or a larger budget. A different pair also changes the vcm replica in the bias block, so the block keeps the specified pair until the budget is settled.
+
+## Outcome
+
+The pair was changed to 1200 um / 0.3 um a side (two 600 um units with 5 um fingers), at the same 0.7 mA a side, where it runs at gm/ID 19 with 13 mS. The vcm replica in the bias block follows it (four 5 um fingers at L = 0.3 um, 10 uA). The whole TIA then gives 10.6 pA/rtHz at 1 MHz at tt, of which the OTA is 7.9 pA/rtHz (2.6 nV/rtHz). The larger pair raised the loop gain and loaded the stage 1 output, and the phase margin fell below 50 degrees until stage 2 was given a resistive load (see the loop note).
