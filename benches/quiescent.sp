@@ -8,7 +8,7 @@ xload outp outn 0 next_stage
 iin inn inp dc 0
 rsrc inp inn 400
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 save @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.x3.xmnn.nsg13_lv_nmos[ids] vdd outp outn
 tran 1n 200n 0 1n

@@ -1,12 +1,12 @@
 .subckt tisal_stage2 o1p o1n o2p o2n vq ib vdd vss
 
 * transconductors
-* 9/21 replica of the stage 1 load with 21/9 of its degeneration, so the
+* 9/24 replica of the stage 1 load with 24/9 of its degeneration, so the
 * current follows the stage 1 tail
 xm5 o2p o1p s5 vss sg13_lv_nmos w=90u l=0.5u ng=9 ; 0.3 mA
 xm6 o2n o1n s6 vss sg13_lv_nmos w=90u l=0.5u ng=9
-xrd5 s5 vss vss rppd w=3u l=6.5u b=0 ; 585 ohm
-xrd6 s6 vss vss rppd w=3u l=6.5u b=0
+xrd5 s5 vss vss rppd w=2.62u l=3.8u b=0 ; 400 ohm
+xrd6 s6 vss vss rppd w=2.62u l=3.8u b=0
 
 * ac-coupled loads
 xm7 o2p g7 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ; gm/id 8

@@ -38,7 +38,7 @@ def main():
     t = gmid.tables(TABLES)
 
     # stage 1 input pair
-    i_side = 0.7e-3
+    i_side = 0.8e-3
     # gm/ID 19 at L 0.3 um: 1200 um a side is the smallest pair whose 1/f noise
     # and thermal noise together fit the OTA share of the noise row
     pair = t[("p", 0.3)].at(19)
@@ -47,7 +47,7 @@ def main():
          f" -> 2 x 600u ng=120 per side, gm {19 * i_side * 1e3:.1f} mS")
 
     # stage 1 tail and its mirror
-    i_tail = 1.4e-3
+    i_tail = 1.6e-3
     i_ref = 50e-6
     tail = t[("p", 1.0)].at(18)
     w_tail = i_tail / tail["density_a_per_um"]
@@ -70,8 +70,8 @@ def main():
     show("m3 m4", f"gm/ID 15 at L 0.5u, W {w_load:.0f} um -> {w_load_set:.0f}u ng={n_load},"
          f" vgs {load['vgs']:.3f} V")
 
-    # degeneration drop kept at 0.175 V so the stage 2 replica keeps 0.2 V of vds at vq 0.40 V
-    drop = 0.175
+    # degeneration drop kept near 0.12 V so the stage 2 replica keeps its vdsat under vq at ff_hot (0.33 V)
+    drop = 0.12
     r_deg = drop / i_side
     l_deg = rppd_length_um(r_deg, 7.0)
     show("rdeg", f"{r_deg:.0f} Ohm -> w=7u l={l_deg:.1f}u ({rppd_ohms(round(l_deg, 1), 7.0):.0f} Ohm),"
@@ -94,8 +94,9 @@ def main():
     # stage 2 transconductors, a 9/21 replica of m3 with 21/9 of rdeg
     i_2 = 0.3e-3
     n5 = round(n_load * i_2 / i_side)
-    show("m5 m6", f"{n5} of {n_load} fingers -> {n5 * 10}u ng={n5}, rdeg5 w=3u l={round(l_deg, 1)}u"
-         f" ({rppd_ohms(round(l_deg, 1), 3.0):.0f} Ohm), i {i_side * n5 / n_load * 1e3:.3f} mA")
+    w_deg5 = math.floor(7.0 * n5 / n_load * 100) / 100
+    show("m5 m6", f"{n5} of {n_load} fingers -> {n5 * 10}u ng={n5}, rdeg5 w={w_deg5}u l={round(l_deg, 1)}u"
+         f" ({rppd_ohms(round(l_deg, 1), w_deg5):.0f} Ohm), i {i_side * n5 / n_load * 1e3:.3f} mA")
     gm5 = n5 / n_load * gm_load
 
     # stage 2 pmos loads
