@@ -16,7 +16,7 @@ itone1 inn inp dc 0 sin(0 0.3m 40meg)
 itone2 inn inp dc 0 sin(0 0.3m 75meg)
 rsrc inp inn 400
 
-.options method=gear reltol=1e-4
+.options method=gear
 .control
 ac lin 1 5meg 5meg
 let zt5 = v(outp) - v(outn)
