@@ -20,7 +20,7 @@ The plan was read against the specification and the locked limits by reviewers w
    * - R2
      - At ss_cold a constant-gm current falls by about a third, so a class AB quiescent current of 1.0 mA a side drops to 0.6 to 0.7 mA against a 0.55 mA peak.
      - serious
-     - Stage 3 quiescent current of at least 1.2 mA a side at ss_cold. The stage 3 replica takes its current from a VGS over R reference in the bias block, which rises at cold.
+     - Stage 3 quiescent current of at least 1.2 mA a side at every corner, twice the peak. The stage 3 replica takes its current from a VGS over R reference in the bias block, which does not fall at cold.
      - The tran bench prints iq3_ma at every corner. The quiescent bench holds it at every corner and mismatch sample.
    * - R3
      - At ss_cold vcm is 0.33 V, and a 0.19 V trough leaves the stage 3 NMOS about 0.15 V of drain-source voltage at its peak current.
@@ -30,7 +30,7 @@ The plan was read against the specification and the locked limits by reviewers w
    * - R4
      - At ss_hot 4kT is 9 % higher, rppd 11 % high and every constant-gm gm 11 % low, which gives 12.1 pA/rtHz.
      - serious
-     - The whole OTA is held to 2.5 nV/rtHz differential at tt with 8.4 mS in each input device.
+     - The whole OTA is held near 2.5 nV/rtHz differential at tt. The kit's PMOS has a 1/f corner near 5 MHz at the planned 200 um by 0.2 um, so the pair became 1200 um by 0.3 um a side at 0.8 mA, about 15 mS each.
      - noise row at five corners. The noise bench prints the OTA, network, source and bias shares.
    * - R5
      - A fixed tail allowance leaves the stage 1 tail in triode at ss_hot, where its output conductance carries supply ripple into the pair and mismatch makes it differential (42 dB at 1 MHz).
@@ -51,7 +51,7 @@ The plan was read against the specification and the locked limits by reviewers w
      - The stage 3 NMOS gates are driven directly by o2p and o2n, so their DC level sets the class AB quiescent current. With current-source loads a 5 % mismatch moves o2 by about 40 mV, and diode loads make o2 follow vdd. Nothing in the plan set that level.
      - serious
      - Stage 2 has its own common-mode loop, which forces the o2 common mode to vq, the gate voltage of a replica of the stage 3 NMOS fed from the stage 3 reference current. vq is a new pin between stage 3 and stage 2.
-     - The quiescent bench at five corners with 20 mismatch samples. IM3 over mismatch samples is in ``make mc``, not built yet.
+     - The quiescent bench (row iq3) at five corners with 20 mismatch samples, and the row im3_mismatch with 20 samples at ss_cold, ss_hot and ff_hot.
    * - C2
      - The locked rows are judged on the schematic core, while the specification holds them to the extracted core, where wiring delay costs phase margin, Zin, IM3 and supply rejection.
      - serious
