@@ -1,25 +1,27 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup
+BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup quiescent
 
 .PHONY: all sizing results test pytest signoff clean
 
-all: results
+all: sizing results
 
 # gm/ID tables and the sizing scripts
 sizing:
-	$(PYTHON) design/size.py
+	@mkdir -p build
+	$(PYTHON) design/size.py > build/sizing.log
+	@echo "sizes written to build/sizing.log"
 
-# every bench once at the typical corner, schematic netlists
+# every bench once at the typical corner, nominal devices, schematic netlists
 results:
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/tisal.toml $$bench --corner tt > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
+	  signoff sim signoff/tisal.toml $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
 	  grep -E "^$$bench tt:" build/tt_$$bench.log || { cat build/tt_$$bench.log; exit 1; }; \
 	done
 
-test: pytest signoff
+test: sizing pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

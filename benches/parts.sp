@@ -14,5 +14,7 @@ xwop outp vss cparasitic c=60f
 xwon outn vss cparasitic c=60f
 xwip inp vss cparasitic c=60f
 xwin inn vss cparasitic c=60f
-xwcm vcm vss cparasitic c=30f
+xwcm vcm vss cparasitic c=100f
+xwbn ibn vss cparasitic c=100f
+xwbp ibp vss cparasitic c=100f
 .ends tisal_split

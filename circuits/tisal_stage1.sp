@@ -1,37 +1,41 @@
 .subckt tisal_stage1 inp inn o1p o1n ib vdd vss
 
 * bias mirrors
-xmnb ib ib vss vss sg13_lv_nmos w=15u l=2u ng=3 ; 50 uA, gm/id 9.5
+xmnb ib ib vss vss sg13_lv_nmos w=15u l=2u ng=3 $ 50 uA, gm/id 9.5
 xmnm pb ib vss vss sg13_lv_nmos w=15u l=2u ng=3
-xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 ; same finger as tail
+xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 $ same finger as tail
 
 * tail
 * 31 fingers per diode finger give 1.6 mA, because the nmos mirror output at 0.77 V
 * runs 4 % above its diode
-xmt cs pb vdd vdd sg13_lv_pmos w=6200u l=1u ng=310 ; 1.6 mA, gm/id 18, vdsat 0.1 V at ss_cold
+xmt cs pb vdd vdd sg13_lv_pmos w=6200u l=1u ng=310 $ 1.6 mA, gm/id 18, vdsat 0.1 V at ss_cold
+
+* wire loads
+xwcs cs vss cparasitic c=30f
+xwpb pb vss cparasitic c=20f
 
 * input pair
-xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 ; 0.58 uA/um, gm/id 19, area for 1/f
+xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 $ 0.67 uA/um, gm/id 19, area for 1/f
 xm1b o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120
 xm2a o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
 xm2b o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
 
 * degenerated loads
-xm3 o1p g3 s3 vss sg13_lv_nmos w=240u l=0.5u ng=24 ; gm/id 15
+xm3 o1p g3 s3 vss sg13_lv_nmos w=240u l=0.5u ng=24 $ gm/id 15
 xm4 o1n g4 s4 vss sg13_lv_nmos w=240u l=0.5u ng=24
 * the drop is kept near 0.12 V, because the stage 2 replica repeats it under
 * its drain, which sits at vq, only 0.33 V at ff_hot
-xrd3 s3 vss vss rppd w=7u l=3.8u b=0 ; 150 ohm, 0.12 V drop
+xrd3 s3 vss vss rppd w=7u l=3.8u b=0 $ 150 ohm, 0.12 V drop
 xrd4 s4 vss vss rppd w=7u l=3.8u b=0
 
 * local common mode
-xrb1p o1p cm1 vss rppd w=1u l=38.4u b=0 ; 10 kohm
+xrb1p o1p cm1 vss rppd w=1u l=38.4u b=0 $ 10 kohm
 xrb1n o1n cm1 vss rppd w=1u l=38.4u b=0
 
 * rc cc zero
 * zero near 180 MHz from rc with cc, set by the loop sweep
-xrc3 g3 cm1 vss rppd w=4u l=2.04u b=0 ; 150 ohm
+xrc3 g3 cm1 vss rppd w=4u l=2.04u b=0 $ 150 ohm
 xrc4 g4 cm1 vss rppd w=4u l=2.04u b=0
-xcc3 g3 o1p cap_cmim w=63.25u l=63.25u ; 6 pF, bottom plate on o1p
+xcc3 g3 o1p cap_cmim w=63.25u l=63.25u $ 6 pF, bottom plate on o1p
 xcc4 g4 o1n cap_cmim w=63.25u l=63.25u
 .ends tisal_stage1

@@ -3,38 +3,39 @@
 * transconductors
 * 9/24 replica of the stage 1 load with 24/9 of its degeneration, so the
 * current follows the stage 1 tail
-xm5 o2p o1p s5 vss sg13_lv_nmos w=90u l=0.5u ng=9 ; 0.3 mA
+xm5 o2p o1p s5 vss sg13_lv_nmos w=90u l=0.5u ng=9 $ 0.3 mA
 xm6 o2n o1n s6 vss sg13_lv_nmos w=90u l=0.5u ng=9
-xrd5 s5 vss vss rppd w=2.62u l=3.8u b=0 ; 400 ohm
+xrd5 s5 vss vss rppd w=2.62u l=3.8u b=0 $ 400 ohm
 xrd6 s6 vss vss rppd w=2.62u l=3.8u b=0
 
 * ac-coupled loads
-xm7 o2p g7 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 ; gm/id 8
+xm7 o2p g7 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 $ gm/id 8
 xm8 o2n g8 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8
 
 * rz cz doublet
 * pole near 530 MHz; below it the pmos gm fades out
-xrz7 g7 vb2 vss rppd w=2u l=1.65u b=0 ; 250 ohm
+xrz7 g7 vb2 vss rppd w=2u l=1.65u b=0 $ 250 ohm
 xrz8 g8 vb2 vss rppd w=2u l=1.65u b=0
-xcz7 g7 o1p cap_cmim w=28.28u l=28.28u ; 1.2 pF, bottom plate on o1p
+xcz7 g7 o1p cap_cmim w=28.28u l=28.28u $ 1.2 pF, bottom plate on o1p
 xcz8 g8 o1n cap_cmim w=28.28u l=28.28u
 
 * common-mode sense
-xrb2p o2p cm2 vss rppd w=0.5u l=116u b=0 ; 60 kohm
+xrb2p o2p cm2 vss rppd w=0.5u l=116u b=0 $ 60 kohm
 xrb2n o2n cm2 vss rppd w=0.5u l=116u b=0
 
 * common-mode amplifier
 * cm2 high pulls vb2 high and the pmos current down; vb2 integrates on ccm and
 * both cz, so this node carries the dominant pole of the common-mode loop
-xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=50 ; 50 uA, 2 um fingers
-xmct ct ib vss vss sg13_lv_nmos w=2u l=2u ng=1 ; 1 uA tail
+xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=50 $ 50 uA, 2 um fingers
+xmct ct ib vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 1 uA tail
 xmca da cm2 ct vss sg13_lv_nmos w=8u l=2u ng=2
 xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=2u ng=2
-xmpa da da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 ; vsg near m7
+xmpa da da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 $ vsg near m7
 xmpb vb2 da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
-xccm vb2 vdd cap_cmim w=73.03u l=73.03u ; 8 pF, keeps this loop below the output one
+xccm vb2 vdd cap_cmim w=73.03u l=73.03u $ 8 pF, keeps this loop below the output one
+
 * differential load
 * 1.5 kohm across the outputs flattens the stage to about 200 MHz, trading
 * low-frequency gain for phase at the loop crossover
-xr2 o2p o2n vss rppd w=2u l=11.27u b=0 ; 1.5 kohm
+xr2 o2p o2n vss rppd w=2u l=11.27u b=0 $ 1.5 kohm
 .ends tisal_stage2

@@ -186,3 +186,69 @@ def test_noise_shares_refer_each_group_to_the_input():
 def test_noise_shares_refuse_device_of_no_group():
     with pytest.raises(MeasureError, match="no group"):
         shares(read_assignments(CASES / "noise_stray.txt"))
+
+
+def test_read_assignments_keeps_names_with_spaces():
+    values = read_assignments(CASES / "noise_parts.txt")
+    assert values["onoise_n.xdut.xnet.xrfp.nr1_body 1/f noise"] == 0.0
+
+
+# post scripts on files as the benches write them
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_loop_prints_margin_of_written_loop(tmp_path, capsys):
+    from measure import post_loop
+    frequency = np.logspace(5, 9.5, 300)
+    loop = two_pole(frequency, second=1e9)
+    write_table(tmp_path / "loop.dat", ["frequency", "loop_re", "loop_im"],
+                zip(frequency, loop.real, loop.imag))
+    post_loop.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    margin, crossover = phase_margin(frequency, loop)
+    assert float(printed["pm_deg"]) == pytest.approx(margin, abs=0.01)
+    assert float(printed["ugf_mhz"]) == pytest.approx(crossover / 1e6, abs=0.01)
+
+
+def test_post_loop_refuses_missing_file(tmp_path):
+    from measure import post_loop
+    with pytest.raises(MeasureError, match="no such file"):
+        post_loop.main(tmp_path)
+
+
+def write_im3_run(folder, product_volts, zt_ohm=1900.0):
+    write_table(folder / "im3_ac.dat", ["frequency", "zt5_re", "zt5_im"], [(5e6, 0.0, -zt_ohm)])
+    time, vout = two_tone({40e6: 0.25, 75e6: 0.15, 5e6: product_volts}, start=300e-9, stop=700e-9)
+    half = vout / 2
+    current = np.cos(2 * np.pi * 40e6 * time) * 0.3e-3
+    write_table(folder / "im3_tran.dat", ["time", "vout", "vop", "von", "iop", "ion"],
+                zip(time, vout, 0.5 + half, 0.5 - half, current, -current))
+
+
+def test_post_im3_refers_product_through_transimpedance(tmp_path, capsys):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    post_im3.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # 0.19 mV over 1900 Ohm is 0.1 uA, 69.54 dB below 0.3 mA
+    assert float(printed["im3_dbc"]) == pytest.approx(69.54, abs=0.05)
+    assert float(printed["stage3_peak_ma"]) == pytest.approx(0.3, abs=0.005)
+
+
+def test_post_im3_refuses_ac_point_off_the_product(tmp_path):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    write_table(tmp_path / "im3_ac.dat", ["frequency", "zt5_re", "zt5_im"], [(10e6, 1900.0, 0.0)])
+    with pytest.raises(MeasureError, match="expected one point"):
+        post_im3.main(tmp_path)
+
+
+def test_post_im3_refuses_table_without_output(tmp_path):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    write_table(tmp_path / "im3_tran.dat", ["time", "vop"], [(300e-9, 0.5), (700e-9, 0.5)])
+    with pytest.raises(MeasureError, match="no column 'vout'"):
+        post_im3.main(tmp_path)
