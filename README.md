@@ -22,9 +22,29 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
 
 ## Results
 
-Every locked row is measured by its own bench at five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The figures below come from the schematic netlists with estimated wire loads (the core is not drawn yet), from `signoff run signoff/tisal.toml` at commit RUNCOMMIT.
+Every locked row is measured by its own bench at five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The figures below come from the schematic netlists with estimated wire loads (the core is not drawn yet), from `signoff run signoff/tisal.toml` at commit f454574 (`.ci/run` in a clean clone).
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst | Worst at | Status |
+|---|---|---|---|---|---|
+| function_tt | 64 to 68 dBOhm | 65.85 | 65.85 | tt | met |
+| function | 64 to 68 dBOhm | 65.85 | 64.92 | ff_cold | met |
+| zt_1mhz | 64 to 68 dBOhm | 65.85 | 64.92 | ff_cold | met |
+| bandwidth | at least 10 MHz | 17.94 | 14.65 | ss_hot | met |
+| zin | at most 100 Ohm | 46.92 | 53.28 | ff_hot | met |
+| pm_dm | at least 50 deg | 69.16 | 62.82 | ff_cold | met |
+| pm_cm | at least 50 deg | 83.15 | 75.2 | ff_cold | met |
+| startup | 64 to 68 dBOhm | 65.85 | 64.92 | ff_cold | met |
+| noise | at most 12 pA/rtHz | 10.58 | 11.97 | ss_hot | met |
+| psrr_1m | at least 45 dB | 57.99 | 52.94 | ss_hot sample 19 | met |
+| psrr_48m | at least 30 dB | 45.21 | 41.05 | ff_hot sample 2 | met |
+| im3 | at least 60 dB | 83.09 | 76.7 | ss_cold | met |
+| im3_stretch | at least 70 dB | 83.09 | 76.7 | ss_cold | met (stretch) |
+| power | at most 9 mW | 7.873 | 7.873 | tt | met |
+| model_im3 | at most 3 dB | | | | not measured, no bench yet |
+| iq3 | at least 1.2 mA | 1.439 | 1.255 | ss_hot sample 1 | met |
+| im3_mismatch | at least 60 dB | not run at tt | 73.2 | ss_cold sample 1 | met |
+
+The psrr rows, iq3 and im3_mismatch are the worst of 20 fixed-seed mismatch samples at each corner, and iq3 and im3_mismatch are the project's own rows. The noise row is met with little room at ss_hot (11.97 pA/rtHz against 12), where the input pair's 1/f and thermal noise make up most of the OTA's share. The stage 3 quiescent current is 1.79 mA a side at tt, and the stage 1 tail 1.6 mA.
 
 The model row (model_im3) has no bench yet. What is not built or not met is listed in `signoff/pending`, which CI prints.
 
