@@ -1,14 +1,12 @@
 """IM3 of the two-tone bench: python3 -m measure.post_im3."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .intercept import im3_dbc, input_intercept
 from .spectrum import tone_amplitude
-from .table import MeasureError, column, read_columns
+from .table import MeasureError, column, print_figures, read_columns, run_post
 
 TONE_AMPS = 0.3e-3
 TONES_HZ = (40e6, 75e6)
@@ -39,17 +37,11 @@ def main(folder):
                              - np.mean(np.array(column(tran, name, tran_path))[inside])))
                for name in ("iop", "ion"))
 
-    print(f"im3_dbc = {rejection:.2f}")
-    print(f"zt5_dbohm = {20 * np.log10(zt):.2f}")
-    print(f"tone40_out_mv = {tones[0] * 1e3:.2f}")
-    print(f"tone75_out_mv = {tones[1] * 1e3:.2f}")
-    print(f"iip3_ma = {input_intercept(TONE_AMPS, rejection) * 1e3:.2f}")
-    print(f"out_swing_mv = {swing * 1e3:.1f}")
-    print(f"stage3_peak_ma = {peak * 1e3:.3f}")
+    print_figures({"im3_dbc": (rejection, 2), "zt5_dbohm": (20 * np.log10(zt), 2),
+                   "tone40_out_mv": (tones[0] * 1e3, 2), "tone75_out_mv": (tones[1] * 1e3, 2),
+                   "iip3_ma": (input_intercept(TONE_AMPS, rejection) * 1e3, 2),
+                   "out_swing_mv": (swing * 1e3, 1), "stage3_peak_ma": (peak * 1e3, 3)})
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        sys.exit(f"post_im3: {error}")
+    run_post(main, "post_im3")

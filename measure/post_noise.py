@@ -1,11 +1,9 @@
 """Noise shares of the noise bench: python3 -m measure.post_noise."""
 
 import math
-import os
-import sys
 from pathlib import Path
 
-from .table import MeasureError, read_assignments
+from .table import MeasureError, print_figures, read_assignments, run_post
 
 GROUPS = (("ota", ".xdut.xcore."), ("bias", ".xdut.xbias."), ("network", ".xdut.xnet."),
           ("source", "rsrc"), ("load", ".xload."))
@@ -38,12 +36,8 @@ def shares(values):
 
 def main(folder):
     values = read_assignments(Path(folder) / "noise_parts.txt")
-    for group, current in shares(values).items():
-        print(f"in_{group}_pa = {current * 1e12:.3f}")
+    print_figures({f"in_{group}_pa": (current * 1e12, 3) for group, current in shares(values).items()})
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except MeasureError as error:
-        sys.exit(f"post_noise: {error}")
+    run_post(main, "post_noise")

@@ -1,7 +1,9 @@
 """Readers for the files that the benches write."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 
@@ -72,3 +74,17 @@ def column(columns, name, path="input"):
     if name not in columns:
         raise MeasureError(f"{path}: no column {name!r} (has {', '.join(columns)})")
     return columns[name]
+
+
+def print_figures(figures):
+    """Print figures as 'name = value' lines, the form the sign-off reads."""
+    for name, (value, digits) in figures.items():
+        print(f"{name} = {value:.{digits}f}")
+
+
+def run_post(main, name):
+    """Run a post script on the bench's run folder; a bad input exits non-zero."""
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

@@ -252,3 +252,12 @@ def test_post_im3_refuses_table_without_output(tmp_path):
     write_table(tmp_path / "im3_tran.dat", ["time", "vop"], [(300e-9, 0.5), (700e-9, 0.5)])
     with pytest.raises(MeasureError, match="no column 'vout'"):
         post_im3.main(tmp_path)
+
+
+def test_post_script_exits_non_zero_on_bad_input(tmp_path, monkeypatch):
+    from measure import post_loop
+    from measure.table import run_post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        run_post(post_loop.main, "post_loop")
+    assert "post_loop" in str(stop.value) and "no such file" in str(stop.value)

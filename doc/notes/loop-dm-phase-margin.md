@@ -6,7 +6,7 @@ The first closed loop, with the first-cut zeros (Rin 20 Ohm, Rc 300 Ohm with Cc 
 
 ## Cause
 
-The loop broken at the core inputs showed where the phase went at 500 MHz: stage 1 lagged 42 degrees, stage 2 lagged 71 degrees, and stage 3 with the network lagged 47 degrees after the lead of Rin. Stage 2 behaved as an integrator into the stage 3 gate, whose Miller capacitance is about 1 pF a side, so it added phase without gain above 50 MHz. Raising any zero only pushed the crossover up into the poles near 1 GHz. Neutralising the stage 3 gate-drain capacitance made it worse, because that capacitance splits the poles of stage 3.
+The loop broken at the core inputs showed where the phase went at 500 MHz: stage 1 lagged 42 degrees, stage 2 lagged 71 degrees, and stage 3 with the network lagged 47 degrees after the phase lead of Rin. Stage 2 behaved as an integrator into the stage 3 gate, whose Miller capacitance is about 1 pF a side, so it added phase without gain above 50 MHz. Raising any zero only pushed the crossover up into the poles near 1 GHz. Neutralising the stage 3 gate-drain capacitance made it worse, because that capacitance splits the poles of stage 3.
 
 ## Fix
 
