@@ -3,7 +3,7 @@ tisal loop_dm: differential loop gain by double injection at the core inputs
 .include benches/parts.sp
 
 vsup vdd 0 {vdd}
-xdut inp inn cinp cinn outp outn outp outn cm cm vdd 0 tisal_split
+xdut inp inn cinp cinn outp outn outp outn cm cm vdd 0 tisal_open
 xload outp outn 0 next_stage
 iin inn inp dc 0 ac 0
 rsrc inp inn 400
@@ -26,11 +26,12 @@ alter @iinjn[acmag] = 0.5
 alter @iinjn[acphase] = 180
 ac dec 40 100k 3g
 let ti = (i(vinjp) - i(vinjn)) / (i(vsbp) - i(vsbn))
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-let loop_re = real(loop)
-let loop_im = imag(loop)
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat loop_re loop_im
+wrdata loop.dat tv_re tv_im ti_re ti_im
 .endc
 .end

@@ -10,10 +10,10 @@ rsrc inp inn 400
 
 .options method=gear
 .control
-save @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] @n.xdut.xcore.x3.xmnn.nsg13_lv_nmos[ids] vdd outp outn
+save @n.xdut.xopen.xcore.x3.xmnp.nsg13_lv_nmos[ids] @n.xdut.xopen.xcore.x3.xmnn.nsg13_lv_nmos[ids] vdd outp outn
 tran 1n 200n 0 1n
-meas tran inp_avg avg @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] from=100n to=200n
-meas tran inn_avg avg @n.xdut.xcore.x3.xmnn.nsg13_lv_nmos[ids] from=100n to=200n
+meas tran inp_avg avg @n.xdut.xopen.xcore.x3.xmnp.nsg13_lv_nmos[ids] from=100n to=200n
+meas tran inn_avg avg @n.xdut.xopen.xcore.x3.xmnn.nsg13_lv_nmos[ids] from=100n to=200n
 meas tran vop avg v(outp) from=100n to=200n
 meas tran von avg v(outn) from=100n to=200n
 let iq3 = inp_avg * 1e3

@@ -10,13 +10,13 @@ rsrc inp inn 400
 
 .options method=gear reltol=1e-4
 .control
-save @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] vdd outp outn vsup#branch
+save @n.xdut.xopen.xcore.x3.xmnp.nsg13_lv_nmos[ids] vdd outp outn vsup#branch
 tran 2n 5u 0 2n
 let vout = v(outp) - v(outn)
 meas tran vout_pp pp vout from=3u to=5u
 let psup = -i(vsup) * v(vdd)
 meas tran pavg avg psup from=3u to=5u
-meas tran inp_avg avg @n.xdut.xcore.x3.xmnp.nsg13_lv_nmos[ids] from=3u to=5u
+meas tran inp_avg avg @n.xdut.xopen.xcore.x3.xmnp.nsg13_lv_nmos[ids] from=3u to=5u
 let zt = db(vout_pp / 2 / 0.1m)
 let power = pavg * 1e3
 let iq3 = inp_avg * 1e3

@@ -1,6 +1,7 @@
-.subckt tisal inp inn outp outn vdd vss
+* the top level with its loop breaks brought out, for the loop and im3 benches
+.subckt tisal_open inp inn cinp cinn coutp coutn outp outn cmo cmi vdd vss
 
-xcore inp inn outp outn cm cm vcm ibn ibp vdd vss tisal_core
+xcore cinp cinn coutp coutn cmo cmi vcm ibn ibp vdd vss tisal_core
 xnet inp inn outp outn vss tisal_feedback
 xbias ibn ibp vcm vdd vss tisal_bias
 
@@ -13,4 +14,8 @@ xwcm vcm vss cparasitic c=100f
 xwbn ibn vss cparasitic c=100f
 xwbp ibp vss cparasitic c=100f
 
+.ends tisal_open
+
+.subckt tisal inp inn outp outn vdd vss
+xopen inp inn inp inn outp outn outp outn cm cm vdd vss tisal_open
 .ends tisal

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .loop import phase_margin
+from .loop import middlebrook, phase_margin
 from .table import column, print_figures, read_columns, run_post
 
 
@@ -12,7 +12,9 @@ def main(folder):
     path = Path(folder) / "loop.dat"
     data = read_columns(path)
     frequency = np.array(column(data, "frequency", path))
-    loop = np.array(column(data, "loop_re", path)) + 1j * np.array(column(data, "loop_im", path))
+    ratio = {name: np.array(column(data, f"{name}_re", path)) + 1j * np.array(column(data, f"{name}_im", path))
+             for name in ("tv", "ti")}
+    loop = middlebrook(ratio["tv"], ratio["ti"])
     margin, crossover = phase_margin(frequency, loop)
     print_figures({"pm_deg": (margin, 2), "ugf_mhz": (crossover / 1e6, 2),
                    "loop_dc_db": (20 * np.log10(abs(loop[0])), 2)})

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .table import MeasureError, print_figures, read_assignments, run_post
 
-GROUPS = (("ota", ".xdut.xcore."), ("bias", ".xdut.xbias."), ("network", ".xdut.xnet."),
+GROUPS = (("ota", ".xcore."), ("bias", ".xbias."), ("network", ".xnet."),
           ("source", "rsrc"), ("load", ".xload."))
 
 

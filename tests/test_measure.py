@@ -203,9 +203,12 @@ def write_table(path, names, rows):
 def test_post_loop_prints_margin_of_written_loop(tmp_path, capsys):
     from measure import post_loop
     frequency = np.logspace(5, 9.5, 300)
-    loop = two_pole(frequency, second=1e9)
-    write_table(tmp_path / "loop.dat", ["frequency", "loop_re", "loop_im"],
-                zip(frequency, loop.real, loop.imag))
+    gain = two_pole(frequency, second=1e9)
+    source, load = 20.0, 1 / (1j * 2 * np.pi * frequency * 5e-12)
+    tv, ti = gain + source / load, (1 + gain) * load / source
+    write_table(tmp_path / "loop.dat", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"],
+                zip(frequency, tv.real, tv.imag, ti.real, ti.imag))
+    loop = gain * load / (load + source)
     post_loop.main(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     margin, crossover = phase_margin(frequency, loop)

@@ -78,7 +78,7 @@ The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm 
 
 | Block | File | Contents |
 |---|---|---|
-| tisal | circuits/tisal.sp | top level, included by the benches |
+| tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks for the loop and im3 benches |
 | tisal_feedback | circuits/tisal_feedback.sp | Rf, Cf, Rin and Cin per side |
 | tisal_core | circuits/tisal_core.sp | the three stages, the CMFB and the bias mirrors; cmo and cmi are joined in tisal |
 | tisal_stage1 | circuits/tisal_stage1.sp | PMOS pair (1200 um / 0.3 um a side) with its NWell on the common source, degenerated NMOS loads, resistive local common mode, Rc Cc zero |
