@@ -3,7 +3,7 @@ tisal loop_dm: differential loop gain by double injection at the core inputs
 .include benches/parts.sp
 
 vsup vdd 0 {vdd}
-xdut inp inn cinp cinn outp outn outp outn cm cm vdd 0 tisal_open
+xdut inp inn cinp cinn outp outn outp outn cm cm cm2 cm2 0 0 vdd 0 tisal_open
 xload outp outn 0 next_stage
 iin inn inp dc 0 ac 0
 rsrc inp inn 400

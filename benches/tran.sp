@@ -3,20 +3,23 @@ tisal tran: transimpedance and supply power from a 1 MHz tone
 .include benches/parts.sp
 
 vsup vdd 0 {vdd}
-xdut inp inn outp outn vdd 0 tisal
+xdut inp inn inp inn outp outn outp outn cm cm cm2 cm2 sop 0 vdd 0 tisal_open
 xload outp outn 0 next_stage
 iin inn inp dc 0 sin(0 0.1m 1meg)
 rsrc inp inn 400
 
+* output nmos return, p side
+visp sop 0 0
+
 .options method=gear reltol=1e-4
 .control
-save @n.xdut.xopen.xcore.x3.xmnp.nsg13_lv_nmos[ids] vdd outp outn vsup#branch
+save i(visp) vdd outp outn vsup#branch
 tran 2n 5u 0 2n
 let vout = v(outp) - v(outn)
 meas tran vout_pp pp vout from=3u to=5u
 let psup = -i(vsup) * v(vdd)
 meas tran pavg avg psup from=3u to=5u
-meas tran inp_avg avg @n.xdut.xopen.xcore.x3.xmnp.nsg13_lv_nmos[ids] from=3u to=5u
+meas tran inp_avg avg i(visp) from=3u to=5u
 let zt = db(vout_pp / 2 / 0.1m)
 let power = pavg * 1e3
 let iq3 = inp_avg * 1e3

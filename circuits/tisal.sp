@@ -1,7 +1,8 @@
-* the top level with its loop breaks brought out, for the loop and im3 benches
-.subckt tisal_open inp inn cinp cinn coutp coutn outp outn cmo cmi vdd vss
+* the top level with its loop breaks and output-stage returns brought out,
+* for the loop, im3 and quiescent benches
+.subckt tisal_open inp inn cinp cinn coutp coutn outp outn cmo cmi cm2o cm2i vsop vson vdd vss
 
-xcore cinp cinn coutp coutn cmo cmi vcm ibn ibp vdd vss tisal_core
+xcore cinp cinn coutp coutn cmo cmi cm2o cm2i vsop vson vcm ibn ibp vdd vss tisal_core
 xnet inp inn outp outn vss tisal_feedback
 xbias ibn ibp vcm vdd vss tisal_bias
 
@@ -17,5 +18,5 @@ xwbp ibp vss cparasitic c=100f
 .ends tisal_open
 
 .subckt tisal inp inn outp outn vdd vss
-xopen inp inn inp inn outp outn outp outn cm cm vdd vss tisal_open
+xopen inp inn inp inn outp outn outp outn cm cm cm2 cm2 vss vss vdd vss tisal_open
 .ends tisal

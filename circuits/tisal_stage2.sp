@@ -1,4 +1,4 @@
-.subckt tisal_stage2 o1p o1n o2p o2n vq ib vdd vss
+.subckt tisal_stage2 o1p o1n o2p o2n vq cms cma ib vdd vss
 
 * transconductors
 * 9/24 replica of the stage 1 load with 24/9 of its degeneration, so the
@@ -20,19 +20,21 @@ xcz7 g7 o1p cap_cmim w=28.28u l=28.28u $ 1.2 pF, bottom plate on o1p
 xcz8 g8 o1n cap_cmim w=28.28u l=28.28u
 
 * common-mode sense
-xrb2p o2p cm2 vss rppd w=0.5u l=116u b=0 $ 60 kohm
-xrb2n o2n cm2 vss rppd w=0.5u l=116u b=0
+xrb2p o2p cms vss rppd w=0.5u l=116u b=0 $ 60 kohm
+xrb2n o2n cms vss rppd w=0.5u l=116u b=0
 
 * common-mode amplifier
-* cm2 high pulls vb2 high and the pmos current down; vb2 integrates on ccm and
+* cms and cma are joined outside the core, where the loop bench breaks them
+* cma high pulls vb2 high and the pmos current down; vb2 integrates on ccm and
 * both cz, so this node carries the dominant pole of the common-mode loop
 xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=50 $ 50 uA, 2 um fingers
 xmct ct ib vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 1 uA tail
-xmca da cm2 ct vss sg13_lv_nmos w=8u l=2u ng=2
+xmca da cma ct vss sg13_lv_nmos w=8u l=2u ng=2
 xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=2u ng=2
 xmpa da da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 $ vsg near m7
 xmpb vb2 da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
-xccm vb2 vdd cap_cmim w=73.03u l=73.03u $ 8 pF, keeps this loop below the output one
+xccm1 vb2 vdd cap_cmim w=51.64u l=51.64u $ 2 x 4 pF, keeps this loop below the output one
+xccm2 vb2 vdd cap_cmim w=51.64u l=51.64u
 
 * differential load
 * 1.5 kohm across the outputs flattens the stage to about 200 MHz, trading

@@ -1,8 +1,10 @@
-.subckt tisal_stage3 o2p o2n outp outn cmi vq ib vdd vss
+.subckt tisal_stage3 o2p o2n outp outn cmi vq ib vsop vson vdd vss
 
 * nmos output, driven directly
-xmnp outp o2p vss vss sg13_lv_nmos w=494u l=0.13u ng=76 $ gm/id 18.5 at 1.5 ma, vdsat 0.12 v at ss_cold peak
-xmnn outn o2n vss vss sg13_lv_nmos w=494u l=0.13u ng=76
+* sources return on their own pins, joined to vss outside the core, so the
+* quiescent current can be read on the extracted core
+xmnp outp o2p vsop vss sg13_lv_nmos w=494u l=0.13u ng=76 $ gm/id 18.5 at 1.5 ma, vdsat 0.12 v at ss_cold peak
+xmnn outn o2n vson vss sg13_lv_nmos w=494u l=0.13u ng=76
 
 * pmos output through crossed mirror
 xm9n gpp o2n vss vss sg13_lv_nmos w=32.5u l=0.13u ng=5 $ output unit, 1/15 width
