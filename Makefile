@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup quiescent
 
-.PHONY: all sizing results test pytest signoff clean
+.PHONY: all sizing results test pytest signoff oprecord clean
 
 all: sizing results
 
@@ -29,6 +29,10 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# operating point of every transistor at the five corners, written to doc/
+oprecord:
+	$(PYTHON) design/oprecord.py
 
 clean:
 	rm -rf build

@@ -1,15 +1,15 @@
 .subckt tisal_bias ibn ibp vcm vdd vss
 
 * beta multiplier
-xmp1 ncc pg vdd vdd sg13_lv_pmos w=10u l=2u $ unit, 5 uA
+xmp1 nc pg vdd vdd sg13_lv_pmos w=10u l=2u $ unit, 5 uA
 xmp2 pg pg vdd vdd sg13_lv_pmos w=10u l=2u $ unit, 5 uA
-xrcc ncc nc vss rppd w=1u l=43.5u b=0 $ 0.2 v on xmn2
-xrc nc ng vss rppd w=1u l=128.5u b=0 $ 0.16 v on mirrors
-xmcd ng nc xd vss sg13_lv_nmos w=10u l=1u $ cascode unit
-xmnd xd ng vss vss sg13_lv_nmos w=10u l=2u $ gm/id 18, 5 uA
-xmc2 pg ncc x2 vss sg13_lv_nmos w=40u l=1u ng=4 $ cascode, wide side
+* the cascode gates sit one diode above the unit's gate, so every nmos unit
+* runs at vds = vgs, the wide side and the outputs included
+xmcd nc nc ng vss sg13_lv_nmos w=10u l=1u $ cascode unit as a diode
+xmnd ng ng vss vss sg13_lv_nmos w=10u l=2u $ gm/id 18, 5 uA
+xmc2 pg nc x2 vss sg13_lv_nmos w=40u l=1u ng=4 $ cascode, wide side
 xmn2 x2 ng rs vss sg13_lv_nmos w=40u l=2u ng=4 $ beta ratio 4
-xrs rs vss vss rppd w=1u l=46u b=0 $ 11.9 kohm
+xrs rs vss vss rppd w=1u l=43.5u b=0 $ 11.3 kohm
 xcpg pg vdd cap_cmim w=20u l=20u $ rail to vdd
 xcng ng vss cap_cmim w=20u l=20u $ rail to vss
 xcnc nc vss cap_cmim w=20u l=20u $ rail to vss
@@ -43,9 +43,9 @@ xcpv pv vdd cap_cmim w=20u l=20u $ rail to vdd
 xmpo ibp pv vdd vdd sg13_lv_pmos w=110u l=2u ng=11 $ 53.5 uA source
 
 * vcm replica
-xra vdd vs vss rppd w=1u l=64.0u b=0 $ tail allowance 0.165 v
+xra vdd vs vss rppd w=1u l=72u b=0 $ tail allowance 0.19 v
 xmrep vr vr vs vs sg13_lv_pmos w=15u l=0.3u ng=3 $ three input pair fingers, same density
-xmcr vr nco xr vss sg13_lv_nmos w=20u l=1u ng=2 $ cascode, 2 units
+xmcr vr nco xr vss sg13_lv_nmos w=15u l=1u ng=2 $ cascode, 1.5 units: splits the room under vr between it (ss_hot) and xmnr (ff_hot)
 xmnr xr ngo vss vss sg13_lv_nmos w=20u l=2u ng=2 $ 10 uA sink
 
 * vcm filter
