@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup quiescent
 
-.PHONY: all sizing results test pytest signoff oprecord clean
+.PHONY: all sizing results test pytest signoff oprecord crossings clean
 
 all: sizing results
 
@@ -33,6 +33,10 @@ signoff:
 # operating point of every transistor at the five corners, written to doc/
 oprecord:
 	$(PYTHON) design/oprecord.py
+
+# every bench at the crossings of process, supply, temperature and passives
+crossings:
+	$(PYTHON) design/crossings.py
 
 clean:
 	rm -rf build
