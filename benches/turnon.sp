@@ -1,0 +1,20 @@
+tisal turnon: differential output amplitude after a 100 ns supply ramp
+.include circuits/tisal.sp
+.include benches/parts.sp
+
+vsup vdd 0 pwl(0 0 100n {vdd})
+xdut inp inn outp outn vdd 0 tisal
+xload outp outn 0 next_stage
+iin inn inp dc 0 sin(0 0.1m 1meg)
+rsrc inp inn 400
+
+.options method=gear reltol=1e-4
+.control
+save outp outn
+tran 10n 20u 0 10n uic
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata turnon.dat vout
+.endc
+.end

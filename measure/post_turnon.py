@@ -1,0 +1,31 @@
+"""Turn-on time of the TIA after a supply ramp: python3 -m measure.post_turnon."""
+
+from pathlib import Path
+
+import numpy as np
+
+from .settle import settling_time
+from .table import column, print_figures, read_columns, run_post
+
+TONE_HZ = 1e6
+TONE_AMPS = 0.1e-3
+RAMP_END_S = 100e-9
+TOLERANCE_DB = 0.5
+# a quarter of the 0.2 V peak that 66 dBOhm gives
+FLOOR_V = 0.05
+
+
+def figures(path):
+    data = read_columns(path)
+    time = np.array(column(data, "time", path))
+    vout = np.array(column(data, "vout", path))
+    turnon, final = settling_time(time, vout, TONE_HZ, RAMP_END_S, TOLERANCE_DB, FLOOR_V)
+    return {"turnon_us": (turnon * 1e6, 2), "zt_dbohm": (20 * np.log10(final / TONE_AMPS), 2)}
+
+
+def main(folder):
+    print_figures(figures(Path(folder) / "turnon.dat"))
+
+
+if __name__ == "__main__":
+    run_post(main, "post_turnon")
