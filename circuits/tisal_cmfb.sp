@@ -9,15 +9,15 @@ xcsn cms outn cap_cmim w=11.5u l=11.5u
 * bias from ib
 xmb ib ib vss vss sg13_lv_nmos w=9.2u l=1u ng=1 $ gm/id 10
 xmbm pb ib vss vss sg13_lv_nmos w=9.2u l=1u ng=1
-xmpb pb pb vdd vdd sg13_lv_pmos w=110u l=1u ng=5 $ tail reference, 50 ua
+xmpb pb pb vdd vdd sg13_lv_pmos w=220u l=1u ng=10 $ tail reference, 50 ua
 
 * pmos pair with nmos mirror
-xmt tail pb vdd vdd sg13_lv_pmos w=176u l=1u ng=8 $ 80 ua, gm/id 15 for 0.12 v headroom
-xm1 d1 cms tail tail sg13_lv_pmos w=45.6u l=0.5u ng=4 $ gm/id 15, low vsg
-xm2 cmo vcm tail tail sg13_lv_pmos w=45.6u l=0.5u ng=4
+xmt tail pb vdd vdd sg13_lv_pmos w=352u l=1u ng=16 $ 80 ua at the stage 1 tail density, vdsat 0.1 v when cold
+xm1 d1 cms tail tail sg13_lv_pmos w=120u l=0.3u ng=24 $ input pair fingers at half its density, vsg 25 to 35 mv below the vcm replica
+xm2 cmo vcm tail tail sg13_lv_pmos w=120u l=0.3u ng=24
 xm3 d1 d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1 $ gm/id 6, vgs near cmo
 xm4 cmo d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1
 
 * dominant pole of the common-mode loop
-xcc cmo vdd cap_cmim w=25.82u l=25.82u $ 1 pf, crossover above the stage 2 loop
+xcc cmo vdd cap_cmim w=21.6u l=21.6u $ 0.7 pf, crossover ten times above the stage 2 loop
 .ends tisal_cmfb

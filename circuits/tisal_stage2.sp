@@ -27,14 +27,23 @@ xrb2n o2n cms vss rppd w=0.5u l=116u b=0
 * cms and cma are joined outside the core, where the loop bench breaks them
 * cma high pulls vb2 high and the pmos current down; vb2 integrates on ccm and
 * both cz, so this node carries the dominant pole of the common-mode loop
-xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=50 $ 50 uA, 2 um fingers
-xmct ct ib vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 1 uA tail
-xmca da cma ct vss sg13_lv_nmos w=8u l=2u ng=2
-xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=2u ng=2
-xmpa da da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1 $ vsg near m7
-xmpb vb2 da vdd vdd sg13_lv_pmos w=0.45u l=2u ng=1
+xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=100 $ 50 uA, 1 um fingers as in xmct
+xmct ct ib vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 0.5 uA tail, crossover 1.2 to 2.3 MHz
+xmca da cma ct vss sg13_lv_nmos w=8u l=4u ng=2 $ long for offset, still weak inversion
+xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=4u ng=2
+xmpa da da vdd vdd sg13_lv_pmos w=0.54u l=6u ng=1 $ vsg near m7; longer brings its pole down to the crossover
+xmpb vb2 da vdd vdd sg13_lv_pmos w=0.54u l=6u ng=1
 xccm1 vb2 vdd cap_cmim w=51.64u l=51.64u $ 2 x 4 pF, keeps this loop below the output one
 xccm2 vb2 vdd cap_cmim w=51.64u l=51.64u
+
+* start-up
+* ccm holds vb2 at vdd while the supply ramps, which leaves the pmos loads off
+* and o2 at 0 V. While the o2 common mode is low, st is pulled up and xmsp
+* pulls vb2 down far faster than the integrator can. xmsd lets go 70 to 130 mV
+* below vq and holds st within 20 mV of vss in operation.
+xmsu st vss vdd vdd sg13_lv_pmos w=0.15u l=30u $ 0.1 to 0.35 uA pull-up
+xmsd st cms vss vss sg13_lv_nmos w=1u l=0.13u $ stage 3 replica length, tracks vq
+xmsp vb2 st vss vss sg13_lv_nmos w=0.5u l=2u $ 19 to 56 uA when on, leaks 5 nA at ff_hot
 
 * differential load
 * 1.5 kohm across the outputs flattens the stage to about 200 MHz, trading
