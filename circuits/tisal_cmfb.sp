@@ -19,5 +19,5 @@ xm3 d1 d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1 $ gm/id 6, vgs near cmo
 xm4 cmo d1 vss vss sg13_lv_nmos w=4.4u l=2u ng=1
 
 * dominant pole of the common-mode loop
-xcc cmo vdd cap_cmim w=21.6u l=21.6u $ 0.7 pf, crossover ten times above the stage 2 loop
+xcc cmo vdd cap_cmim w=16.33u l=16.33u $ 0.4 pf, crossover ten times above the stage 2 loop
 .ends tisal_cmfb

@@ -27,14 +27,16 @@ xrb2n o2n cms vss rppd w=0.5u l=116u b=0
 * cms and cma are joined outside the core, where the loop bench breaks them
 * cma high pulls vb2 high and the pmos current down; vb2 integrates on ccm and
 * both cz, so this node carries the dominant pole of the common-mode loop
-xmnb ib ib vss vss sg13_lv_nmos w=100u l=2u ng=100 $ 50 uA, 1 um fingers as in xmct
-xmct ct ib vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 0.5 uA tail, crossover 1.2 to 2.3 MHz
-xmca da cma ct vss sg13_lv_nmos w=8u l=4u ng=2 $ long for offset, still weak inversion
-xmcb vb2 vq ct vss sg13_lv_nmos w=8u l=4u ng=2
-xmpa da da vdd vdd sg13_lv_pmos w=0.54u l=6u ng=1 $ vsg near m7; longer brings its pole down to the crossover
-xmpb vb2 da vdd vdd sg13_lv_pmos w=0.54u l=6u ng=1
-xccm1 vb2 vdd cap_cmim w=51.64u l=51.64u $ 2 x 4 pF, keeps this loop below the output one
+xmnb ib ib vss vss sg13_lv_nmos w=99u l=2u ng=33 $ 50 uA, 3 um fingers as in xmct
+xmct ct ib vss vss sg13_lv_nmos w=3u l=2u ng=1 $ 1.5 uA tail, crossover 2.5 to 4.8 MHz on ccm
+xmca da cma ct vss sg13_lv_nmos w=12u l=2u ng=3 $ weak inversion, low vgs for the tail at ff_hot
+xmcb vb2 vq ct vss sg13_lv_nmos w=12u l=2u ng=3
+xmpa da da vdd vdd sg13_lv_pmos w=0.54u l=2u ng=1 $ vsg near m7; a longer mirror brings its pole down to the crossover
+xmpb vb2 da vdd vdd sg13_lv_pmos w=0.54u l=2u ng=1
+* ccm against both cz sets how much supply ripple reaches the m7 and m8 gates
+xccm1 vb2 vdd cap_cmim w=51.64u l=51.64u $ 3 x 4 pF
 xccm2 vb2 vdd cap_cmim w=51.64u l=51.64u
+xccm3 vb2 vdd cap_cmim w=51.64u l=51.64u
 
 * start-up
 * ccm holds vb2 at vdd while the supply ramps, which leaves the pmos loads off
