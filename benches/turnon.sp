@@ -11,7 +11,7 @@ rsrc inp inn 400
 .options method=gear reltol=1e-4
 .control
 save outp outn
-tran 10n 20u 0 10n uic
+tran 20n 20u 0 20n uic
 let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
