@@ -12,14 +12,14 @@ The 8 pF gave a stage 2 crossover of 2.3 to 4.0 MHz, not the 1 MHz once expected
 
 ## Slowing the stage 2 loop
 
-Halving the amplifier tail to 0.5 uA moved the stage 2 loop to 1.2 to 2.3 MHz and met the separation, but it cost supply rejection at 1 MHz. The stage 2 loop is what keeps ripple off the M7 and M8 gates at 1 MHz, because vb2 is coupled to vdd by Ccm and to o1 by both Cz. The o2 common-mode ripple at 1 MHz rose from -1.3 dB to +4.0 dB of the supply ripple at ss_hot, and psrr_1m fell to 40.7 dB on the worst of 20 samples. A longer amplifier mirror (0.54 um / 6 um, for offset) added a pole near the crossover and left 48 deg at ff_cold. Both were dropped.
+Halving the amplifier tail to 0.5 uA moved the stage 2 loop to 1.2 to 2.3 MHz and met the separation, but it cost supply rejection at 1 MHz. The stage 2 loop is what keeps ripple off the M7 and M8 gates at 1 MHz, because vb2 is coupled to vdd by Ccm and to o1 by both Cz. The o2 common-mode ripple at 1 MHz rose from -1.3 dB to +4.0 dB of the supply ripple at ss_hot, and psrr_1m fell to 40.7 dB on the worst of 20 samples. A larger amplifier mirror (0.9 um / 10 um, for offset) added a pole near the crossover and left 48 deg at ff_cold. Both were dropped.
 
 ## Fix
 
 The stage 2 loop keeps its speed, and the output loop was lifted instead:
 
 - The cmo capacitor was lowered from 1 pF to 0.4 pF. The output loop gain has a shelf between 10 and 20 MHz, where the feedback network loads the outputs resistively. With 0.4 pF the shelf stays 2.4 dB above unity at ss_cold, the lowest corner, so the crossover lies above it.
-- Ccm was raised from 8 pF to 12 pF (three 4 pF plates) and the amplifier tail from 1 uA to 1.5 uA, which keeps the crossover and halves the ripple on the M7 and M8 gates. The o2 common-mode ripple at 1 MHz is now -6.3 dB of the supply ripple at ss_hot.
+- Ccm was raised from 8 pF to 12 pF (three 4 pF plates) and the amplifier tail from 1 uA to 1.5 uA. The crossover stays near where it was, and the o2 common-mode ripple at 1 MHz falls from -1.3 dB to -6.3 dB of the supply ripple at ss_hot.
 - The amplifier pair grew from 8 um / 2 um to 12 um / 2 um, so that its lower gate-source voltage leaves the tail 37 mV above saturation at ff_hot with 1.5 uA. The mirror is 0.54 um / 2 um, which puts its source-gate voltage within 12 mV of M7's at tt and brings the nominal o2 common-mode error from -1.1 to -1.4 mV down to -0.57 to +0.18 mV.
 
 Results from `signoff sim signoff/tisal.toml loop_s2cm --corner CORNER` and `loop_cm`, schematic:

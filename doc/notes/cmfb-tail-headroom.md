@@ -16,7 +16,7 @@ x4.xmt was in triode at every corner. Its drain-source voltage against its satur
 
 ## Cause
 
-The pair (45.6 um / 0.5 um a side, 40 uA) ran at 2.2 times the input pair's current per square, and at a different length, so its source-gate voltage was 18 to 50 mV above that of the vcm replica. The tail itself (176 um / 1 um, 80 uA) ran at 0.45 uA/um, with a saturation voltage 12 to 23 mV above that of the stage 1 tail.
+The pair (45.6 um / 0.5 um a side, 40 uA) ran at 2.2 times the input pair's current per square, and at a different length, so its source-gate voltage was 18 to 50 mV above that of the vcm replica. The tail itself (176 um / 1 um, 80 uA) ran at 0.45 uA/um, with a saturation voltage 11 to 23 mV above that of the stage 1 tail.
 
 ## Fix
 
