@@ -12,7 +12,7 @@ The 8 pF gave a stage 2 crossover of 2.3 to 4.0 MHz, not the 1 MHz once expected
 
 ## Slowing the stage 2 loop
 
-Halving the amplifier tail to 0.5 uA moved the stage 2 loop to 1.2 to 2.3 MHz and met the separation, but it cost supply rejection at 1 MHz. The stage 2 loop is what keeps ripple off the M7 and M8 gates at 1 MHz, because vb2 is coupled to vdd by Ccm and to o1 by both Cz. The o2 common-mode ripple at 1 MHz rose from -1.3 dB to +4.0 dB of the supply ripple at ss_hot, and psrr_1m fell to 40.7 dB on the worst of 20 samples. A larger amplifier mirror (0.9 um / 10 um, for offset) added a pole near the crossover and left 48 deg at ff_cold. Both were dropped.
+Halving the amplifier tail to 0.5 uA moved the stage 2 loop to 1.2 to 2.3 MHz and met the separation, but it cost supply rejection at 1 MHz. The stage 2 loop is what keeps ripple off the M7 and M8 gates at 1 MHz, because vb2 is coupled to vdd by Ccm and to o1 by both Cz. The o2 common-mode ripple at 1 MHz rose from -1.3 dB to +4.0 dB of the supply ripple at ss_hot, and psrr_1m fell to 40.7 dB on the worst of 20 samples. Note that a device added to the netlist changes the draws of the devices after it, so a single sample cannot be compared across versions, only the nominal ripple and the worst of a set. A larger amplifier mirror (0.9 um / 10 um, for offset) added a pole near the crossover and left 48 deg at ff_cold. Both were dropped.
 
 ## Fix
 

@@ -14,7 +14,7 @@ Ccm ties vb2 to vdd, so vb2 rises with the supply and the PMOS loads of stage 2 
 
 A start-up branch in stage 2 pulls vb2 down while the o2 common mode is low. A weak PMOS (0.15 um / 30 um, gate on vss) pulls st up with 0.1 to 0.35 uA, and an NMOS of the stage 3 replica length with its gate on cms pulls st down once o2 nears vq. While st is high, xmsp sinks 19 to 56 uA from vb2. From a DC sweep of the branch, st crosses half the supply with cms 69 to 127 mV below vq, and in operation st sits within 20 mV of vss, where xmsp leaks at most 6 nA into vb2 (ff_hot), about 0.2 mV of o2 common-mode offset.
 
-Two sizes were tried first. A 0.5 um / 10 um pull-up sourced 1.0 to 2.7 uA, more than the sense device could hold down, so st sat at 0.16 to 0.30 V and xmsp leaked up to 0.6 uA into vb2. A 150 fF capacitor from st to vdd kept st high during the ramp, but it slowed the second pull that follows when stage 1 comes up, and ss_hot took 2.6 us. Without it, st dips to about -0.3 V during the ramp from the pull-up's channel charge, clamped by the drain junction, which does no harm.
+Two earlier versions failed. A 0.5 um / 10 um pull-up sourced 1.0 to 2.7 uA, more than the sense device could hold down, so st sat at 0.16 to 0.30 V and xmsp leaked up to 0.6 uA into vb2. A 150 fF capacitor from st to vdd kept st high during the ramp, but it slowed the second pull that follows when stage 1 comes up, and ss_hot took 2.6 us. Without it, st dips to about -0.3 V during the ramp from the pull-up's channel charge, clamped by the drain junction, which does no harm.
 
 Results from `signoff sim signoff/tisal.toml turnon --corner CORNER`, schematic:
 
