@@ -12,9 +12,8 @@ CASES = Path(__file__).parent / "cases"
 TONE = 1e6
 START = 0.1e-6
 
-
-# The window sees a changing envelope weighted by the tone's own phase, which
-# moves a settling time by up to about a seventh of a period from these estimates.
+# the window sees a changing envelope weighted by the tone's own phase, which
+# moves a settling time by up to a seventh of a period from these estimates
 SLACK = 0.15e-6
 
 
