@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup quiescent
+BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon
 
 .PHONY: all sizing results test pytest signoff oprecord crossings clean
 

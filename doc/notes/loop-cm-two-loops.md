@@ -11,3 +11,5 @@ Stage 2 holds its output common mode at vq with a loop of its own that crossed o
 ## Fix
 
 The loops were separated by a factor of about five. The cmo capacitor was lowered to 1 pF, which lifts the output loop, and the stage 2 integrator capacitor was raised from 2 pF to 8 pF, which lowers the stage 2 loop to about 1 MHz. The output loop now crosses over between 4 and 38 MHz with 66 to 98 degrees of phase margin at the five corners.
+
+The capacitors and crossovers above were changed again when the stage 2 loop got a bench of its own; the note Separation of the two common-mode loops gives the values that stand.
