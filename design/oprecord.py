@@ -21,6 +21,9 @@ EXEMPT = {
     "xdut.xopen.xbias.xms1": "start-up pull-up, a long weak device in triode by design",
     "xdut.xopen.xbias.xms2": "start-up sense, in triode while the bias runs",
     "xdut.xopen.xbias.xms3": "start-up kick, off while the bias runs",
+    "xdut.xopen.xcore.x2.xmsd": "stage 2 start-up sense, in triode holding the vb2 pull-down off while running",
+    "xdut.xopen.xcore.x2.xmsu": "stage 2 start-up pull-up, a long weak device",
+    "xdut.xopen.xcore.x2.xmsp": "stage 2 start-up pull-down on vb2, off while running",
 }
 
 
