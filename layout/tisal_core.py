@@ -1,0 +1,721 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build")
+GRID = 0.005
+
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+NWELL = (31, 0)
+NBURIED = (32, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+METAL3_TEXT = (30, 25)
+
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+WIRE_LOADS = {"cparasitic"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+# metal widths of the nets that carry the supply and output currents
+WIDE = {"vdd": 3.0, "vss": 3.0, "outp": 2.0, "outn": 2.0, "vsop": 2.0, "vson": 2.0}
+LEFT_PINS = {"inp", "inn"}
+RIGHT_PINS = {"outp", "outn", "vsop", "vson"}
+
+# largest part of a split device, and finger height above which taps go beside each part
+PART_WIDTH = 28.0
+TALL_FINGER = 15.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def um(text):
+    return round(number(text) * 1e6, 4)
+
+
+def micron(value):
+    return f"{round(value, 4):g}u"
+
+
+# netlist
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: list
+    params: dict
+
+    @property
+    def kind(self):
+        return {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "res", "cap_cmim": "cap"}[self.model]
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        lines = []
+        for raw in open(path):
+            raw = raw.split("$")[0].rstrip()
+            if not raw or raw.lstrip().startswith("*"):
+                continue
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
+        current = None
+        for line in lines:
+            tokens = line.split()
+            head = tokens[0].lower()
+            if head == ".subckt":
+                current = tokens[1]
+                subcircuits[current] = (tokens[2:], [])
+            elif head == ".ends":
+                current = None
+            elif current and head.startswith("x"):
+                subcircuits[current][1].append(tokens)
+    return subcircuits
+
+
+def flatten(subcircuits, top):
+    devices = []
+
+    def walk(cell, prefix, mapping):
+        ports, instances = subcircuits[cell]
+        for tokens in instances:
+            positional = [t for t in tokens if "=" not in t]
+            params = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+            name, model, nodes = positional[0].lower(), positional[-1], positional[1:-1]
+            nets = [mapping.get(n, prefix + n) for n in nodes]
+            if model in subcircuits:
+                inner = dict(zip(subcircuits[model][0], nets))
+                walk(model, prefix + name + ".", inner)
+            elif model in WIRE_LOADS:
+                continue
+            elif model in KIT_DEVICES:
+                if "m" in params and number(params["m"]) != 1:
+                    raise SystemExit(f"{prefix}{name}: m is not drawn")
+                devices.append(Device(prefix + name, model, nets, params))
+            else:
+                raise SystemExit(f"{prefix}{name}: unknown model {model}")
+
+    ports = subcircuits[top][0]
+    walk(top, "", {p: p for p in ports})
+    return ports, devices
+
+
+# geometry helpers
+
+def rect(layer, x0, y0, x1, y1):
+    return gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1])
+
+
+def square(layer, x, y, size=0.19):
+    half = size / 2
+    return rect(layer, x - half, y - half, x + half, y + half)
+
+
+def via_rows(low, high, pitch=2.0):
+    span = high - low
+    if span < 0.6:
+        return [snap((low + high) / 2)]
+    count = int((span - 0.5) // pitch) + 1
+    if count == 1:
+        return [snap((low + high) / 2)]
+    step = (span - 0.5) / (count - 1)
+    return [snap(low + 0.25 + i * step) for i in range(count)]
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    return sorted(set(found))
+
+
+# pcells
+
+class PCells:
+    def __init__(self):
+        self.requests = {}
+        self.cells = None
+
+    def name(self, kind, **params):
+        key = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
+        key = key.replace(".", "p")
+        self.requests[key] = (kind, params)
+        return key
+
+    def build(self, folder):
+        os.makedirs(folder, exist_ok=True)
+        spec = os.path.join(folder, "pcells.json")
+        gds = os.path.join(folder, "pcells.gds")
+        with open(spec, "w") as handle:
+            json.dump([[k, kind, p] for k, (kind, p) in sorted(self.requests.items())], handle)
+        env = dict(os.environ)
+        pdk = env.setdefault("PDK_ROOT", "/opt/pdk")
+        env["KLAYOUT_PATH"] = os.path.join(pdk, "ihp-sg13g2/libs.tech/klayout")
+        script = os.path.join(ROOT, "layout", "pcells.py")
+        subprocess.run(["klayout", "-zz", "-rd", f"spec_file={spec}", "-rd", f"gds_file={gds}", "-r", script],
+                       check=True, env=env, stdout=subprocess.DEVNULL)
+        library = gdstk.read_gds(gds)
+        self.cells = {}
+        for cell in library.cells:
+            # kit labels inside the pcells would name nets of their own
+            cell.remove(*cell.labels)
+            self.cells[cell.name] = cell
+        return self.cells
+
+
+# units: one pcell with its straps, contacts and taps, in local coordinates
+
+@dataclass
+class Unit:
+    name: str
+    kind: str
+    bbox: tuple
+    shapes: list = field(default_factory=list)
+    references: list = field(default_factory=list)
+    straps: list = field(default_factory=list)
+    well: str = None
+    nwell: tuple = None
+
+
+@dataclass
+class Part:
+    device: Device
+    index: int
+    fingers: int
+    nets: dict
+    dummy: bool = False
+
+
+def finger_split(fingers, parts):
+    parts = max(1, min(parts, fingers))
+    base, extra = divmod(fingers, parts)
+    return [base + (1 if i < extra else 0) for i in range(parts)]
+
+
+def mos_geometry(device):
+    width, length = um(device.params["w"]), um(device.params["l"])
+    fingers = int(number(device.params.get("ng", "1")))
+    return width / fingers, length, fingers
+
+
+def mos_pcell_name(pcells, kind, finger, length, fingers):
+    return pcells.name(kind, w=micron(finger * fingers), l=micron(length), ng=str(fingers))
+
+
+def mos_span(length, fingers):
+    return snap(fingers * (length + 0.38) + 0.3)
+
+
+def mos_unit(pcells, part):
+    device = part.device
+    finger, length, _ = mos_geometry(device)
+    span = mos_span(length, part.fingers)
+    key = mos_pcell_name(pcells, device.kind, finger, length, part.fingers)
+    tap_kind = "ntap1" if device.kind == "pmos" else "ptap1"
+    tap_key = pcells.name(tap_kind, w=micron(span + 1.4), l="1u")
+    if pcells.cells is None:
+        return None
+    cell = pcells.cells[key]
+    activ = max(boxes(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    height = activ[3] - activ[1]
+    if abs(activ[2] - activ[0] - span) > 0.001 or activ[0] != 0:
+        raise SystemExit(f"{key}: active area {activ} differs from the expected {span} um")
+    strips = sorted({round((b[0] + b[2]) / 2, 3) for b in boxes(cell, METAL1)
+                     if b[1] >= -0.01 and b[3] <= height + 0.01})
+    gates = sorted({round((b[0] + b[2]) / 2, 3) for b in boxes(cell, POLY) if b[1] < 0 and b[3] > height})
+    if len(strips) != part.fingers + 1 or len(gates) != part.fingers:
+        raise SystemExit(f"{key}: {len(strips)} strips and {len(gates)} gates for {part.fingers} fingers")
+    nets = part.nets
+    label = f"{device.name}.dummy" if part.dummy else f"{device.name}.{part.index}"
+    unit = Unit(label, device.kind, (-1.0, -0.7, span + 1.0, height + 1.9))
+    unit.references.append((cell, 0, 0))
+
+    # sources and drains alternate from the left, each strip strapped down on metal2
+    for index, x in enumerate(strips):
+        net = nets["s"] if index % 2 == 0 else nets["d"]
+        unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, height))
+        for y in via_rows(0, height):
+            unit.shapes.append(square(VIA1, x, y))
+        unit.straps.append((x, height, net))
+
+    # gate bar under the fingers, gate strap beside the last strip
+    gate_x = snap(span + 0.5)
+    left = snap(gates[0] - 0.15)
+    unit.shapes.append(rect(POLY, left, -0.54, gate_x + 0.2, -0.18))
+    unit.shapes.append(rect(METAL1, left, -0.54, gate_x + 0.2, -0.24))
+    for x in gates + [gate_x]:
+        unit.shapes.append(square(CONT, x, -0.36, 0.16))
+    unit.shapes.append(square(VIA1, gate_x, -0.39))
+    unit.straps.append((gate_x, -0.24, nets["g"]))
+
+    # bulk tie along the top, strapped down the left side
+    unit.references.append((pcells.cells[tap_key], -0.7, height + 0.6))
+    unit.shapes.append(rect(METAL1, -0.62, height + 0.68, -0.18, height + 1.52))
+    unit.shapes.append(square(VIA1, -0.4, height + 1.1))
+    unit.straps.append((-0.4, height + 1.245, nets["b"]))
+    unit.family = "n"
+    if device.kind == "pmos":
+        unit.well = nets["b"]
+        unit.nwell = unit.bbox
+        unit.family = "p:" + nets["b"]
+    unit.finger = finger
+    return unit
+
+
+def side_tap(pcells, kind, net, height):
+    tap_kind = "ntap1" if kind == "pmos" else "ptap1"
+    key = pcells.name(tap_kind, w="1u", l=micron(height + 1.6))
+    if pcells.cells is None:
+        return None
+    unit = Unit(f"tap.{net}", "tap", (-0.3, -0.7, 1.3, height + 1.9))
+    unit.references.append((pcells.cells[key], 0, 0))
+    unit.shapes.append(square(VIA1, 0.5, 0.35))
+    unit.straps.append((0.5, 0.495, net))
+    unit.family = "n"
+    if kind == "pmos":
+        unit.well = net
+        unit.nwell = unit.bbox
+        unit.family = "p:" + net
+    return unit
+
+
+def resistor_unit(pcells, device, nets):
+    width, length = um(device.params["w"]), um(device.params["l"])
+    key = pcells.name("rppd", w=micron(width), l=micron(length), b="0")
+    if pcells.cells is None:
+        return None
+    cell = pcells.cells[key]
+    pads = sorted(boxes(cell, METAL1), key=lambda b: b[1])
+    bottom, top = pads[0], pads[-1]
+    unit = Unit(device.name, "res", (-0.25, bottom[1] - 0.18, width + 0.75, top[3] + 0.18))
+    unit.family = "r"
+    unit.references.append((cell, 0, 0))
+    low_y = snap((bottom[1] + bottom[3]) / 2)
+    unit.shapes.append(square(VIA1, width / 2, low_y))
+    unit.straps.append((snap(width / 2), low_y + 0.145, nets[0]))
+
+    # the far end comes back down a lane beside the body
+    high_y = snap((top[1] + top[3]) / 2)
+    unit.shapes.append(rect(METAL1, width - 0.1, top[1], width + 0.645, top[3]))
+    unit.shapes.append(square(VIA1, width + 0.5, high_y))
+    unit.straps.append((snap(width + 0.5), high_y + 0.145, nets[1]))
+    return unit
+
+
+def stack(shapes, x, y):
+    for via, metal in [(VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)]:
+        shapes.append(square(via, x, y))
+        shapes.append(square(metal, x, y, 0.39))
+
+
+def capacitor_unit(pcells, device):
+    width, length = um(device.params["w"]), um(device.params["l"])
+    key = pcells.name("cmim", w=micron(width), l=micron(length))
+    if pcells.cells is None:
+        return None
+    unit = Unit(device.name, "cap", (-0.6, -4.2, width + 0.6, length + 0.6))
+    unit.family = "c"
+    unit.references.append((pcells.cells[key], 0, 0))
+
+    # bottom plate on metal5, tab at the lower left
+    unit.shapes.append(rect(METAL5, -0.6, -2.0, 1.0, -0.6))
+    stack(unit.shapes, 0.2, -1.5)
+    unit.straps.append((0.2, -1.305, device.nodes[1]))
+
+    # top plate on topmetal1, down to a metal5 island below the bottom plate
+    unit.shapes.append(rect(TOPMETAL1, width - 2.2, -4.2, width - 0.4, 2.0))
+    unit.shapes.append(rect(METAL5, width - 1.8, -3.9, width - 0.8, -1.8))
+    unit.shapes.append(square(TOPVIA1, width - 1.3, -2.4, 0.42))
+    stack(unit.shapes, width - 1.3, -3.4)
+    unit.straps.append((snap(width - 1.3), -3.205, device.nodes[0]))
+    return unit
+
+
+# parts and floorplan items
+
+class Parts:
+    def __init__(self, devices, split):
+        self.devices = {d.name: d for d in devices}
+        self.parts = {}
+        self.used = set()
+        for device in devices:
+            if device.kind in ("nmos", "pmos"):
+                finger, length, fingers = mos_geometry(device)
+                count = split.get(device.name) or math.ceil(mos_span(length, fingers) / PART_WIDTH)
+                nets = dict(zip("dgsb", device.nodes))
+                self.parts[device.name] = [Part(device, i, n, nets)
+                                           for i, n in enumerate(finger_split(fingers, count))]
+            else:
+                self.parts[device.name] = [Part(device, 0, 1, device.nodes)]
+
+    def take(self, item):
+        """floorplan item -> list of parts; names that the netlist lacks give nothing"""
+        if item.startswith("dummy:"):
+            _, name, *rest = item.split(":")
+            device = self.devices.get(name)
+            if device is None:
+                return []
+            if device.kind in ("nmos", "pmos"):
+                fingers = int(rest[0]) if rest else 2
+                rail = device.nodes[3]
+                return [Part(device, 0, fingers, dict.fromkeys("dgsb", rail), dummy=True)]
+            return [Part(device, 0, 1, ["vss", "vss"], dummy=True)]
+        match = re.fullmatch(r"([\w.]+)(?:\[(\d+)(?::(\d+))?\])?", item)
+        name, first, last = match.groups()
+        parts = self.parts.get(name, [])
+        if first is not None:
+            first = int(first)
+            last = int(last) if last is not None else first + 1
+            parts = parts[first:last]
+        parts = [p for p in parts if (name, p.index) not in self.used]
+        self.used.update((name, p.index) for p in parts)
+        return parts
+
+    def leftovers(self):
+        return [p for name, parts in self.parts.items() for p in parts if (name, p.index) not in self.used]
+
+
+def build_unit(pcells, part):
+    kind = part.device.kind
+    if kind in ("nmos", "pmos"):
+        return mos_unit(pcells, part)
+    if kind == "res":
+        return resistor_unit(pcells, part.device, part.nets)
+    return capacitor_unit(pcells, part.device)
+
+
+def row_units(pcells, parts, items):
+    """units of one row; a tall-fingered part gets a bulk tap on each side"""
+    units = []
+    for item in items:
+        if item in ("tap<", "tap>"):
+            units.append(item)
+            continue
+        for part in parts.take(item):
+            unit = build_unit(pcells, part)
+            if part.device.kind in ("nmos", "pmos") and mos_geometry(part.device)[0] > TALL_FINGER:
+                units.extend(["tap>", (unit, part), "tap<"])
+            else:
+                units.append((unit, part))
+
+    # a tap takes its bulk from the transistor it points at, and its height from the tallest beside it
+    resolved = []
+    for index, entry in enumerate(units):
+        if entry not in ("tap<", "tap>"):
+            resolved.append(entry[0])
+            continue
+        step = -1 if entry == "tap<" else 1
+        source = index + step
+        while 0 <= source < len(units) and units[source] in ("tap<", "tap>"):
+            source += step
+        if not 0 <= source < len(units) or units[source][1].device.kind not in ("nmos", "pmos"):
+            continue
+        part = units[source][1]
+        beside = [units[i][1] for i in (index - 1, index + 1)
+                  if 0 <= i < len(units) and units[i] not in ("tap<", "tap>")
+                  and units[i][1].device.kind == part.device.kind]
+        height = max(mos_geometry(p.device)[0] for p in beside + [part])
+        net = part.nets["b"]
+        previous = resolved[-1] if resolved else None
+        if previous is not None and previous.kind == "tap" and previous.straps[0][2] == net:
+            continue
+        resolved.append(side_tap(pcells, part.device.kind, net, height))
+    return resolved
+
+
+# assembly
+
+@dataclass
+class Placed:
+    unit: Unit
+    x: float
+    y: float
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.placed = []
+        self.rows = []
+        self.channels = []
+
+    def add_row(self, units, top):
+        units = [u for u in units if u is not None]
+        if not units:
+            return top
+        gaps = []
+        for left, right in zip(units, units[1:]):
+            if left.family != right.family:
+                gaps.append(4.0)
+            else:
+                gaps.append(3.0 if left.family == "c" else 0.4)
+        width = sum(u.bbox[2] - u.bbox[0] for u in units) + sum(gaps)
+        height = max(u.bbox[3] - u.bbox[1] for u in units)
+        x = snap(-width / 2)
+        bottom = snap(top - height)
+        row = []
+        # units hang from the top of the row, so the bulk ties of a row line up
+        for index, unit in enumerate(units):
+            placed = Placed(unit, snap(x - unit.bbox[0]), snap(top - unit.bbox[3]))
+            row.append(placed)
+            x += unit.bbox[2] - unit.bbox[0] + (gaps[index] if index < len(gaps) else 0)
+        self.placed.extend(row)
+        self.rows.append((row, bottom, top))
+        return self.add_channel(row, bottom)
+
+    def add_channel(self, row, top):
+        straps = []
+        for placed in row:
+            for x, y, net in placed.unit.straps:
+                straps.append((snap(placed.x + x), snap(placed.y + y), net))
+        order = []
+        for x, _, net in sorted(straps):
+            if net not in order:
+                order.append(net)
+        cursor = top - 0.8
+        tracks = {}
+        for net in order:
+            width = WIDE.get(net, 0.3)
+            xs = [x for x, _, n in straps if n == net]
+            tracks[net] = [snap(cursor - width), snap(cursor), min(xs) - 0.3, max(xs) + 0.3]
+            cursor -= width + 0.4
+        self.channels.append({"straps": straps, "tracks": tracks})
+        return snap(cursor - 0.4)
+
+    def nwells(self):
+        for row, _, _ in self.rows:
+            run = []
+            for placed in row + [None]:
+                family = placed.unit.family if placed else None
+                if run and family != run[0].unit.family:
+                    if run[0].unit.nwell:
+                        x0 = min(p.x + p.unit.nwell[0] for p in run)
+                        x1 = max(p.x + p.unit.nwell[2] for p in run)
+                        y0 = min(p.y + p.unit.nwell[1] for p in run)
+                        y1 = max(p.y + p.unit.nwell[3] for p in run)
+                        self.cell.add(rect(NWELL, x0, y0, x1, y1))
+                        # the buried layer of the ntap strips is joined across the run (NBL.b)
+                        self.cell.add(rect(NBURIED, x0 + 0.06, y1 - 1.54, x1 - 0.06, y1 - 0.06))
+                    run = []
+                if placed:
+                    run.append(placed)
+
+    def trunks(self, ports):
+        xs = [p.x + p.unit.bbox[0] for p in self.placed] + [p.x + p.unit.bbox[2] for p in self.placed]
+        self.left, self.right = snap(min(xs) - 8.0), snap(max(xs) + 8.0)
+        reserved = []
+        where = {}
+        for index, channel in enumerate(self.channels):
+            for net in channel["tracks"]:
+                where.setdefault(net, []).append(index)
+        self.trunk_list = []
+
+        def span(net):
+            ys = [y for i in where[net] for y in self.channels[i]["tracks"][net][:2]]
+            return snap(min(ys) - 0.1), snap(max(ys) + 0.1)
+
+        # supply rails run down both edges
+        rails = [("vss", 1.5), ("vdd", 5.5)]
+        for net, inset in rails:
+            if net not in where:
+                continue
+            y0, y1 = span(net)
+            for x in (self.left + inset, self.right - inset):
+                width = WIDE[net]
+                self.trunk_list.append((net, x, width, y0, y1))
+                reserved.append((x - width / 2, x + width / 2, y0, y1))
+        for net in sorted(where):
+            if net in dict(rails) or len(where[net]) < 2:
+                continue
+            y0, y1 = span(net)
+            width = max(0.4, WIDE.get(net, 0.4))
+            xs = sorted(x for i in where[net] for x, _, n in self.channels[i]["straps"] if n == net)
+            preferred = xs[len(xs) // 2]
+            for step in range(400):
+                offset = (step + 1) // 2 * (1 if step % 2 else -1) * 0.8
+                x = snap(preferred + offset)
+                if x - width / 2 < self.left + 9 or x + width / 2 > self.right - 9:
+                    continue
+                if all(x + width / 2 + 0.4 <= r[0] or x - width / 2 - 0.4 >= r[1] or y1 + 0.4 <= r[2] or y0 - 0.4 >= r[3]
+                       for r in reserved):
+                    break
+            else:
+                raise SystemExit(f"no room for the trunk of {net}")
+            reserved.append((x - width / 2, x + width / 2, y0, y1))
+            self.trunk_list.append((net, x, width, y0, y1))
+
+        for net, x, width, y0, y1 in self.trunk_list:
+            self.cell.add(rect(METAL4, x - width / 2, y0, x + width / 2, y1))
+            for index in where[net]:
+                track = self.channels[index]["tracks"][net]
+                track[2] = min(track[2], x - width / 2 - 0.3)
+                track[3] = max(track[3], x + width / 2 + 0.3)
+                self.via_array(VIA3, x - width / 2, track[0], x + width / 2, track[1])
+
+        # port tracks reach the edge of the cell, where their labels sit
+        self.labels = []
+        for port in ports:
+            if port not in where:
+                continue
+            track = self.channels[where[port][0]]["tracks"][port]
+            if port in RIGHT_PINS:
+                track[3] = self.right
+                at = (self.right - 0.3, (track[0] + track[1]) / 2)
+            else:
+                track[2] = self.left
+                at = (self.left + 0.3, (track[0] + track[1]) / 2)
+            self.labels.append((port, at))
+
+    def via_array(self, layer, x0, y0, x1, y1, pitch=0.48):
+        nx = max(1, int((x1 - x0 - 0.29) // pitch) + 1)
+        ny = max(1, int((y1 - y0 - 0.29) // pitch) + 1)
+        cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.cell.add(square(layer, cx + (i - (nx - 1) / 2) * pitch, cy + (j - (ny - 1) / 2) * pitch))
+
+    def draw(self):
+        for placed in self.placed:
+            unit = placed.unit
+            for shape in unit.shapes:
+                self.cell.add(shape.copy().translate(placed.x, placed.y))
+            for cell, x, y in unit.references:
+                self.cell.add(gdstk.Reference(cell, (snap(placed.x + x), snap(placed.y + y))))
+        for channel in self.channels:
+            for net, (y0, y1, x0, x1) in channel["tracks"].items():
+                self.cell.add(rect(METAL3, x0, y0, x1, y1))
+            for x, y, net in channel["straps"]:
+                y0, y1 = channel["tracks"][net][:2]
+                self.cell.add(rect(METAL2, x - 0.1, y0, x + 0.1, y))
+                for yv in via_rows(y0 - 0.1, y1 + 0.1, 0.45):
+                    self.cell.add(square(VIA2, x, yv))
+        self.nwells()
+        for text, (x, y) in self.labels:
+            self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+
+
+def assemble(name, ports, devices, floorplan, split):
+    pcells = PCells()
+    for attempt in range(2):
+        parts = Parts(devices, split)
+        rows = [row_units(pcells, parts, items) for items in floorplan]
+        leftover = parts.leftovers()
+        for kind in ("cap", "pmos", "nmos", "res"):
+            items = [f"{p.device.name}[{p.index}]" for p in leftover if p.device.kind == kind]
+            if items:
+                print(f"{name}: placed in a row of their own: {' '.join(items)}")
+                rows.append(row_units(pcells, parts, items))
+        if attempt == 0:
+            pcells.build(os.path.join(BUILD, "layout"))
+
+    layout = Layout(name)
+    top = 0.0
+    for units in rows:
+        top = layout.add_row(units, top)
+    layout.trunks(ports)
+    layout.draw()
+    library = gdstk.Library(name + "_lib", unit=1e-6, precision=1e-9)
+    library.add(layout.cell, *layout.cell.dependencies(True))
+    return library, layout
+
+
+# floorplan of the core: the p half on the left, the n half on the right, signal flowing down
+
+SPLIT = {
+    "x1.xmt": 16,
+    "x1.xm1a": 2, "x1.xm1b": 2, "x1.xm2a": 2, "x1.xm2b": 2,
+    "x1.xm3": 4, "x1.xm4": 4, "x2.xm5": 2, "x2.xm6": 2,
+    "x2.xmnb": 4,
+    "x3.xmnp": 4, "x3.xmnn": 4, "x3.xmr": 2,
+    "x3.xmpp": 2, "x3.xmpn": 2,
+    "x4.xm1": 2, "x4.xm2": 2,
+}
+
+CAPACITORS = ["x3.xcq", "x4.xcsp", "x2.xccm1", "x2.xcz7", "x1.xcc3",
+              "x1.xcc4", "x2.xcz8", "x2.xccm2", "x4.xcsn", "x4.xcc"]
+
+# cross-quad: ABBA over BAAB, each unit split in two halves
+PAIR_UPPER = ["x1.xmt[0:4]", "tap>", "dummy:x1.xm1a:4",
+              "x1.xm1a[0]", "x1.xm2a[0]", "x1.xm2b[0]", "x1.xm1b[0]",
+              "dummy:x1.xm1a:4", "tap<", "x1.xmt[4:8]"]
+PAIR_LOWER = ["x1.xmt[8:12]", "tap>", "dummy:x1.xm1a:4",
+              "x1.xm2a[1]", "x1.xm1a[1]", "x1.xm1b[1]", "x1.xm2b[1]",
+              "dummy:x1.xm1a:4", "tap<", "x1.xmt[12:16]"]
+
+# stage 1 loads and stage 2 transconductors, common centroid
+LOADS = ["x2.xmnb[0:2]", "x1.xmnb", "x1.xmnm",
+         "dummy:x1.xm3:2", "x2.xm5[0]", "x1.xm3[0]", "x1.xm4[0]", "x1.xm3[1]", "x1.xm4[1]", "x2.xm6[0]",
+         "x2.xm6[1]", "x1.xm4[2]", "x1.xm3[2]", "x1.xm4[3]", "x1.xm3[3]", "x2.xm5[1]", "dummy:x1.xm3:2",
+         "x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]"]
+
+RESISTORS = ["dummy:x4.xrsp", "x4.xrsp", "x2.xrb2p", "x1.xrb1p", "x3.xrs",
+             "dummy:x1.xrc3", "x1.xrc3", "x2.xrz7", "x1.xrd3", "x2.xrd5",
+             "x2.xr2",
+             "x2.xrd6", "x1.xrd4", "x2.xrz8", "x1.xrc4", "dummy:x1.xrc4",
+             "x3.xrq", "x1.xrb1n", "x2.xrb2n", "x4.xrsn", "dummy:x4.xrsn"]
+
+# stage 2 loads, crossed mirrors of stage 3 and the cmfb pair between the halves
+PMOS = ["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
+        "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p",
+        "x4.xmpb",
+        "dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]", "dummy:x4.xm1:2",
+        "x4.xmt",
+        "x3.xm13n", "dummy:x3.xmpn:2", "x3.xmpn[0]", "x3.xm11p", "x3.xmpn[1]", "dummy:x3.xmpn:2",
+        "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4"]
+
+# output nmos with a replica finger group inside each half, cmfb mirror between
+OUTPUT = ["x3.xmnp[0:2]", "x3.xmr[0]", "x3.xmnp[2:4]", "x3.xm9n", "x3.xmns",
+          "x4.xmb", "x4.xm3", "x4.xm4", "x4.xmbm",
+          "x3.xmnm", "x3.xm9p", "x3.xmnn[0:2]", "x3.xmr[1]", "x3.xmnn[2:4]"]
+
+FLOORPLAN = [CAPACITORS, PAIR_UPPER, PAIR_LOWER, LOADS, RESISTORS, PMOS, OUTPUT]
+
+
+def main():
+    circuits = os.path.join(ROOT, "circuits")
+    paths = [os.path.join(circuits, name) for name in sorted(os.listdir(circuits)) if name.endswith(".sp")]
+    ports, devices = flatten(read_subcircuits(paths), "tisal_core")
+    library, layout = assemble("tisal_core", ports, devices, FLOORPLAN, SPLIT)
+    folder = os.path.join(BUILD, "gds")
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "tisal_core.gds")
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = layout.cell.bounding_box()
+    print(f"{path}: {len(devices)} devices, {len(layout.placed)} units, "
+          f"{x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
