@@ -43,6 +43,9 @@ RIGHT_PINS = {"outp", "outn", "vsop", "vson"}
 PART_WIDTH = 28.0
 TALL_FINGER = 15.0
 
+# longest strip of a resistor meander
+SEGMENT = 20.0
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -311,26 +314,44 @@ def side_tap(pcells, kind, net, height):
     return unit
 
 
-def resistor_unit(pcells, device, nets):
+def resistor_unit(pcells, device, nets, dummy=False):
     width, length = um(device.params["w"]), um(device.params["l"])
-    key = pcells.name("rppd", w=micron(width), l=micron(length), b="0")
+    segments = max(1, math.ceil(length / SEGMENT - 1e-6))
+    if dummy:
+        length, segments = length / segments, 1
+    piece = snap(length / segments)
+    key = pcells.name("rppd", w=micron(width), l=micron(piece), b="0")
     if pcells.cells is None:
         return None
     cell = pcells.cells[key]
     pads = sorted(boxes(cell, METAL1), key=lambda b: b[1])
     bottom, top = pads[0], pads[-1]
-    unit = Unit(device.name, "res", (-0.25, bottom[1] - 0.18, width + 0.75, top[3] + 0.18))
+    pitch = snap(width + 1.0)
+    span = (segments - 1) * pitch + width
+    unit = Unit(device.name, "res", (-0.25, bottom[1] - 0.18, span + 0.75, top[3] + 0.18))
     unit.family = "r"
-    unit.references.append((cell, 0, 0))
+
+    # long resistors are drawn as a meander of equal strips joined on metal1
+    for index in range(segments):
+        unit.references.append((cell, index * pitch, 0))
+        if index + 1 < segments:
+            pad = top if index % 2 == 0 else bottom
+            unit.shapes.append(rect(METAL1, index * pitch + 0.02, pad[1], (index + 1) * pitch + width - 0.02, pad[3]))
     low_y = snap((bottom[1] + bottom[3]) / 2)
     unit.shapes.append(square(VIA1, width / 2, low_y))
     unit.straps.append((snap(width / 2), low_y + 0.145, nets[0]))
 
-    # the far end comes back down a lane beside the body
+    last = (segments - 1) * pitch
+    if segments % 2 == 0:
+        unit.shapes.append(square(VIA1, last + width / 2, low_y))
+        unit.straps.append((snap(last + width / 2), low_y + 0.145, nets[1]))
+        return unit
+
+    # the far end comes back down a lane beside the last strip
     high_y = snap((top[1] + top[3]) / 2)
-    unit.shapes.append(rect(METAL1, width - 0.1, top[1], width + 0.645, top[3]))
-    unit.shapes.append(square(VIA1, width + 0.5, high_y))
-    unit.straps.append((snap(width + 0.5), high_y + 0.145, nets[1]))
+    unit.shapes.append(rect(METAL1, last + width - 0.1, top[1], last + width + 0.645, top[3]))
+    unit.shapes.append(square(VIA1, last + width + 0.5, high_y))
+    unit.straps.append((snap(last + width + 0.5), high_y + 0.145, nets[1]))
     return unit
 
 
@@ -412,7 +433,7 @@ def build_unit(pcells, part):
     if kind in ("nmos", "pmos"):
         return mos_unit(pcells, part)
     if kind == "res":
-        return resistor_unit(pcells, part.device, part.nets)
+        return resistor_unit(pcells, part.device, part.nets, part.dummy)
     return capacitor_unit(pcells, part.device)
 
 
