@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac zin loop_dm loop_cm noise psrr im3 tran startup quiescent
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing results test pytest signoff clean
+.PHONY: all sizing results test pytest signoff layout layout-png clean
 
 all: sizing results
 
@@ -26,9 +28,16 @@ test: sizing pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# the drawn core, from the stage netlists
+layout:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
+
+layout-png: layout
+	$(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
 
 clean:
 	rm -rf build

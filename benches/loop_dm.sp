@@ -1,5 +1,7 @@
 tisal loop_dm: differential loop gain by double injection at the core inputs
 .include circuits/tisal.sp
+.include circuits/tisal_feedback.sp
+.include circuits/tisal_bias.sp
 .include benches/parts.sp
 
 vsup vdd 0 {vdd}
