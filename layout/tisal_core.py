@@ -265,13 +265,13 @@ def mos_unit(pcells, part):
     unit = Unit(label, device.kind, (-1.0, -0.7, span + 1.0, height + 1.9))
     unit.references.append((cell, 0, 0))
 
-    # sources and drains alternate from the left, each strip strapped down on metal2
+    # sources and drains alternate from the left; each strip leaves from its foot on metal2,
+    # so source and drain straps do not run side by side over the fingers
     for index, x in enumerate(strips):
         net = nets["s"] if index % 2 == 0 else nets["d"]
-        unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, height))
-        for y in via_rows(0, height):
-            unit.shapes.append(square(VIA1, x, y))
-        unit.straps.append((x, height, net))
+        unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.6)))
+        unit.shapes.append(square(VIA1, x, 0.25))
+        unit.straps.append((x, 0.395, net))
 
     # gate bar under the fingers, gate strap beside the last strip
     gate_x = snap(span + 0.5)
@@ -521,10 +521,11 @@ class Layout:
         for placed in row:
             for x, y, net in placed.unit.straps:
                 straps.append((snap(placed.x + x), snap(placed.y + y), net))
-        order = []
-        for x, _, net in sorted(straps):
-            if net not in order:
-                order.append(net)
+        # the nets with most straps take the tracks nearest the row
+        count = {}
+        for _, _, net in straps:
+            count[net] = count.get(net, 0) + 1
+        order = sorted(count, key=lambda net: (-count[net], net))
         cursor = top - 0.8
         tracks = {}
         for net in order:
