@@ -208,6 +208,7 @@ class Unit:
     shapes: list = field(default_factory=list)
     references: list = field(default_factory=list)
     straps: list = field(default_factory=list)
+    rises: list = field(default_factory=list)
     well: str = None
     nwell: tuple = None
 
@@ -265,13 +266,17 @@ def mos_unit(pcells, part):
     unit = Unit(label, device.kind, (-1.0, -0.7, span + 1.0, height + 1.9))
     unit.references.append((cell, 0, 0))
 
-    # sources and drains alternate from the left; each strip leaves from its foot on metal2,
-    # so source and drain straps do not run side by side over the fingers
+    # sources and drains alternate from the left; sources leave downwards and drains upwards,
+    # so their metal2 never runs side by side
     for index, x in enumerate(strips):
-        net = nets["s"] if index % 2 == 0 else nets["d"]
-        unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.6)))
-        unit.shapes.append(square(VIA1, x, 0.25))
-        unit.straps.append((x, 0.395, net))
+        if index % 2 == 0:
+            unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.6)))
+            unit.shapes.append(square(VIA1, x, 0.25))
+            unit.straps.append((x, 0.395, nets["s"]))
+        else:
+            unit.shapes.append(rect(METAL1, x - 0.105, max(0, height - 0.6), x + 0.105, height))
+            unit.shapes.append(square(VIA1, x, height - 0.25))
+            unit.rises.append((x, height - 0.395, nets["d"]))
 
     # gate bar under the fingers, gate strap beside the last strip
     gate_x = snap(span + 0.5)
@@ -328,7 +333,7 @@ def resistor_unit(pcells, device, nets, dummy=False):
     bottom, top = pads[0], pads[-1]
     pitch = snap(width + 1.0)
     span = (segments - 1) * pitch + width
-    unit = Unit(device.name, "res", (-0.25, bottom[1] - 0.18, span + 0.75, top[3] + 0.18))
+    unit = Unit(device.name, "res", (-0.25, bottom[1] - 0.18, span + 0.25, top[3] + 0.18))
     unit.family = "r"
 
     # long resistors are drawn as a meander of equal strips joined on metal1
@@ -345,13 +350,10 @@ def resistor_unit(pcells, device, nets, dummy=False):
     if segments % 2 == 0:
         unit.shapes.append(square(VIA1, last + width / 2, low_y))
         unit.straps.append((snap(last + width / 2), low_y + 0.145, nets[1]))
-        return unit
-
-    # the far end comes back down a lane beside the last strip
-    high_y = snap((top[1] + top[3]) / 2)
-    unit.shapes.append(rect(METAL1, last + width - 0.1, top[1], last + width + 0.645, top[3]))
-    unit.shapes.append(square(VIA1, last + width + 0.5, high_y))
-    unit.straps.append((snap(last + width + 0.5), high_y + 0.145, nets[1]))
+    else:
+        high_y = snap((top[1] + top[3]) / 2)
+        unit.shapes.append(square(VIA1, last + width / 2, high_y))
+        unit.rises.append((snap(last + width / 2), high_y - 0.145, nets[1]))
     return unit
 
 
@@ -505,27 +507,34 @@ class Layout:
         width = sum(u.bbox[2] - u.bbox[0] for u in units) + sum(gaps)
         height = max(u.bbox[3] - u.bbox[1] for u in units)
         x = snap(-width / 2)
-        bottom = snap(top - height)
-        row = []
-        # units hang from the top of the row, so the bulk ties of a row line up
+        offsets = []
         for index, unit in enumerate(units):
-            placed = Placed(unit, snap(x - unit.bbox[0]), snap(top - unit.bbox[3]))
-            row.append(placed)
+            offsets.append(snap(x - unit.bbox[0]))
             x += unit.bbox[2] - unit.bbox[0] + (gaps[index] if index < len(gaps) else 0)
+
+        rises = [(snap(dx + x), y - unit.bbox[3], net) for unit, dx in zip(units, offsets) for x, y, net in unit.rises]
+        if rises:
+            top = self.add_channel(rises, top, rising=True)
+
+        # units hang from the top of the row, so the bulk ties of a row line up
+        row = [Placed(unit, dx, snap(top - unit.bbox[3])) for unit, dx in zip(units, offsets)]
+        for channel in self.channels[-1:]:
+            if channel["rising"]:
+                channel["straps"] = [(x, snap(top + y), net) for x, y, net in channel["straps"]]
+        bottom = snap(top - height)
         self.placed.extend(row)
         self.rows.append((row, bottom, top))
-        return self.add_channel(row, bottom)
+        straps = [(snap(p.x + x), snap(p.y + y), net) for p in row for x, y, net in p.unit.straps]
+        return self.add_channel(straps, bottom)
 
-    def add_channel(self, row, top):
-        straps = []
-        for placed in row:
-            for x, y, net in placed.unit.straps:
-                straps.append((snap(placed.x + x), snap(placed.y + y), net))
-        # the nets with most straps take the tracks nearest the row
+    def add_channel(self, straps, top, rising=False):
+        """one metal3 track a net; the nets with most straps take the tracks nearest the row"""
         count = {}
         for _, _, net in straps:
             count[net] = count.get(net, 0) + 1
         order = sorted(count, key=lambda net: (-count[net], net))
+        if rising:
+            order.reverse()
         cursor = top - 0.8
         tracks = {}
         for net in order:
@@ -533,7 +542,8 @@ class Layout:
             xs = [x for x, _, n in straps if n == net]
             tracks[net] = [snap(cursor - width), snap(cursor), min(xs) - 0.3, max(xs) + 0.3]
             cursor -= width + 0.4
-        self.channels.append({"straps": straps, "tracks": tracks})
+        # rising straps are stored relative to the row top until the row is placed
+        self.channels.append({"straps": straps, "tracks": tracks, "rising": rising})
         return snap(cursor - 0.4)
 
     def nwells(self):
@@ -640,7 +650,10 @@ class Layout:
                 self.cell.add(rect(METAL3, x0, y0, x1, y1))
             for x, y, net in channel["straps"]:
                 y0, y1 = channel["tracks"][net][:2]
-                self.cell.add(rect(METAL2, x - 0.1, y0, x + 0.1, y))
+                if channel["rising"]:
+                    self.cell.add(rect(METAL2, x - 0.1, y, x + 0.1, y1))
+                else:
+                    self.cell.add(rect(METAL2, x - 0.1, y0, x + 0.1, y))
                 for yv in via_rows(y0 - 0.1, y1 + 0.1, 0.45):
                     self.cell.add(square(VIA2, x, yv))
         self.nwells()
