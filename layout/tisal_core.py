@@ -567,7 +567,13 @@ class Layout:
     def trunks(self, ports):
         xs = [p.x + p.unit.bbox[0] for p in self.placed] + [p.x + p.unit.bbox[2] for p in self.placed]
         self.left, self.right = snap(min(xs) - 8.0), snap(max(xs) + 8.0)
+        # metal4 inside the units (the capacitor terminals) is kept clear of the trunks
         reserved = []
+        for placed in self.placed:
+            for shape in placed.unit.shapes:
+                if (shape.layer, shape.datatype) == METAL4:
+                    (x0, y0), (x1, y1) = shape.bounding_box()
+                    reserved.append((placed.x + x0, placed.x + x1, placed.y + y0, placed.y + y1))
         where = {}
         for index, channel in enumerate(self.channels):
             for net in channel["tracks"]:
@@ -670,8 +676,9 @@ def assemble(name, ports, devices, floorplan, split):
         for kind in ("cap", "pmos", "nmos", "res"):
             items = [f"{p.device.name}[{p.index}]" for p in leftover if p.device.kind == kind]
             if items:
-                print(f"{name}: placed in a row of their own: {' '.join(items)}")
                 rows.append(row_units(pcells, parts, items))
+                if attempt:
+                    print(f"{name}: placed in a row of their own: {' '.join(items)}")
         if attempt == 0:
             pcells.build(os.path.join(BUILD, "layout"))
 
