@@ -3,7 +3,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 from dataclasses import dataclass, field
 
 import gdstk
@@ -36,7 +35,6 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 
 # metal widths of the nets that carry the supply and output currents
 WIDE = {"vdd": 3.0, "vss": 3.0, "outp": 2.0, "outn": 2.0, "vsop": 2.0, "vson": 2.0}
-LEFT_PINS = {"inp", "inn"}
 RIGHT_PINS = {"outp", "outn", "vsop", "vson"}
 
 # largest part of a split device, and finger height above which taps go beside each part
@@ -209,7 +207,7 @@ class Unit:
     references: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     rises: list = field(default_factory=list)
-    well: str = None
+    family: str = ""
     nwell: tuple = None
 
 
@@ -295,10 +293,8 @@ def mos_unit(pcells, part):
     unit.straps.append((-0.4, height + 1.245, nets["b"]))
     unit.family = "n"
     if device.kind == "pmos":
-        unit.well = nets["b"]
         unit.nwell = unit.bbox
         unit.family = "p:" + nets["b"]
-    unit.finger = finger
     return unit
 
 
@@ -313,7 +309,6 @@ def side_tap(pcells, kind, net, height):
     unit.straps.append((0.5, 0.495, net))
     unit.family = "n"
     if kind == "pmos":
-        unit.well = net
         unit.nwell = unit.bbox
         unit.family = "p:" + net
     return unit
@@ -398,6 +393,9 @@ class Parts:
                 finger, length, fingers = mos_geometry(device)
                 count = split.get(device.name) or math.ceil(mos_span(length, fingers) / PART_WIDTH)
                 nets = dict(zip("dgsb", device.nodes))
+                # nmos sit in the substrate, which the ptap ties join to vss
+                if device.kind == "nmos" and nets["b"] != "vss":
+                    raise SystemExit(f"{device.name}: nmos bulk on {nets['b']}, the substrate is vss")
                 self.parts[device.name] = [Part(device, i, n, nets)
                                            for i, n in enumerate(finger_split(fingers, count))]
             else:
