@@ -229,7 +229,9 @@ def finger_split(fingers, parts):
 def mos_geometry(device):
     width, length = um(device.params["w"]), um(device.params["l"])
     fingers = int(number(device.params.get("ng", "1")))
-    return width / fingers, length, fingers
+    if abs(width / fingers / GRID - round(width / fingers / GRID)) > 1e-6:
+        raise SystemExit(f"{device.name}: finger width {width / fingers:g} um is off the 5 nm grid")
+    return snap(width / fingers), length, fingers
 
 
 def mos_pcell_name(pcells, kind, finger, length, fingers):
