@@ -1,6 +1,6 @@
-# Layout: kit traps met while drawing the core
+# Layout: failures of the first builds
 
-The first builds of the drawn core failed in four places, each from a property of the kit's PCells or of Magic's reading of them.
+The first builds of the drawn core failed DRC or extraction in four places, and the first extraction loaded the stage 1 outputs far beyond the estimate.
 
 The MIM top plate was left unconnected by extraction. The TopMetal1 tab that leads the top plate out of the cmim PCell overlapped the plate's own TopMetal1 by only the 0.04 um rim outside the MIM, and Magic did not join the two. The tab now reaches 2 um into the plate.
 
