@@ -209,6 +209,7 @@ class Unit:
     rises: list = field(default_factory=list)
     family: str = ""
     nwell: tuple = None
+    x: float = 0.0
 
 
 @dataclass
@@ -494,23 +495,34 @@ class Layout:
         self.rows = []
         self.channels = []
 
-    def add_row(self, units, top):
-        units = [u for u in units if u is not None]
+    @staticmethod
+    def gap(left, right):
+        if left.family != right.family:
+            return 4.0
+        return 3.0 if left.family == "c" else 0.4
+
+    def add_row(self, sides, top):
+        """sides: units left of the middle group, the middle group (centred on the axis), units right of it"""
+        left, middle, right = ([u for u in side if u is not None] for side in sides)
+        if not middle:
+            middle, left = left + middle, []
+        units = left + middle + right
         if not units:
             return top
-        gaps = []
-        for left, right in zip(units, units[1:]):
-            if left.family != right.family:
-                gaps.append(4.0)
-            else:
-                gaps.append(3.0 if left.family == "c" else 0.4)
-        width = sum(u.bbox[2] - u.bbox[0] for u in units) + sum(gaps)
         height = max(u.bbox[3] - u.bbox[1] for u in units)
-        x = snap(-width / 2)
-        offsets = []
-        for index, unit in enumerate(units):
-            offsets.append(snap(x - unit.bbox[0]))
-            x += unit.bbox[2] - unit.bbox[0] + (gaps[index] if index < len(gaps) else 0)
+        width = sum(u.bbox[2] - u.bbox[0] for u in middle) + sum(map(self.gap, middle, middle[1:]))
+        x = -width / 2
+        for index, unit in enumerate(middle + right):
+            if index:
+                x += self.gap((middle + right)[index - 1], unit)
+            unit.x = snap(x - unit.bbox[0])
+            x += unit.bbox[2] - unit.bbox[0]
+        x = -width / 2
+        for index, unit in enumerate(reversed(left)):
+            x -= self.gap(unit, ([middle[0]] + left[::-1])[index])
+            unit.x = snap(x - unit.bbox[2])
+            x -= unit.bbox[2] - unit.bbox[0]
+        offsets = [u.x for u in units]
 
         rises = [(snap(dx + x), y - unit.bbox[3], net) for unit, dx in zip(units, offsets) for x, y, net in unit.rises]
         if rises:
@@ -671,12 +683,15 @@ def assemble(name, ports, devices, floorplan, split):
     pcells = PCells()
     for attempt in range(2):
         parts = Parts(devices, split)
-        rows = [row_units(pcells, parts, items) for items in floorplan]
+        rows = []
+        for row in floorplan:
+            sides = row if isinstance(row, tuple) else ([], row, [])
+            rows.append([row_units(pcells, parts, items) for items in sides])
         leftover = parts.leftovers()
         for kind in ("cap", "pmos", "nmos", "res"):
             items = [f"{p.device.name}[{p.index}]" for p in leftover if p.device.kind == kind]
             if items:
-                rows.append(row_units(pcells, parts, items))
+                rows.append([[], row_units(pcells, parts, items), []])
                 if attempt:
                     print(f"{name}: placed in a row of their own: {' '.join(items)}")
         if attempt == 0:
@@ -708,39 +723,40 @@ SPLIT = {
 CAPACITORS = ["x3.xcq", "x4.xcsp", "x2.xccm1", "x2.xcz7", "x1.xcc3",
               "x1.xcc4", "x2.xcz8", "x2.xccm2", "x4.xcsn", "x4.xcc"]
 
-# cross-quad: ABBA over BAAB, each unit split in two halves
-PAIR_UPPER = ["x1.xmt[0:4]", "tap>", "dummy:x1.xm1a:4",
-              "x1.xm1a[0]", "x1.xm2a[0]", "x1.xm2b[0]", "x1.xm1b[0]",
-              "dummy:x1.xm1a:4", "tap<", "x1.xmt[4:8]"]
-PAIR_LOWER = ["x1.xmt[8:12]", "tap>", "dummy:x1.xm1a:4",
-              "x1.xm2a[1]", "x1.xm1a[1]", "x1.xm1b[1]", "x1.xm2b[1]",
-              "dummy:x1.xm1a:4", "tap<", "x1.xmt[12:16]"]
+# rows of three groups: left of the axis, centred on it, right of it
+
+# cross-quad, ABBA over BAAB, each unit in two halves, with the tail on both sides
+PAIR_UPPER = (["x1.xmt[0:4]"],
+              ["tap>", "dummy:x1.xm1a:4", "x1.xm1a[0]", "x1.xm2a[0]", "x1.xm2b[0]", "x1.xm1b[0]",
+               "dummy:x1.xm1a:4", "tap<"],
+              ["x1.xmt[4:8]"])
+PAIR_LOWER = (["x1.xmt[8:12]"],
+              ["tap>", "dummy:x1.xm1a:4", "x1.xm2a[1]", "x1.xm1a[1]", "x1.xm1b[1]", "x1.xm2b[1]",
+               "dummy:x1.xm1a:4", "tap<"],
+              ["x1.xmt[12:16]"])
 
 # stage 1 loads and stage 2 transconductors, common centroid
-LOADS = ["x2.xmnb[0:2]", "x1.xmnb", "x1.xmnm",
-         "dummy:x1.xm3:2", "x2.xm5[0]", "x1.xm3[0]", "x1.xm4[0]", "x1.xm3[1]", "x1.xm4[1]", "x2.xm6[0]",
-         "x2.xm6[1]", "x1.xm4[2]", "x1.xm3[2]", "x1.xm4[3]", "x1.xm3[3]", "x2.xm5[1]", "dummy:x1.xm3:2",
-         "x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]"]
+LOADS = (["x2.xmnb[0:2]", "x1.xmnb", "x1.xmnm"],
+         ["dummy:x1.xm3:2", "x2.xm5[0]", "x1.xm3[0]", "x1.xm4[0]", "x1.xm3[1]", "x1.xm4[1]", "x2.xm6[0]",
+          "x2.xm6[1]", "x1.xm4[2]", "x1.xm3[2]", "x1.xm4[3]", "x1.xm3[3]", "x2.xm5[1]", "dummy:x1.xm3:2"],
+         ["x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]"])
 
-RESISTORS = ["dummy:x4.xrsp", "x4.xrsp", "x2.xrb2p", "x1.xrb1p", "x3.xrs",
-             "dummy:x1.xrc3", "x1.xrc3", "x2.xrz7", "x1.xrd3", "x2.xrd5",
-             "x2.xr2",
-             "x2.xrd6", "x1.xrd4", "x2.xrz8", "x1.xrc4", "dummy:x1.xrc4",
-             "x3.xrq", "x1.xrb1n", "x2.xrb2n", "x4.xrsn", "dummy:x4.xrsn"]
+RESISTORS = (["dummy:x4.xrsp", "x4.xrsp", "x2.xrb2p", "x1.xrb1p", "x3.xrs"],
+             ["dummy:x1.xrc3", "x1.xrc3", "x2.xrz7", "x1.xrd3", "x2.xrd5", "x2.xr2",
+              "x2.xrd6", "x1.xrd4", "x2.xrz8", "x1.xrc4", "dummy:x1.xrc4"],
+             ["x3.xrq", "x1.xrb1n", "x2.xrb2n", "x4.xrsn", "dummy:x4.xrsn"])
 
 # stage 2 loads, crossed mirrors of stage 3 and the cmfb pair between the halves
-PMOS = ["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
-        "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p",
-        "x4.xmpb",
-        "dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]", "dummy:x4.xm1:2",
-        "x4.xmt",
-        "x3.xm13n", "dummy:x3.xmpn:2", "x3.xmpn[0]", "x3.xm11p", "x3.xmpn[1]", "dummy:x3.xmpn:2",
-        "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4"]
+PMOS = (["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
+         "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p", "x4.xmpb"],
+        ["dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]", "dummy:x4.xm1:2"],
+        ["x4.xmt", "x3.xm13n", "dummy:x3.xmpn:2", "x3.xmpn[0]", "x3.xm11p", "x3.xmpn[1]", "dummy:x3.xmpn:2",
+         "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4"])
 
 # output nmos with a replica finger group inside each half, cmfb mirror between
-OUTPUT = ["x3.xmnp[0:2]", "x3.xmr[0]", "x3.xmnp[2:4]", "x3.xm9n", "x3.xmns",
-          "x4.xmb", "x4.xm3", "x4.xm4", "x4.xmbm",
-          "x3.xmnm", "x3.xm9p", "x3.xmnn[0:2]", "x3.xmr[1]", "x3.xmnn[2:4]"]
+OUTPUT = (["x3.xmnp[0:2]", "x3.xmr[0]", "x3.xmnp[2:4]", "x3.xm9n", "x3.xmns"],
+          ["x4.xmb", "x4.xm3", "x4.xm4", "x4.xmbm"],
+          ["x3.xmnm", "x3.xm9p", "x3.xmnn[0:2]", "x3.xmr[1]", "x3.xmnn[2:4]"])
 
 FLOORPLAN = [CAPACITORS, PAIR_UPPER, PAIR_LOWER, LOADS, RESISTORS, PMOS, OUTPUT]
 
