@@ -33,8 +33,8 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 WIRE_LOADS = {"cparasitic"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
-# metal widths of the nets that carry the supply and output currents
-WIDE = {"vdd": 3.0, "vss": 3.0, "outp": 2.0, "outn": 2.0, "vsop": 2.0, "vson": 2.0}
+# metal widths of the nets that carry the supply, tail and output currents
+WIDE = {"vdd": 3.0, "vss": 3.0, "outp": 2.0, "outn": 2.0, "vsop": 2.0, "vson": 2.0, "x1.cs": 2.0}
 RIGHT_PINS = {"outp", "outn", "vsop", "vson"}
 
 # largest part of a split device, and finger height above which taps go beside each part
