@@ -741,10 +741,13 @@ LOADS = (["x2.xmnb[0:2]", "x1.xmnb", "x1.xmnm"],
           "x2.xm6[1]", "x1.xm4[2]", "x1.xm3[2]", "x1.xm4[3]", "x1.xm3[3]", "x2.xm5[1]", "dummy:x1.xm3:2"],
          ["x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]"])
 
-RESISTORS = (["dummy:x4.xrsp", "x4.xrsp", "x2.xrb2p", "x1.xrb1p", "x3.xrs"],
-             ["dummy:x1.xrc3", "x1.xrc3", "x2.xrz7", "x1.xrd3", "x2.xrd5", "x2.xr2",
-              "x2.xrd6", "x1.xrd4", "x2.xrz8", "x1.xrc4", "dummy:x1.xrc4"],
-             ["x3.xrq", "x1.xrb1n", "x2.xrb2n", "x4.xrsn", "dummy:x4.xrsn"])
+# matched resistor pairs side by side, each group with dummy strips at its ends
+RESISTORS = (["x3.xrq", "x1.xrd3", "x1.xrd4",
+              "dummy:x1.xrb1p", "x1.xrb1p", "x1.xrb1n", "dummy:x1.xrb1n"],
+             ["dummy:x1.xrc3", "x1.xrc3", "x1.xrc4", "x2.xrz7", "x2.xrz8", "dummy:x2.xrz8"],
+             ["dummy:x2.xrb2p", "x2.xrb2p", "x2.xrb2n", "dummy:x2.xrb2n",
+              "dummy:x4.xrsp", "x4.xrsp", "x4.xrsn", "dummy:x4.xrsn",
+              "x2.xrd5", "x2.xrd6", "x2.xr2", "x3.xrs"])
 
 # stage 2 loads, crossed mirrors of stage 3 and the cmfb pair between the halves
 PMOS = (["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
