@@ -10,4 +10,4 @@ DRC reported M5.f between neighbouring capacitors, whose Metal5 bottom plates st
 
 Resistor meanders failed Sal.b (SalBlock space 0.42 um) with strips 0.8 um apart, because the rppd PCell draws SalBlock 0.2 um beyond the body. The strips are now 1 um apart.
 
-The first extraction put 0.97 pF on each stage 1 output, 0.65 pF of it to the common source. The source and drain straps of the input pair ran side by side in Metal2 over the fingers and down to the tracks. With drains strapped upwards and sources downwards, and one via at the foot of each strip, the stage 1 outputs carry 0.32 pF, and the loop crossover at tt rose from 244 to 284 MHz (`signoff sim signoff/tisal_core.toml loop_dm --corner tt`, extracted core).
+The first extraction put 0.97 pF on each stage 1 output, 0.65 pF of it to the common source. The source and drain straps of the input pair ran side by side in Metal2 over the fingers and down to the tracks. With drains strapped upwards and sources downwards, and one via at the foot of each strip, the stage 1 outputs carry 0.34 pF, and the loop crossover at tt rose from 244 to 284 MHz (`signoff sim signoff/tisal_core.toml loop_dm --corner tt`, extracted core).
