@@ -268,16 +268,18 @@ def mos_unit(pcells, part):
     unit.references.append((cell, 0, 0))
 
     # sources and drains alternate from the left; sources leave downwards and drains upwards,
-    # so their metal2 never runs side by side
+    # so their metal2 never runs side by side; dummies leave downwards only
+    flipped = device.name in FLIPPED
     for index, x in enumerate(strips):
-        if index % 2 == 0:
+        net = nets["s"] if index % 2 == 0 else nets["d"]
+        if part.dummy or (index % 2 == 0) != flipped:
             unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.6)))
             unit.shapes.append(square(VIA1, x, 0.25))
-            unit.straps.append((x, 0.395, nets["s"]))
+            unit.straps.append((x, 0.395, net))
         else:
             unit.shapes.append(rect(METAL1, x - 0.105, max(0, height - 0.6), x + 0.105, height))
             unit.shapes.append(square(VIA1, x, height - 0.25))
-            unit.rises.append((x, height - 0.395, nets["d"]))
+            unit.rises.append((x, height - 0.395, net))
 
     # gate bar under the fingers, gate strap beside the last strip
     gate_x = snap(span + 0.5)
@@ -709,6 +711,9 @@ def assemble(name, ports, devices, floorplan, split):
 
 
 # floorplan of the core: the p half on the left, the n half on the right, signal flowing down
+
+# tails whose drains leave downwards, to meet the sources of their pair in the same channel
+FLIPPED = {"x1.xmt", "x4.xmt"}
 
 SPLIT = {
     "x1.xmt": 16,
