@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing results test pytest signoff oprecord crossings clean
+.PHONY: all sizing results test pytest signoff layout layout-png oprecord crossings clean
 
 all: sizing results
 
@@ -26,7 +28,7 @@ test: sizing pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -37,6 +39,13 @@ oprecord:
 # every bench at the crossings of process, supply, temperature and passives
 crossings:
 	$(PYTHON) design/crossings.py
+
+# the drawn core, from the stage netlists
+layout:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
+
+layout-png: layout
+	$(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
 
 clean:
 	rm -rf build
