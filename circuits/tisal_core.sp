@@ -15,15 +15,4 @@ x3 o2p o2n outp outn cmi vq ibp vsop vson vdd vss tisal_stage3
 * output common mode
 x4 outp outn vcm cmo ib4 vdd vss tisal_cmfb
 
-* wire loads until the core is drawn
-xwop outp vss cparasitic c=90f
-xwon outn vss cparasitic c=90f
-xwip inp vss cparasitic c=30f
-xwin inn vss cparasitic c=30f
-xw1p o1p vss cparasitic c=15f
-xw1n o1n vss cparasitic c=15f
-xw2p o2p vss cparasitic c=60f
-xw2n o2n vss cparasitic c=60f
-xwvq vq vss cparasitic c=20f
-
 .ends tisal_core

@@ -10,10 +10,6 @@ xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 $ same finger as tail
 * runs 4 % above its diode
 xmt cs pb vdd vdd sg13_lv_pmos w=6200u l=1u ng=310 $ 1.6 mA, gm/id 18, vdsat 0.1 V at ss_cold
 
-* wire loads
-xwcs cs vss cparasitic c=30f
-xwpb pb vss cparasitic c=20f
-
 * input pair
 xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 $ 0.67 uA/um, gm/id 19, area for 1/f
 xm1b o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120

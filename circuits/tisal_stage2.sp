@@ -43,7 +43,7 @@ xccm3 vb2 vdd cap_cmim w=51.64u l=51.64u
 * o2 at 0 V, so xmsp pulls vb2 down while the o2 common mode is low, far faster
 * than the integrator can; xmsd lets go 70 to 130 mV below vq and holds st
 * within 20 mV of vss in operation
-xmsu st vss vdd vdd sg13_lv_pmos w=0.15u l=30u $ 0.1 to 0.35 uA pull-up
+xmsu st vss vdd vdd sg13_lv_pmos w=0.45u l=90u $ 0.1 to 0.35 uA pull-up, wide enough for a via on each end
 xmsd st cms vss vss sg13_lv_nmos w=1u l=0.13u $ stage 3 replica length, tracks vq
 xmsp vb2 st vss vss sg13_lv_nmos w=0.5u l=2u $ 19 to 56 uA when on, leaks 5 nA at ff_hot
 

@@ -13,8 +13,6 @@ xmpp outp gpp vdd vdd sg13_lv_pmos w=126u l=0.13u ng=20 $ 10x mirror, 1.2 ma
 xm9p gpn o2p vss vss sg13_lv_nmos w=32.5u l=0.13u ng=5
 xm11p gpn gpn vdd vdd sg13_lv_pmos w=12.6u l=0.13u ng=2
 xmpn outn gpn vdd vdd sg13_lv_pmos w=126u l=0.13u ng=20
-xwgp gpp vss cparasitic c=30f
-xwgn gpn vss cparasitic c=30f
 
 * common-mode correction
 xm13p outp cmi vdd vdd sg13_lv_pmos w=32u l=0.2u ng=4 $ 0.3 ma, gm/id 8

@@ -726,7 +726,7 @@ SPLIT = {
 }
 
 CAPACITORS = ["x3.xcq", "x4.xcsp", "x2.xccm1", "x2.xcz7", "x1.xcc3",
-              "x1.xcc4", "x2.xcz8", "x2.xccm2", "x4.xcsn", "x4.xcc"]
+              "x1.xcc4", "x2.xcz8", "x2.xccm2", "x2.xccm3", "x4.xcsn", "x4.xcc"]
 
 # rows of three groups: left of the axis, centred on it, right of it
 
@@ -744,7 +744,7 @@ PAIR_LOWER = (["x1.xmt[8:12]"],
 LOADS = (["x2.xmnb[0:2]", "x1.xmnb", "x1.xmnm"],
          ["dummy:x1.xm3:2", "x2.xm5[0]", "x1.xm3[0]", "x1.xm4[0]", "x1.xm3[1]", "x1.xm4[1]", "x2.xm6[0]",
           "x2.xm6[1]", "x1.xm4[2]", "x1.xm3[2]", "x1.xm4[3]", "x1.xm3[3]", "x2.xm5[1]", "dummy:x1.xm3:2"],
-         ["x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]"])
+         ["x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]", "x2.xmsd", "x2.xmsp"])
 
 # matched resistor pairs side by side, each group with dummy strips at its ends
 RESISTORS = (["x3.xrq", "x1.xrd3", "x1.xrd4",
@@ -759,7 +759,7 @@ PMOS = (["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
          "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p", "x4.xmpb"],
         ["dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]", "dummy:x4.xm1:2"],
         ["x4.xmt", "x3.xm13n", "dummy:x3.xmpn:2", "x3.xmpn[0]", "x3.xm11p", "x3.xmpn[1]", "dummy:x3.xmpn:2",
-         "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4"])
+         "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4", "x2.xmsu"])
 
 # output nmos with a replica finger group inside each half, cmfb mirror between
 OUTPUT = (["x3.xmnp[0:2]", "x3.xmr[0]", "x3.xmnp[2:4]", "x3.xm9n", "x3.xmns"],
