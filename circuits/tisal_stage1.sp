@@ -15,27 +15,31 @@ xwcs cs vss cparasitic c=30f
 xwpb pb vss cparasitic c=20f
 
 * input pair
-xm1a o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120 $ 0.67 uA/um, gm/id 19, area for 1/f
-xm1b o1p inp cs cs sg13_lv_pmos w=600u l=0.3u ng=120
-xm2a o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
-xm2b o1n inn cs cs sg13_lv_pmos w=600u l=0.3u ng=120
+xm1a o1p inp cs cs sg13_lv_pmos w=900u l=0.3u ng=180 $ 0.46 uA/um, area for 1/f, low vsg for the tail
+xm1b o1p inp cs cs sg13_lv_pmos w=900u l=0.3u ng=180
+xm2a o1n inn cs cs sg13_lv_pmos w=900u l=0.3u ng=180
+xm2b o1n inn cs cs sg13_lv_pmos w=900u l=0.3u ng=180
 
 * degenerated loads
 xm3 o1p g3 s3 vss sg13_lv_nmos w=240u l=0.5u ng=24 $ gm/id 15
 xm4 o1n g4 s4 vss sg13_lv_nmos w=240u l=0.5u ng=24
-* the drop is kept near 0.12 V, because the stage 2 replica repeats it under
-* its drain, which sits at vq, only 0.33 V at ff_hot
-xrd3 s3 vss vss rppd w=7u l=3.8u b=0 $ 150 ohm, 0.12 V drop
-xrd4 s4 vss vss rppd w=7u l=3.8u b=0
+* the drop is kept near 0.1 V, because the stage 2 replica repeats it under
+* its drain, which sits at vq, 0.38 V at ff_hot
+xrd3 s3 vss vss rppd w=8.4u l=3.8u b=0 $ 125 ohm, 0.1 V drop
+xrd4 s4 vss vss rppd w=8.4u l=3.8u b=0
 
 * local common mode
 xrb1p o1p cm1 vss rppd w=1u l=38.4u b=0 $ 10 kohm
 xrb1n o1n cm1 vss rppd w=1u l=38.4u b=0
 
 * rc cc zero
-* zero near 180 MHz from rc with cc, set by the loop sweep
-xrc3 g3 cm1 vss rppd w=4u l=2.04u b=0 $ 150 ohm
-xrc4 g4 cm1 vss rppd w=4u l=2.04u b=0
-xcc3 g3 o1p cap_cmim w=63.25u l=63.25u $ 6 pF, bottom plate on o1p
-xcc4 g4 o1n cap_cmim w=63.25u l=63.25u
+* zero near 200 MHz. Above it the load turns into rc in parallel with a
+* degenerated diode, and rc sets that shelf. A lower rc puts the crossover
+* below 320 MHz, where the phase is flat.
+xrc3 g3 cm1 vss rppd w=4u l=1.12u b=0 $ 90 ohm
+xrc4 g4 cm1 vss rppd w=4u l=1.12u b=0
+xcc3a g3 o1p cap_cmim w=54.77u l=54.77u $ 2 x 4.5 pF, bottom plates on o1p
+xcc3b g3 o1p cap_cmim w=54.77u l=54.77u
+xcc4a g4 o1n cap_cmim w=54.77u l=54.77u
+xcc4b g4 o1n cap_cmim w=54.77u l=54.77u
 .ends tisal_stage1

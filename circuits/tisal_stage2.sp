@@ -5,19 +5,21 @@
 * current follows the stage 1 tail
 xm5 o2p o1p s5 vss sg13_lv_nmos w=90u l=0.5u ng=9 $ 0.3 mA
 xm6 o2n o1n s6 vss sg13_lv_nmos w=90u l=0.5u ng=9
-xrd5 s5 vss vss rppd w=2.62u l=3.8u b=0 $ 400 ohm
-xrd6 s6 vss vss rppd w=2.62u l=3.8u b=0
+xrd5 s5 vss vss rppd w=3.15u l=3.8u b=0 $ 333 ohm
+xrd6 s6 vss vss rppd w=3.15u l=3.8u b=0
 
 * ac-coupled loads
 xm7 o2p g7 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8 $ gm/id 8
 xm8 o2n g8 vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8
 
 * rz cz doublet
-* pole near 530 MHz; below it the pmos gm fades out
+* pole near 1 GHz, below it the pmos gm fades out. With the pole at 530 MHz
+* the pmos lifted the loop gain above 300 MHz and flattened it through the
+* crossover.
 xrz7 g7 vb2 vss rppd w=2u l=1.65u b=0 $ 250 ohm
 xrz8 g8 vb2 vss rppd w=2u l=1.65u b=0
-xcz7 g7 o1p cap_cmim w=28.28u l=28.28u $ 1.2 pF, bottom plate on o1p
-xcz8 g8 o1n cap_cmim w=28.28u l=28.28u
+xcz7 g7 o1p cap_cmim w=20u l=20u $ 0.6 pF, bottom plate on o1p
+xcz8 g8 o1n cap_cmim w=20u l=20u
 
 * common-mode sense
 xrb2p o2p cms vss rppd w=0.5u l=116u b=0 $ 60 kohm
