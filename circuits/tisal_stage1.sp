@@ -11,10 +11,10 @@ xmpd pb pb vdd vdd sg13_lv_pmos w=200u l=1u ng=10 $ same finger as tail
 xmt cs pb vdd vdd sg13_lv_pmos w=6200u l=1u ng=310 $ 1.6 mA, gm/id 18, vdsat 0.1 V at ss_cold
 
 * input pair
-xm1a o1p inp cs cs sg13_lv_pmos w=900u l=0.3u ng=180 $ 0.46 uA/um, area for 1/f, low vsg for the tail
-xm1b o1p inp cs cs sg13_lv_pmos w=900u l=0.3u ng=180
-xm2a o1n inn cs cs sg13_lv_pmos w=900u l=0.3u ng=180
-xm2b o1n inn cs cs sg13_lv_pmos w=900u l=0.3u ng=180
+xm1a o1p inp cs cs sg13_lv_pmos w=900u l=0.3u ng=90 $ 0.46 uA/um, area for 1/f, low vsg for the tail, 10 um fingers to keep the extracted device count down
+xm1b o1p inp cs cs sg13_lv_pmos w=900u l=0.3u ng=90
+xm2a o1n inn cs cs sg13_lv_pmos w=900u l=0.3u ng=90
+xm2b o1n inn cs cs sg13_lv_pmos w=900u l=0.3u ng=90
 
 * degenerated loads
 xm3 o1p g3 s3 vss sg13_lv_nmos w=240u l=0.5u ng=24 $ gm/id 15

@@ -720,13 +720,13 @@ SPLIT = {
     "x1.xm1a": 2, "x1.xm1b": 2, "x1.xm2a": 2, "x1.xm2b": 2,
     "x1.xm3": 4, "x1.xm4": 4, "x2.xm5": 2, "x2.xm6": 2,
     "x2.xmnb": 4,
-    "x3.xmnp": 4, "x3.xmnn": 4, "x3.xmr": 2,
+    "x3.xmnp": 4, "x3.xmnn": 4,
     "x3.xmpp": 2, "x3.xmpn": 2,
     "x4.xm1": 2, "x4.xm2": 2,
 }
 
-CAPACITORS = ["x3.xcq", "x4.xcsp", "x2.xccm1", "x2.xcz7", "x1.xcc3",
-              "x1.xcc4", "x2.xcz8", "x2.xccm2", "x2.xccm3", "x4.xcsn", "x4.xcc"]
+CAPACITORS = ["x3.xcq", "x4.xcsp", "x2.xccm1", "x2.xcz7", "x1.xcc3a", "x1.xcc3b",
+              "x1.xcc4a", "x1.xcc4b", "x2.xcz8", "x2.xccm2", "x2.xccm3", "x4.xcsn", "x4.xcc"]
 
 # rows of three groups: left of the axis, centred on it, right of it
 
@@ -756,15 +756,15 @@ RESISTORS = (["x3.xrq", "x1.xrd3", "x1.xrd4",
 
 # stage 2 loads, crossed mirrors of stage 3 and the cmfb pair between the halves
 PMOS = (["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
-         "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p", "x4.xmpb"],
+         "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p", "x4.xmpb", "x3.xmpd"],
         ["dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]", "dummy:x4.xm1:2"],
         ["x4.xmt", "x3.xm13n", "dummy:x3.xmpn:2", "x3.xmpn[0]", "x3.xm11p", "x3.xmpn[1]", "dummy:x3.xmpn:2",
-         "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4", "x2.xmsu"])
+         "x3.xmpr", "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4", "x2.xmsu"])
 
 # output nmos with a replica finger group inside each half, cmfb mirror between
-OUTPUT = (["x3.xmnp[0:2]", "x3.xmr[0]", "x3.xmnp[2:4]", "x3.xm9n", "x3.xmns"],
-          ["x4.xmb", "x4.xm3", "x4.xm4", "x4.xmbm"],
-          ["x3.xmnm", "x3.xm9p", "x3.xmnn[0:2]", "x3.xmr[1]", "x3.xmnn[2:4]"])
+OUTPUT = (["x3.xmnp[0:1]", "x3.xmr1", "x3.xmnp[1:3]", "x3.xmr2", "x3.xmnp[3:4]", "x3.xm9n", "x3.xmns"],
+          ["x3.xmi", "x4.xmb", "x4.xm3", "x4.xm4", "x4.xmbm", "x3.xmk"],
+          ["x3.xmnm", "x3.xm9p", "x3.xmnn[0:1]", "x3.xmr3", "x3.xmnn[1:3]", "x3.xmr4", "x3.xmnn[3:4]"])
 
 FLOORPLAN = [CAPACITORS, PAIR_UPPER, PAIR_LOWER, LOADS, RESISTORS, PMOS, OUTPUT]
 
