@@ -5,7 +5,7 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing results test pytest signoff layout layout-png oprecord crossings clean
+.PHONY: all sizing results test pytest signoff layout layout-png oprecord crossings results-table clean
 
 all: sizing results
 
@@ -46,6 +46,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
+
+# every row, extracted beside schematic, after a whole sign-off run
+results-table:
+	$(PYTHON) design/results.py
 
 clean:
 	rm -rf build

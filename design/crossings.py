@@ -18,6 +18,17 @@ ROW = re.compile(r"^row (\S+), (.+?) on the (\S+(?: \S+)?): (\S+) (\S+) \((.*?)\
 WORKERS = 8
 
 
+def typical_rows():
+    """rows that the specification holds at the typical corner alone"""
+    rows = set()
+    for path in (Path("signoff/tisal.limits.toml"), Path("signoff/tisal.toml")):
+        for block in path.read_text().split("[[spec]]")[1:]:
+            name = re.search(r'^name = "(\w+)"', block, re.M).group(1)
+            if re.search(r'^corners = \["tt"\]', block, re.M):
+                rows.add(name)
+    return rows
+
+
 def bench_names():
     text = Path("signoff/tisal.toml").read_text()
     return [name for name in re.findall(r'^\[\[bench\]\]\nname = "(\w+)"', text, re.M)]
@@ -73,6 +84,7 @@ def main():
     lines += ["", "| Row | Limit | " + " | ".join(CROSSINGS) + " |",
               "|---|---|" + "---|" * len(CROSSINGS)]
     table, limits, misses = {}, {}, []
+    typical = typical_rows()
     for bench, corner, rows in results:
         for name, status, value, unit, limit, sample in rows:
             text = f"{value} {unit}".strip() if value else status
@@ -80,6 +92,8 @@ def main():
                 text += f" (sample {sample})"
             if status.startswith("printed"):
                 pass
+            elif name in typical:
+                text = f"{text} (held at tt only)"
             elif value and not status.startswith("met"):
                 text = f"**{text}, {status}**"
                 misses.append(f"{name} at {corner}: {value} {unit}, {status}")
@@ -91,8 +105,11 @@ def main():
     for name, cells in table.items():
         lines.append(f"| {name} | {limits.get(name, '')} | "
                      + " | ".join(cells.get(corner, "") for corner in CROSSINGS) + " |")
-    lines += ["", "Rows missed or not run at a crossing:" if misses else
-              "Every row was met at every crossing.", ""]
+    lines += ["", f"The rows {', '.join(sorted(typical))} are held at the typical corner alone (tt, 1.2 V, "
+              "27 C), as the specification states power at typical, so their figures here are printed "
+              "and not judged.", ""]
+    lines += ["Rows missed or not run at a crossing:" if misses else
+              "Every row held at the five corners was met at every crossing.", ""]
     lines += [f"- {miss}" for miss in misses]
     RECORD.write_text("\n".join(lines) + "\n")
     print(f"{RECORD}: {len(results)} runs, {len(misses)} misses")

@@ -51,14 +51,69 @@ The plan was read against the specification and the locked limits by reviewers w
      - The stage 3 NMOS gates are driven directly by o2p and o2n, so their DC level sets the class AB quiescent current. With current-source loads a 5 % mismatch moves o2 by about 40 mV, and diode loads make o2 follow vdd. Nothing in the plan set that level.
      - serious
      - Stage 2 has its own common-mode loop, which forces the o2 common mode to vq, the gate voltage of a replica of the stage 3 NMOS fed from the stage 3 reference current. vq is a new pin between stage 3 and stage 2.
-     - The quiescent bench (row iq3) at five corners with 20 mismatch samples, and the row im3_mismatch with 20 samples at ss_cold, ss_hot and ff_hot.
+     - The quiescent bench (row iq3) at five corners with 20 mismatch samples, and the row im3_mismatch with 20 samples at ss_cold, its lowest corner.
    * - C2
      - The locked rows are judged on the schematic core, while the specification holds them to the extracted core, where wiring delay costs phase margin, Zin, IM3 and supply rejection.
      - serious
-     - A configuration of kind analog for the drawn core will run every locked row on the extracted core with schematic passives, with its CPU time budgeted.
-     - Not built yet (pending: the drawn core and its configuration).
+     - The core is drawn by layout/tisal_core.py. Its layout key in signoff/tisal.toml puts the extracted core into every bench of the models configuration, with the feedback network and the bias as schematics, and signoff/tisal_core.toml (kind analog) holds the core to zero DRC errors, an LVS match and the differential margin at five corners.
+     - Every row of signoff/tisal.toml, on the extracted core; drc, lvs and pm_dm_drawn in signoff/tisal_core.toml.
    * - C3
      - No bench loaded the outputs with a next stage, so every row passed unloaded while 4 pF of following filter and wiring could push Zin above its limit.
      - serious
      - The next stage is defined as 2 pF from each output to vss and 10 kOhm differential (the input resistor of a following active-RC filter and its wiring). Every bench includes it.
      - Every bench, through the next_stage load.
+
+Review of the first cut on transistors
+--------------------------------------
+
+The first cut on transistors, which met every locked row at the five corners on schematic netlists with estimated wire loads, was read again for what the rows do not show: loops that no bench broke, operating points, start-up waveforms, more mismatch samples and the kit's rule deck. Rows L1 to L8 are its findings. None failed a locked row at the five corners. Each was fixed at its cause and is now held by a bench, a row or a record, on the extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The stage 2 common-mode loop had no bench of its own. Broken at the gate of its amplifier with the whole TIA closed, it gave 51.0 deg at ff_cold and crossed at 3.1 MHz at tt, only 1.9 times below the output common-mode loop.
+     - serious
+     - The break is brought out as the core pins cm2o (sense node) and cm2i (amplifier input), joined in tisal. The output loop was lifted (CMFB capacitor 1 pF to 0.4 pF, pair at half the input pair's density) instead of slowing the stage 2 loop, which holds supply ripple off the stage 2 loads at 1 MHz. The stage 2 loop now crosses at 2.8 to 5.4 MHz and the output loop at 33 to 58 MHz, at least ten times above it.
+     - loop_s2cm bench, row pm_s2cm (at least 50 deg at five corners); loop_cm, row pm_cm. Notes: Separation of the two common-mode loops.
+   * - L2
+     - The CMFB tail sat 1 to 14 mV below its saturation voltage at every corner, because its pair ran at 2.6 times the input pair's current density, above the source-gate voltage that the vcm allowance replicates.
+     - serious
+     - The CMFB pair runs at half the input pair's density and its tail at the stage 1 tail's density. The tail keeps 51 to 103 mV above saturation.
+     - make oprecord (doc/operating_points.md, five corners, schematic); psrr_1m and psrr_48m over 20 samples.
+   * - L3
+     - The stage 2 transconductors were 25 mV into triode at ff_hot, where vq was 0.33 V with 0.17 V dropped in their degeneration.
+     - serious
+     - The stage 3 output devices run denser (247 um, 38 fingers), which raises vq to 0.38 V at ff_hot, and the stage 1 and stage 2 degeneration drops fell to about 0.1 V (125 and 333 Ohm). They keep 50 mV above saturation at ff_hot.
+     - make oprecord; loop_dm and im3 at ff_hot.
+   * - L4
+     - The diode-side cascode of the beta multiplier could not saturate (down to 130 mV short at ff_hot), because the unit's gate-source voltage had to hold two saturation voltages.
+     - serious
+     - The cascode unit is a diode stacked on the unit diode, so every NMOS unit of the bias, the outputs included, runs at vds = vgs of the unit. The old resistor string is gone. The vcm tail allowance rose from 0.165 to 0.19 V for the stage 1 tail at ff_cold.
+     - make oprecord; startup at five corners; psrr over 20 samples. Note: Beta multiplier cascodes out of saturation.
+   * - L5
+     - After a 100 ns supply ramp at ss_cold the output stage stayed off for about 10 us, because the stage 2 integrator started at vdd and slewed down at 0.06 V/us.
+     - serious
+     - A start-up branch pulls the integrator node down while the o2 common mode is low and lets go 70 to 130 mV below vq, leaking at most 6 nA in operation.
+     - turnon bench (100 ns ramp, 1 MHz tone), rows turnon (at most 5 us at five corners) and turnon_mismatch (20 samples at ss_cold). Note: Turn-on of the stage 2 integrator.
+   * - L6
+     - One mismatch sample at ff_cold cut the differential margin from 62.8 to 53.3 deg. The loop crossed at 408 MHz on a shelf where one dB of gain cost 7.8 deg, and the bias current and the class AB quiescent current, which rested on 0.13 um replica and mirror matching, moved the gain.
+     - serious
+     - Cz halved to 0.6 pF and Rc lowered to 90 Ohm with Cc at 9 pF, so the crossover sits at 180 to 290 MHz where the phase is flat and the slope steeper. The replica current is mirrored at L = 2 um at four times ib into four single output fingers. Over 20 samples the margin now stays within one degree of nominal. The lower Rc costs about 4 dB of IM3 at ss_cold.
+     - row pm_dm_mismatch (20 samples at five corners); iq3 over 20 samples. Notes: Differential loop margin over mismatch, Stage 3 quiescent current over mismatch.
+   * - L7
+     - Noise was 11.97 pA/rtHz at ss_hot against 12, mostly the input pair's flicker and thermal noise.
+     - minor
+     - The pair grew to 900 um by 0.3 um a unit (four units), at the same 1.6 mA tail, and now sits in 10 um fingers.
+     - noise row at five corners (11.17 pA/rtHz at ss_hot on the extracted core). Note: Input noise at ss_hot.
+   * - L8
+     - Cf (9 pF, 5991 um2) and each Cin plate (10 pF, 6659 um2) exceeded the largest single MIM device of the kit's full rule deck (MIM.g, 5625 um2), so the network could not be drawn as written.
+     - minor
+     - Cf is two plates of 4.5 pF a side, Cin three plates of 6.7 pF a side, the stage 2 integrator three plates of 4 pF and each Cc two plates of 4.5 pF. The largest cap_cmim of the project covers 4440 um2.
+     - tisal_feedback read against the rule; drc of the drawn core in signoff/tisal_core.toml.
