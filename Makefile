@@ -49,7 +49,7 @@ layout-png: layout
 
 # every row, extracted beside schematic, after a whole sign-off run
 results-table:
-	$(PYTHON) design/results.py
+	$(PYTHON) design/results.py $(RUN_COMMIT)
 
 clean:
 	rm -rf build

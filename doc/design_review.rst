@@ -117,3 +117,31 @@ The first cut on transistors, which met every locked row at the five corners on 
      - minor
      - Cf is two plates of 4.5 pF a side, Cin three plates of 6.7 pF a side, the stage 2 integrator three plates of 4 pF and each Cc two plates of 4.5 pF. The largest cap_cmim of the project covers 4440 um2.
      - tisal_feedback read against the rule; drc of the drawn core in signoff/tisal_core.toml.
+
+Findings made while closing the corners and drawing the core
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The extracted core, with one device a finger, took 480 s for the tran bench at tt against 3 s for the schematic, which would have put the rows held over mismatch at about five CPU hours.
+     - serious
+     - Current tolerance abstol of 0.1 nA in both configurations (the Newton loop had needed six times the iterations of the schematic), the im3 step at 0.1 ns, the input pair in 10 um fingers, and im3 over mismatch at ss_cold alone.
+     - The CI run's own time. Note: Run time of the extracted core.
+   * - D2
+     - At the crossing of fast transistors with wcs resistors at 1.08 V and 85 C, the stage 3 quiescent current is 1.22 mA a side at nominal devices, 2 % above the 1.2 mA floor that iq3 holds at the five corners, so a mismatch sample there would fall below it. The VGS over R reference is 27 % below its typical value there, with a low threshold and a high resistor together.
+     - minor
+     - None yet. The five corners hold iq3 with 0.13 mA of room over 20 samples. Raising the replica current by 10 % would clear the crossing at the cost of about 0.4 mW at tt, and a reference that follows neither the resistor nor the threshold would need a new bias branch.
+     - make crossings (doc/crossings.md), the quiescent bench at ff_low_hot.
+   * - D3
+     - Lowering Rc for the margin over mismatch (L6) lowered the stage 1 gain at the IM3 tones, so IM3 at ss_cold fell by about 4 dB. The worst of 20 samples there is below the 70 dB stretch goal on the extracted core, though above the 60 dB limit.
+     - minor
+     - None: Rc and Cc trade the ff_cold margin against IM3 at about 0.55 dB a degree, and the margin is the binding requirement.
+     - im3 and im3_mismatch rows; the stretch row at five corners.

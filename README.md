@@ -8,7 +8,7 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
            |                        |
   inp >----+----->| inp     outp |--+----> outp
            |      |              |
-          Rin     |  tisal_core  |    stage 1: PMOS pair, degenerated loads, Rc Cc
+          Rin     |  tisal_core  |    stage 1: PMOS pair, degenerated loads, Rc Cc    
           40 Ohm  |              |    stage 2: NMOS gm, AC-coupled PMOS loads, Rz Cz,
            |      |  OTA + CMFB  |             o2 common mode held at vq
           Cin     |              |    stage 3: class AB, crossed mirror, replica vq
@@ -17,47 +17,34 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
           vss            |
                     tisal_bias   (beta multiplier, VGS/R reference, vcm)
 
-  inn and outn carry the same network as inp and outp.
+  inn and outn carry the same network as inp and outp. The core is drawn
+  (layout/tisal_core.py); the network and the bias stay schematic.
 ```
 
 ## Results
 
-Every locked row is measured by its own bench at five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The figures below come from the schematic netlists with estimated wire loads (the core is not drawn yet), from `signoff run signoff/tisal.toml` at commit f454574 (`.ci/run` in a clean clone).
+RESULTS_TABLE
 
-| Row | Limit | tt | Worst | Worst at | Status |
-|---|---|---|---|---|---|
-| function_tt | 64 to 68 dBOhm | 65.85 | 65.85 | tt | met |
-| function | 64 to 68 dBOhm | 65.85 | 64.92 | ff_cold | met |
-| zt_1mhz | 64 to 68 dBOhm | 65.85 | 64.92 | ff_cold | met |
-| bandwidth | at least 10 MHz | 17.94 | 14.65 | ss_hot | met |
-| zin | at most 100 Ohm | 46.92 | 53.28 | ff_hot | met |
-| pm_dm | at least 50 deg | 69.16 | 62.82 | ff_cold | met |
-| pm_cm | at least 50 deg | 83.15 | 75.2 | ff_cold | met |
-| startup | 64 to 68 dBOhm | 65.85 | 64.92 | ff_cold | met |
-| noise | at most 12 pA/rtHz | 10.58 | 11.97 | ss_hot | met |
-| psrr_1m | at least 45 dB | 57.99 | 52.94 | ss_hot sample 19 | met |
-| psrr_48m | at least 30 dB | 45.21 | 41.05 | ff_hot sample 2 | met |
-| im3 | at least 60 dB | 83.09 | 76.7 | ss_cold | met |
-| im3_stretch | at least 70 dB | 83.09 | 76.7 | ss_cold | met (stretch) |
-| power | at most 9 mW | 7.873 | 7.873 | tt | met |
-| model_im3 | at most 3 dB | | | | not measured, no bench yet |
-| iq3 | at least 1.2 mA | 1.439 | 1.255 | ss_hot sample 1 | met |
-| im3_mismatch | at least 60 dB | not run at tt | 73.2 | ss_cold sample 1 | met |
+The core as drawn covers CORE_AREA. Every locked row is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model row (model_im3) has no bench yet, so it is listed in `signoff/pending`, which CI prints, together with the model itself and the stage 3 mirror fault.
 
-The psrr rows, iq3 and im3_mismatch are the worst of 20 fixed-seed mismatch samples at each corner, and iq3 and im3_mismatch are the project's own rows. The noise row is met with little room at ss_hot (11.97 pA/rtHz against 12), where the input pair's 1/f and thermal noise make up most of the OTA's share. The stage 3 quiescent current is 1.79 mA a side at tt, and the stage 1 tail 1.6 mA.
+Other records, each made by a make target outside CI and named with its commit:
 
-The model row (model_im3) has no bench yet. What is not built or not met is listed in `signoff/pending`, which CI prints.
+| Record | Target | Contents |
+|---|---|---|
+| doc/crossings.md | make crossings | every bench at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing. |
+| doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
+| doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
 
 ## Set-up
 
-The machine must have ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The machine must have ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and netgen (the sign-off command calls them for DRC, LVS and extraction), and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-python3 -m pip install pytest numpy
+python3 -m pip install pytest numpy gdstk
 make test
 ```
 
-`make` runs every bench once at tt and prints its figures, `make test` runs the measurement tests and the whole sign-off, as `.ci/run` does, and `make sizing` sweeps the gm/ID tables and prints every block's sizes.
+`make` runs every bench once at tt and prints its figures, and `make test` draws the core, runs the measurement tests and the whole sign-off on both configurations, as `.ci/run` does. `make layout` writes the core's GDS to build/gds/ and `make layout-png` its picture, doc/layout.png. `make sizing` sweeps the gm/ID tables and prints every block's sizes.
 
 ## Ports
 
@@ -68,9 +55,11 @@ make test
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
+The drawn core has more pins, all joined in tisal: cmo and cmi (the output common-mode loop), cm2o and cm2i (the stage 2 common-mode loop), and vsop and vson (the sources of the stage 3 NMOS output devices, returned to vss apart from the rest of the core). They let the benches break each loop and read the class AB quiescent current on the extracted netlist.
+
 ## Conventions
 
-The mixer is a current source in parallel with 400 Ohm between inp and inn, with no common-mode path. The transimpedance is V(outp, outn) over the source current, so current lost into the 400 Ohm counts against it. The input impedance is seen through 0 V sense sources that carry only the current entering the TIA. Input-referred noise is the differential output noise over the transimpedance, with every device of the bench noisy, the 400 Ohm included. Supply rejection is the vdd ripple over the differential output. The IM3 figure is 20 log10(0.3 mA / I_im3), where I_im3 is the 5 MHz output product divided by the transimpedance at 5 MHz from an AC analysis in the same deck.
+The mixer is a current source in parallel with 400 Ohm between inp and inn, with no common-mode path. The transimpedance is V(outp, outn) over the source current, so current lost into the 400 Ohm counts against it. The input impedance is seen through 0 V sense sources that carry only the current entering the TIA. Input-referred noise is the differential output noise over the transimpedance, with every device of the bench noisy, the 400 Ohm included. Supply rejection is the vdd ripple over the differential output. The IM3 figure is 20 log10(0.3 mA / I_im3), where I_im3 is the 5 MHz output product divided by the transimpedance at 5 MHz from an AC analysis in the same deck. The turn-on time runs from the end of a 100 ns supply ramp, with a 1 MHz tone of 0.1 mA peak applied, until the output amplitude stays within 0.5 dB of its final value.
 
 The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm differential (the input resistor of a following active-RC filter and its wiring). Every bench carries this load.
 
@@ -78,16 +67,24 @@ The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm 
 
 | Block | File | Contents |
 |---|---|---|
-| tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks for the loop and im3 benches |
-| tisal_feedback | circuits/tisal_feedback.sp | Rf, Cf, Rin and Cin per side |
-| tisal_core | circuits/tisal_core.sp | the three stages, the CMFB and the bias mirrors; cmo and cmi are joined in tisal |
-| tisal_stage1 | circuits/tisal_stage1.sp | PMOS pair (1200 um / 0.3 um a side) with its NWell on the common source, degenerated NMOS loads, resistive local common mode, Rc Cc zero |
-| tisal_stage2 | circuits/tisal_stage2.sp | NMOS transconductors, AC-coupled PMOS loads, Rz Cz doublet, a differential load resistor and a common-mode loop to vq |
-| tisal_stage3 | circuits/tisal_stage3.sp | class AB output, NMOS driven directly, PMOS through a crossed mirror, quiescent current from a replica that makes vq |
-| tisal_cmfb | circuits/tisal_cmfb.sp | rppd sense pair with bypass caps, PMOS-input amplifier driving the PMOS side of stage 3 |
-| tisal_bias | circuits/tisal_bias.sp | cascoded beta multiplier with rppd and start-up, VGS over R reference for the stage 3 replica, vcm generator |
+| tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks and the output-stage returns, with the route loads to the network and the bias |
+| tisal_feedback | circuits/tisal_feedback.sp | Rf (1 kOhm) and Cf (9 pF in two plates) per side, Rin (40 Ohm) in series with Cin (20 pF in three plates) from each input to vss |
+| tisal_core | circuits/tisal_core.sp | the three stages, the CMFB and the bias mirrors, drawn by layout/tisal_core.py |
+| tisal_stage1 | circuits/tisal_stage1.sp | PMOS pair (four units of 900 um by 0.3 um, two a side, 1.6 mA tail) with its NWell on the common source, degenerated NMOS loads, resistive local common mode, Rc (90 Ohm) with Cc (9 pF) |
+| tisal_stage2 | circuits/tisal_stage2.sp | NMOS transconductors, AC-coupled PMOS loads, Rz Cz doublet, a 1.5 kOhm differential load, a common-mode loop that holds o2 at vq, and a start-up pull-down on its integrator |
+| tisal_stage3 | circuits/tisal_stage3.sp | class AB output, NMOS driven directly, PMOS through a crossed mirror, quiescent current from four replica fingers fed at four times ib through long mirrors |
+| tisal_cmfb | circuits/tisal_cmfb.sp | rppd sense pair with bypass caps, PMOS-input amplifier at half the input pair's density, driving the PMOS side of stage 3 |
+| tisal_bias | circuits/tisal_bias.sp | cascoded beta multiplier with rppd and start-up, every NMOS unit at vds = vgs, VGS over R reference for the stage 3 replica, vcm generator |
 
-Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/gmid.py`) and the sizing scripts in `design/sizing/`. The loop zeros were set by sweeps of the closed loop, as the notes in `doc/notes/` record. Design failures met on the way and their fixes are in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/gmid.py`) and the sizing scripts in `design/sizing/`, and were then set by sweeps of the closed loop, as the notes in `doc/notes/` record. The sizing scripts give the first-cut sizes, and the netlists are the source of every size since. Design failures met on the way and their fixes are in `doc/notes/`, and the reviews of the plan and of the first cut are in `doc/design_review.rst`.
+
+## Layout
+
+layout/tisal_core.py reads the core's netlists, makes each device from the kit's PCells in KLayout (layout/pcells.py), and places and wires them with gdstk. The two halves mirror about a vertical axis. The input pair is a cross-quad (ABBA over BAAB) with dummies at both ends and its own NWell on the common source, with the tail on both sides. The stage 1 loads and the stage 2 transconductors are interleaved about the axis with dummies, the stage 3 replica fingers sit inside the output rows, and the matched resistor pairs lie side by side with dummy strips. The MIM capacitors form a row along the top. Sources and gates leave on Metal2 to per-net Metal3 tracks below each row, drains to a channel above it, and Metal4 trunks join the tracks of a net. The picture is doc/layout.png.
+
+![tisal_core layout](doc/layout.png)
+
+The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and the layout key in `signoff/tisal.toml` puts Magic's extraction of the core (capacitance only, one device a finger) into every bench there.
 
 ## Benches
 
@@ -95,12 +92,20 @@ Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/g
 |---|---|---|
 | ac | zt_dbohm, bw_mhz | .ac, 100 kHz to 1 GHz |
 | zin | zin_max_ohm | .ac, 20 to 200 MHz, 0 V sense sources |
-| loop_dm, loop_cm | pm_deg, ugf_mhz | .ac, broken at the core's inp and inn pins (DM) and between cmo and cmi (CM) by double injection |
+| loop_dm, loop_cm, loop_s2cm | pm_deg, ugf_mhz | .ac, broken at the core's inp and inn pins (DM), between cmo and cmi (output CM) and between cm2o and cm2i (stage 2 CM) by double injection |
 | noise | in_pa and the shares of the OTA, network, source and bias | .noise at 1 MHz |
 | psrr | psrr_1m_db, psrr_48m_db | .ac with ripple on vdd, 20 mismatch samples |
-| im3 | im3_dbc, output swing, stage 3 peak current | .ac at 5 MHz, then .tran from 280 to 700 ns, FFT over two periods of 5 MHz |
+| im3 | im3_dbc, output swing, stage 3 peak current | .ac at 5 MHz, then .tran from 280 to 700 ns at 0.1 ns, FFT over two periods of 5 MHz |
 | tran | zt_dbohm, power_mw, stage 3 quiescent current | .tran, 1 MHz tone of 0.1 mA peak |
 | startup | zt_dbohm | .tran from 0 V with uic, vdd ramped in 10 us, measured 20 to 22 us |
-| quiescent | iq3_ma | short .tran, stage 3 quiescent current, 20 mismatch samples |
+| turnon | turnon_us | .tran from 0 V with uic, vdd ramped in 100 ns with the 1 MHz tone applied |
+| quiescent | iq3_ma | short .tran, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
 
-The FFT, phase-margin, intercept and noise-share code that the benches call is in `measure/`, with its tests in `tests/`.
+The FFT, phase-margin, intercept, noise-share and settling code that the benches call is in `measure/`, with its tests in `tests/`. Both configurations set abstol to 0.1 nA, because the extracted core's one device a finger otherwise needs six times the Newton iterations (the design note Run time of the extracted core).
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| stage 1 Rc shorted | tests/faults/stage1_rc_short.patch, then `make layout` remakes the drawn core from the patched netlist | pm_dm in signoff/tisal.toml |
+| a diagonal unit of the input cross-quad on the wrong drain | tests/faults/crossquad_drain.patch to the layout script, then `make layout` | lvs in signoff/tisal_core.toml |
