@@ -31,8 +31,8 @@ xrb2n o2n cms vss rppd w=0.5u l=116u b=0
 * both cz, so this node carries the dominant pole of the common-mode loop
 xmnb ib ib vss vss sg13_lv_nmos w=99u l=2u ng=33 $ 50 uA, 3 um fingers as in xmct
 xmct ct ib vss vss sg13_lv_nmos w=3u l=2u ng=1 $ 1.5 uA tail, crossover 2.5 to 4.8 MHz on ccm
-xmca da cma ct vss sg13_lv_nmos w=12u l=2u ng=3 $ weak inversion, low vgs for the tail at ff_hot
-xmcb vb2 vq ct vss sg13_lv_nmos w=12u l=2u ng=3
+xmca da cma ct vss sg13_lv_nmos w=6u l=2u ng=3 $ weak inversion; 2 um fingers share the room under da between it (ss_hot) and the tail (ff_hot)
+xmcb vb2 vq ct vss sg13_lv_nmos w=6u l=2u ng=3
 xmpa da da vdd vdd sg13_lv_pmos w=0.54u l=2u ng=1 $ vsg near m7; a longer mirror brings its pole down to the crossover
 xmpb vb2 da vdd vdd sg13_lv_pmos w=0.54u l=2u ng=1
 * ccm against both cz sets how much supply ripple reaches the m7 and m8 gates
