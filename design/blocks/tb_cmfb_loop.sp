@@ -12,7 +12,7 @@ ibc 0 ibc 50u
 eo2p o2p 0 vq 0 1
 eo2n o2n 0 vq 0 1
 
-x3 o2p o2n outp outn cmi vq ibs vdd 0 tisal_stage3
+x3 o2p o2n outp outn cmi vq ibs 0 0 vdd 0 tisal_stage3
 xc outp outn vcm cmo ibc vdd 0 tisal_cmfb
 
 * cmi is a gate, so a series source breaks the loop with negligible error

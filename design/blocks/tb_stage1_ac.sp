@@ -14,7 +14,7 @@ iib1 vdd ib1 {ibias}
 iib2 vdd ib2 {ibias}
 vvq vq 0 {vqv}
 x1 inp inn o1p o1n ib1 vdd 0 tisal_stage1
-x2 o1p o1n o2p o2n vq ib2 vdd 0 tisal_stage2
+x2 o1p o1n o2p o2n vq cm2 cm2 ib2 vdd 0 tisal_stage2
 c2p o2p 0 0.6p
 c2n o2n 0 0.6p
 iz o1n o1p dc 0 ac 0

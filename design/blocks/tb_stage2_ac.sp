@@ -11,7 +11,7 @@ eo1p o1p cmin vd 0 0.5
 eo1n o1n cmin vd 0 -0.5
 iib vdd ib {ibias}
 vvq vq 0 {vqv}
-x2 o1p o1n o2p o2n vq ib vdd 0 tisal_stage2
+x2 o1p o1n o2p o2n vq cm2 cm2 ib vdd 0 tisal_stage2
 c2p o2p 0 0.6p
 c2n o2n 0 0.6p
 

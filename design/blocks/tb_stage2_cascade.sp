@@ -14,7 +14,7 @@ iib1 vdd ib1 {ibias}
 iib2 vdd ib2 {ibias}
 vvq vq 0 dc {vqv} ac 0
 x1 inp inn o1p o1n ib1 vdd 0 tisal_stage1
-x2 o1p o1n o2p o2n vq ib2 vdd 0 tisal_stage2
+x2 o1p o1n o2p o2n vq cm2 cm2 ib2 vdd 0 tisal_stage2
 c2p o2p 0 0.6p
 c2n o2n 0 0.6p
 
@@ -46,7 +46,7 @@ meas ac ph_500m find aph at=500meg
 alter vin ac = 0
 alter vvq ac = 1
 ac dec 40 1k 2g
-let h = v(x2.cm2)/v(vq)
+let h = v(cm2)/v(vq)
 let t = h/(1-h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

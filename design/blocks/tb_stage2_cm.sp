@@ -9,7 +9,7 @@ vo1p o1p 0 {vo1}
 vo1n o1n 0 {vo1}
 iib vdd ib {ibias}
 vvq vq 0 dc {vqv} ac 1
-x2 o1p o1n o2p o2n vq ib vdd 0 tisal_stage2
+x2 o1p o1n o2p o2n vq cm2 cm2 ib vdd 0 tisal_stage2
 c2p o2p 0 0.6p
 c2n o2n 0 0.6p
 * 15 uA (5 % of the M5 current at tt) drawn from o2p stands for an M5 to M7 mismatch
@@ -27,7 +27,7 @@ alter iskew dc = 0
 
 * the only path from vq to cm2 is the amplifier input, so T = H/(1-H)
 ac dec 40 1k 2g
-let h = v(x2.cm2)/v(vq)
+let h = v(cm2)/v(vq)
 let t = h/(1-h)
 let tdb = db(t)
 let tph = 180/pi*cph(t)

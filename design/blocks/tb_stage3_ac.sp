@@ -14,7 +14,7 @@ vd d 0 dc 0 ac 1
 eo2p o2p 0 vol='v(vq) + 0.5*v(d)'
 eo2n o2n 0 vol='v(vq) - 0.5*v(d)'
 
-x3 o2p o2n outp outn cm vq ibs vdd 0 tisal_stage3
+x3 o2p o2n outp outn cm vq ibs 0 0 vdd 0 tisal_stage3
 xc outp outn vcm cm ibc vdd 0 tisal_cmfb
 
 * outputs held at vcm, currents read in the sources

@@ -19,7 +19,7 @@ eo2n g2n 0 vol='v(vq) - 0.5*(v(t1) + v(t2))'
 vgp g2p o2p 0
 vgn g2n o2n 0
 
-x3 o2p o2n outp outn cm vq ibs vdd 0 tisal_stage3
+x3 o2p o2n outp outn cm vq ibs 0 0 vdd 0 tisal_stage3
 xc outp outn vcm cm ibc vdd 0 tisal_cmfb
 
 * load currents read in series sources

@@ -13,7 +13,7 @@ ibc 0 ibc 50u
 eo2p o2p 0 vq 0 1
 eo2n o2n 0 vq 0 1
 
-x3 o2p o2n outp outn cm vq ibs vdd 0 tisal_stage3
+x3 o2p o2n outp outn cm vq ibs 0 0 vdd 0 tisal_stage3
 xc outp outn vcm cm ibc vdd 0 tisal_cmfb
 
 * feedback network and next stage
@@ -33,7 +33,7 @@ let iq_n = @n.x3.xmnp.nsg13_lv_nmos[ids]
 let iq_p = -@n.x3.xmpp.nsg13_lv_pmos[ids]
 let i13 = -@n.x3.xm13p.nsg13_lv_pmos[ids]
 let i9 = @n.x3.xm9n.nsg13_lv_nmos[ids]
-let irep = @n.x3.xmr.nsg13_lv_nmos[ids]
+let irep = @n.x3.xmr1.nsg13_lv_nmos[ids] + @n.x3.xmr2.nsg13_lv_nmos[ids] + @n.x3.xmr3.nsg13_lv_nmos[ids] + @n.x3.xmr4.nsg13_lv_nmos[ids]
 let isteal = @n.x3.xmnm.nsg13_lv_nmos[ids]
 let itail = -@n.xc.xmt.nsg13_lv_pmos[ids]
 let i3 = -i(vsup)
