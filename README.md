@@ -23,40 +23,40 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
 
 ## Results
 
-Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` in `.ci/run` on a clean clone at commit 4faf4a5, with the core as Magic extracts it from the drawn layout and the feedback network and the bias as schematics. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 8e795d0, which differs from 4faf4a5 only in documents, scripts and the tran deck's tolerance (the tran figures agree within 0.01 dB). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`.
+Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` in `.ci/run` on a clean clone at commit def5922, with the core as Magic extracts it from the drawn layout and the feedback network and the bias as schematics. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 9a9fc60, whose circuits and benches are those of def5922. signoff's own tables label these rows 'met on the schematic', because the feedback network and the bias are schematics; the core in the extracted runs is Magic's netlist (each run folder's cells.spice opens with 'tisal_core, extracted by Magic'). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |
 |---|---|---|---|---|---|
 | function_tt | 64 to 68 dBOhm | 65.85 | 65.85 (tt) | 65.85 | 65.85 (tt) |
 | function | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
-| zt_1mhz | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
+| zt_1mhz | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
 | bandwidth | at least 10 MHz | 17.94 | 14.65 (ss_hot) | 17.89 | 14.61 (ss_hot) |
-| zin | at most 100 Ohm | 62.98 | 69.21 (ss_hot) | 55.14 | 61.35 (ss_hot) |
-| pm_dm | at least 50 deg | 69.01 | 62.51 (ff_cold) | 73.82 | 66.42 (ff_cold) |
-| pm_cm | at least 50 deg | 73.11 | 58.59 (ff_hot) | 84.39 | 69.5 (ff_hot) |
+| zin | at most 100 Ohm | 63.15 | 69.37 (ss_hot) | 55.16 | 61.36 (ss_hot) |
+| pm_dm | at least 50 deg | 68.9 | 62.4 (ff_hot) | 73.83 | 66.44 (ff_cold) |
+| pm_cm | at least 50 deg | 72.06 | 56.79 (ff_hot) | 82.93 | 67.18 (ff_hot) |
 | startup | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
-| noise | at most 12 pA/rtHz | 9.886 | 11.17 (ss_hot) | 9.886 | 11.17 (ss_hot) |
-| psrr_1m | at least 45 dB | 59.23 | 56.27 (ss_cold sample 7) | 58.84 | 55.85 (ss_hot sample 3) |
-| psrr_48m | at least 30 dB | 39.36 | 37.29 (ss_cold sample 10) | 40.59 | 36.18 (ss_cold sample 7) |
-| im3 | at least 60 dB | 79.12 | 71.13 (ss_cold) | 79.76 | 72.31 (ss_cold) |
-| im3_stretch | at least 70 dB (stretch) | 79.12 | 71.13 (ss_cold) | 79.76 | 72.31 (ss_cold) |
-| power | at most 9 mW | 8.038 | 8.038 (tt) | 8.03 | 8.03 (tt) |
+| noise | at most 12 pA/rtHz | 9.885 | 11.16 (ss_hot) | 9.885 | 11.16 (ss_hot) |
+| psrr_1m | at least 45 dB | 64.42 | 60.01 (ss_cold sample 5) | 58.74 | 55.61 (ss_hot sample 3) |
+| psrr_48m | at least 30 dB | 44.31 | 40.84 (ss_cold sample 17) | 40.3 | 35.99 (ss_cold sample 7) |
+| im3 | at least 60 dB | 79.06 | 71.1 (ss_cold) | 79.68 | 72.25 (ss_cold) |
+| im3_stretch | at least 70 dB (stretch) | 79.06 | 71.1 (ss_cold) | 79.68 | 72.25 (ss_cold) |
+| power | at most 9 mW | 8.039 | 8.039 (tt) | 8.03 | 8.03 (tt) |
 | model_im3 | at most 3 dB | not measured | not measured | not measured | not measured |
-| iq3 | at least 1.2 mA | 1.549 | 1.331 (ss_hot sample 5) | 1.543 | 1.314 (ss_hot sample 20) |
-| im3_mismatch | at least 60 dB | not run here | 67.79 (ss_cold sample 5) | not run here | 69.23 (ss_cold sample 15) |
-| pm_s2cm | at least 50 deg | 63.97 | 59.27 (ff_cold) | 70.17 | 65.84 (ff_cold) |
-| turnon | at most 5 us | 1.51 | 2.3 (ss_cold) | 1.3 | 2.29 (ss_cold) |
-| turnon_mismatch | at most 5 us | not run here | 2.51 (ss_cold sample 11) | not run here | 2.3 (ss_cold sample 15) |
-| pm_dm_mismatch | at least 50 deg | 68.41 | 61.81 (ff_hot sample 5) | 73.37 | 64.77 (ff_cold sample 13) |
-| pm_dm_drawn | at least 50 deg | 69.01 | 62.51 (ff_cold) | | |
+| iq3 | at least 1.2 mA | 1.524 | 1.305 (ss_hot sample 4) | 1.536 | 1.326 (ss_hot sample 14) |
+| im3_mismatch | at least 60 dB | not run here | 68.25 (ss_cold sample 19) | not run here | 69.11 (ss_cold sample 15) |
+| pm_s2cm | at least 50 deg | 66.68 | 62.76 (ff_cold) | 73.42 | 69.97 (ff_cold) |
+| turnon | at most 5 us | 1.51 | 2.29 (ss_cold) | 1.3 | 2.29 (ss_cold) |
+| turnon_mismatch | at most 5 us | not run here | 2.75 (ss_cold sample 12) | not run here | 2.3 (ss_cold sample 15) |
+| pm_dm_mismatch | at least 50 deg | 68.72 | 62.12 (ff_hot sample 4) | 73.38 | 64.78 (ff_cold sample 13) |
+| pm_dm_drawn | at least 50 deg | 68.9 | 62.4 (ff_hot) | | |
 
-The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_core.area_um2 of the same run). Every locked row but model_im3 is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model row (model_im3) has no bench yet, so it is listed in `signoff/pending`, which CI prints, together with the model itself and the stage 3 mirror fault. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with model_im3 its only failure, and `signoff run signoff/tisal_core.toml` ended SIGNOFF PASS. The whole `.ci/run` took 1232 s on 8 cores.
+The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_core.area_um2 of the same run). Every locked row but model_im3 is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model row (model_im3) has no bench yet, so it is listed in `signoff/pending`, which CI prints, together with the model itself and the stage 3 mirror fault. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with model_im3 its only failure, and `signoff run signoff/tisal_core.toml` ended SIGNOFF PASS. The whole `.ci/run` took 1263 s on 8 cores.
 
 Other records, each made by a make target outside CI and named with its commit:
 
 | Record | Target | Contents |
 |---|---|---|
-| doc/crossings.md | make crossings | every bench at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2). |
+| doc/crossings.md | make crossings | every bench at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2), and the output common-mode loop bench at ss with bcs passives, 1.08 V and -40 C gave no figure, because ngspice found no operating point there in 20 minutes (row D4). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
 
