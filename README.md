@@ -8,7 +8,7 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
            |                        |
   inp >----+----->| inp     outp |--+----> outp
            |      |              |
-          Rin     |  tisal_core  |    stage 1: PMOS pair, degenerated loads, Rc Cc    
+          Rin     |  tisal_core  |    stage 1: PMOS pair, degenerated loads, Rc Cc
           40 Ohm  |              |    stage 2: NMOS gm, AC-coupled PMOS loads, Rz Cz,
            |      |  OTA + CMFB  |             o2 common mode held at vq
           Cin     |              |    stage 3: class AB, crossed mirror, replica vq
