@@ -111,7 +111,7 @@ The first cut on transistors, which met every locked row at the five corners on 
      - Noise was 11.97 pA/rtHz at ss_hot against 12, mostly the input pair's flicker and thermal noise.
      - minor
      - The pair grew to 900 um by 0.3 um a unit (four units), at the same 1.6 mA tail, and now sits in 10 um fingers.
-     - noise row at five corners (11.17 pA/rtHz at ss_hot on the extracted core). Note: Input noise at ss_hot.
+     - noise row at five corners (11.16 pA/rtHz at ss_hot on the extracted core). Note: Input noise at ss_hot.
    * - L8
      - Cf (9 pF, 5991 um2) and each Cin plate (10 pF, 6659 um2) exceeded the largest single MIM device of the kit's full rule deck (MIM.g, 5625 um2), so the network could not be drawn as written.
      - minor
