@@ -11,6 +11,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import config
+
 CONFIG = "design/records.toml"
 CROSSINGS = ["ss_bcs_cold", "ff_low_hot", "ff_wcs_cold", "ss_bcs_high_hot", "tt_low_cold", "tt_high_hot"]
 RECORD = Path("doc/crossings.md")
@@ -20,18 +22,7 @@ WORKERS = 8
 
 def typical_rows():
     """rows that the specification holds at the typical corner alone"""
-    rows = set()
-    for path in (Path("signoff/tisal.limits.toml"), Path("signoff/tisal.toml")):
-        for block in path.read_text().split("[[spec]]")[1:]:
-            name = re.search(r'^name = "(\w+)"', block, re.M).group(1)
-            if re.search(r'^corners = \["tt"\]', block, re.M):
-                rows.add(name)
-    return rows
-
-
-def bench_names():
-    text = Path("signoff/tisal.toml").read_text()
-    return [name for name in re.findall(r'^\[\[bench\]\]\nname = "(\w+)"', text, re.M)]
+    return {row["name"] for row in config.rows(CONFIG) if row.get("corners") == ["tt"]}
 
 
 def run(bench, corner):
@@ -56,7 +47,7 @@ def run(bench, corner):
 
 
 def main():
-    benches = bench_names()
+    benches = config.benches("signoff/tisal.toml")
     jobs = [(bench, corner) for corner in CROSSINGS for bench in benches]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
@@ -75,10 +66,9 @@ def main():
              "device's figure here, and the supply rejection of a nominal layout is set by its parasitic "
              "asymmetry alone.", "",
              "| Crossing | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|"]
-    config = Path(CONFIG).read_text()
+    corners = config.corners(CONFIG)
     for corner in CROSSINGS:
-        block = config.split(f'name = "{corner}"')[1].split("[[")[0]
-        field = {key: value for key, value in re.findall(r'^(\w+) = "?([^"\n]+)"?', block, re.M)}
+        field = corners[corner]
         lines.append(f"| {corner} | {field['process']} | {field['vdd']} V | {field['temp']} C | "
                      f"{field.get('res', 'typ')} |")
     lines += ["", "| Row | Limit | " + " | ".join(CROSSINGS) + " |",

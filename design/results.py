@@ -7,28 +7,23 @@ the rows' samples, and writes doc/results.md. `make results-table` runs it.
 """
 
 import csv
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).parent))
+import config  # noqa: E402
+
 CONFIG = Path("signoff/tisal.toml")
-LIMITS = Path("signoff/tisal.limits.toml")
 RUNS = {"tisal": Path("build/signoff/tisal/spec"), "tisal_core": Path("build/signoff/tisal_core/spec")}
 SCHEMATIC = Path("build/results/schematic")
 RECORD = Path("doc/results.md")
 
 
-def rows_of(*paths):
-    """(name, min, max, unit, about) of every [[spec]] row, in file order"""
-    rows = []
-    for path in paths:
-        for block in path.read_text().split("[[spec]]")[1:]:
-            block = block.split("[[")[0]
-            field = dict(re.findall(r'^(\w+) = "?([^"\n]*)"?$', block, re.M))
-            rows.append((field["name"], field.get("min"), field.get("max"), field.get("unit", ""),
-                         field.get("stretch") == "true"))
-    return rows
+def rows_of(path):
+    """(name, min, max, unit, stretch) of every [[spec]] row, the included limits first"""
+    return [(row["name"], row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+            for row in config.rows(path)]
 
 
 def read_values(folder):
@@ -85,7 +80,7 @@ def run_schematic(benches):
 
 
 def main():
-    benches = re.findall(r'^\[\[bench\]\]\nname = "(\w+)"', CONFIG.read_text(), re.M)
+    benches = config.benches(CONFIG)
     extracted = read_values(RUNS["tisal"])
     core = read_values(RUNS["tisal_core"])
     schematic = run_schematic(benches)
@@ -104,9 +99,11 @@ def main():
              "to the limit.", "",
              "| Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |",
              "|---|---|---|---|---|---|"]
-    for name, low, high, unit, stretch in rows_of(LIMITS, CONFIG):
-        limit = " to ".join(v for v in (low, high) if v) if low and high else (
-            f"at least {low}" if low else f"at most {high}")
+    for name, low, high, unit, stretch in rows_of(CONFIG):
+        if low is not None and high is not None:
+            limit = f"{low} to {high}"
+        else:
+            limit = f"at least {low}" if low is not None else f"at most {high}"
         limit = f"{limit} {unit}" + (" (stretch)" if stretch else "")
         lines.append(f"| {name} | {limit} | {figure(extracted, name, low, high, 'tt')} | "
                      f"{figure(extracted, name, low, high)} | {figure(schematic, name, low, high, 'tt')} | "

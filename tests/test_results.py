@@ -39,3 +39,15 @@ def test_figure_names_the_corner_and_says_when_nothing_ran():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(SystemExit):
         results.read_values(tmp_path)
+
+
+def test_config_adds_the_included_rows_first(tmp_path, monkeypatch):
+    config = importlib.util.module_from_spec(
+        importlib.util.spec_from_file_location("config", Path(__file__).parent.parent / "design" / "config.py"))
+    config.__spec__.loader.exec_module(config)
+    (tmp_path / "limits.toml").write_text('kind = "models"\n[[spec]]\nname = "locked"\nmin = 1\n')
+    (tmp_path / "own.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                       '[[bench]]\nname = "ac"\n[[spec]]\nname = "own"\nmax = 2\n')
+    assert [row["name"] for row in config.rows(tmp_path / "own.toml")] == ["locked", "own"]
+    assert config.benches(tmp_path / "own.toml") == ["ac"]
+    assert config.load(tmp_path / "own.toml")["kind"] == "models"
