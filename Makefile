@@ -5,9 +5,9 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing results test pytest signoff layout layout-png oprecord crossings results-table clean
+.PHONY: all sizing model results test pytest signoff layout layout-png oprecord crossings sweep results-table clean
 
-all: sizing results
+all: sizing model results
 
 # gm/ID tables and the sizing scripts
 sizing:
@@ -28,9 +28,16 @@ test: sizing pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
+
+# the Verilog-A stage model, compiled for ngspice
+model: build/model/tisal_ota.osdi
+
+build/model/tisal_ota.osdi: model/tisal_ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # operating point of every transistor at the five corners, written to doc/
 oprecord:
@@ -39,6 +46,10 @@ oprecord:
 # every bench at the crossings of process, supply, temperature and passives
 crossings:
 	$(PYTHON) design/crossings.py
+
+# IM3 over blocker offsets from the model, with transistor spot checks, written to doc/
+sweep: layout model
+	$(PYTHON) -m model.sweep --record
 
 # the drawn core, from the stage netlists
 layout:
