@@ -19,5 +19,8 @@ meas ac f_3db when zt=edge fall=1
 let bw_mhz = f_3db / 1e6
 echo "zt_dbohm = $&zt_1m"
 echo "bw_mhz = $&bw_mhz"
+set wr_singlescale
+set wr_vecnames
+wrdata zt.dat zt
 .endc
 .end

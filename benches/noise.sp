@@ -14,5 +14,13 @@ setplot noise1
 let in_pa = inoise_spectrum * 1e12
 echo "in_pa = $&in_pa"
 print all > noise_parts.txt
+
+* spectrum for the datasheet, after the 1 MHz figures
+* the one-point run above makes no integrated plot, so this spectrum is noise2
+noise v(outp, outn) iin dec 10 10k 100meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

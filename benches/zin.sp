@@ -17,5 +17,8 @@ ac dec 100 20meg 200meg
 let zin = mag((v(inp) - v(inn)) / i(vsp))
 meas ac zin_peak max zin from=20e6 to=200e6
 echo "zin_max_ohm = $&zin_peak"
+set wr_singlescale
+set wr_vecnames
+wrdata zin.dat zin
 .endc
 .end
