@@ -1,0 +1,361 @@
+"""Datasheet plots from the benches' run folders: python3 design/plots.py [--runs FOLDER]."""
+
+import argparse
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "design"))
+import config  # noqa: E402
+from measure.loop import middlebrook  # noqa: E402
+from measure.post_turnon import RAMP_END_S  # noqa: E402
+from measure.post_turnon import figures as turnon_figures  # noqa: E402
+from measure.table import MeasureError, column, read_columns  # noqa: E402
+
+try:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+except ImportError:
+    plt = None
+
+CONFIG = ROOT / "signoff" / "tisal.toml"
+RUNS = Path("build/signoff/tisal")
+SWEEP = Path("doc/im3_sweep.csv")
+OUT = Path("doc/plots")
+SWEEP_COLUMNS = ["corner", "source", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db"]
+OFFSET_PRODUCT_MHZ = 5.0
+SIZE = (8, 5)
+DPI = 100
+
+
+class PlotError(RuntimeError):
+    """An input of a plot is missing or cannot be read."""
+
+
+def run_folder(runs, bench, corner):
+    """The folder of one bench at one corner, in a sign-off tree or in a per-run --out folder"""
+    runs = Path(runs)
+    candidates = [runs / "spec" / bench / corner, runs / bench / corner,
+                  runs / f"{bench}_{corner}" / "spec" / bench / corner]
+    for folder in candidates:
+        if folder.is_dir():
+            return folder
+    raise PlotError(f"no run of {bench} at {corner}: looked for {', '.join(str(c) for c in candidates)}")
+
+
+def netlist_source(folder):
+    """'extracted core' when the run simulated Magic's netlist of tisal_core, else 'schematic'"""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file, so the netlist of the run is unknown")
+    with path.open() as handle:
+        head = "".join(handle.readline() for _ in range(5))
+    return "extracted core" if "extracted by Magic" in head else "schematic"
+
+
+def read_curve(path, names):
+    """Columns of a wrdata file as arrays; a missing, empty or garbled file raises PlotError"""
+    try:
+        data = read_columns(path)
+        curve = [np.array(column(data, name, path)) for name in names]
+    except MeasureError as error:
+        raise PlotError(str(error)) from None
+    if np.any(np.diff(curve[0]) <= 0):
+        raise PlotError(f"{path}: {names[0]} is not strictly increasing")
+    return curve
+
+
+def corner_runs(runs, bench, corners, filename):
+    """{corner: (path, netlist source)} for every corner; all of them must be there"""
+    found = {}
+    for corner in corners:
+        folder = run_folder(runs, bench, corner)
+        path = folder / filename
+        if not path.is_file():
+            raise PlotError(f"{path}: no such file")
+        found[corner] = (path, netlist_source(folder))
+    return found
+
+
+def source_note(found, what=""):
+    """Footnote naming the netlists and the folder that a plot was read from"""
+    sources = sorted({source for _path, source in found.values()})
+    if sources == ["extracted core"]:
+        netlist = "Extracted core (Magic), feedback network and bias as schematics"
+    elif sources == ["schematic"]:
+        netlist = "Schematic netlists"
+    else:
+        netlist = "Mixed netlists: " + ", ".join(f"{name} {source}" for name, (_p, source) in found.items())
+    folder = os.path.commonpath([str(path.parent) for path, _source in found.values()])
+    return f"{netlist}. {what}Runs under {folder}."
+
+
+def limits():
+    rows = {row["name"]: row for row in config.rows(CONFIG)}
+    return {name: (rows[name].get("min"), rows[name].get("max")) for name in rows}
+
+
+def figure(note):
+    fig = plt.figure(figsize=SIZE, dpi=DPI)
+    fig.text(0.01, 0.01, note, fontsize=7, color="0.3")
+    return fig
+
+
+def save(fig, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+    plt.close(fig)
+    return path
+
+
+def log_axis(ax, label):
+    ax.set_xscale("log")
+    ax.set_xlabel(label)
+    ax.grid(True, which="both", color="0.9")
+
+
+def plot_transimpedance(runs, corners, out):
+    found = corner_runs(runs, "ac", corners, "zt.dat")
+    low, high = limits()["zt_1mhz"]
+    bandwidth, _ = limits()["bandwidth"]
+    fig = figure(source_note(found))
+    ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
+    for corner, (path, _source) in found.items():
+        frequency, zt = read_curve(path, ["frequency", "zt"])
+        ax.plot(frequency, zt, label=corner)
+    target = (low + high) / 2
+    ax.axhline(target, color="k", linestyle="--", linewidth=0.8, label=f"{target:g} dBOhm target")
+    ax.axhline(target - 3, color="0.5", linestyle=":", linewidth=0.8, label="target - 3 dB")
+    ax.axvline(bandwidth * 1e6, color="r", linestyle="--", linewidth=0.8,
+               label=f"{bandwidth:g} MHz bandwidth limit")
+    ax.set_xlim(1e5, 1e9)
+    log_axis(ax, "frequency (Hz)")
+    ax.set_ylabel("transimpedance (dBOhm)")
+    ax.set_title("Differential transimpedance")
+    ax.legend(fontsize=8, loc="lower left")
+    return save(fig, out / "transimpedance.png")
+
+
+def plot_input_impedance(runs, corners, out):
+    found = corner_runs(runs, "zin", corners, "zin.dat")
+    _, limit = limits()["zin"]
+    fig = figure(source_note(found))
+    ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
+    for corner, (path, _source) in found.items():
+        frequency, zin = read_curve(path, ["frequency", "zin"])
+        ax.plot(frequency, zin, label=corner)
+    ax.axhline(limit, color="r", linestyle="--", linewidth=0.8, label=f"{limit:g} Ohm limit")
+    ax.set_xlim(20e6, 200e6)
+    ax.set_ylim(0, limit * 1.1)
+    log_axis(ax, "frequency (Hz)")
+    ax.set_ylabel("|Zin| differential (Ohm)")
+    ax.set_title("Differential input impedance")
+    ax.legend(fontsize=8, loc="upper left")
+    return save(fig, out / "input_impedance.png")
+
+
+def loop_gain(path):
+    """Loop gain of a loop bench's loop.dat, as measure.post_loop forms it"""
+    frequency, tv_re, tv_im, ti_re, ti_im = read_curve(path, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+    loop = middlebrook(tv_re + 1j * tv_im, ti_re + 1j * ti_im)
+    if not np.all(np.isfinite(loop)):
+        raise PlotError(f"{path}: loop gain has values that are not finite")
+    return frequency, loop
+
+
+def plot_loops(runs, corners, out):
+    benches = {"loop_dm": "Differential loop", "loop_cm": "Output common-mode loop"}
+    found = {bench: corner_runs(runs, bench, corners, "loop.dat") for bench in benches}
+    fig = figure(source_note({f"{b} {c}": v for b, runs_of in found.items() for c, v in runs_of.items()},
+                             "Loop gain from double injection. "))
+    for column_index, (bench, title) in enumerate(benches.items()):
+        left = 0.08 + column_index * 0.48
+        magnitude = fig.add_axes([left, 0.55, 0.4, 0.37])
+        phase = fig.add_axes([left, 0.14, 0.4, 0.37], sharex=magnitude)
+        for corner, (path, _source) in found[bench].items():
+            frequency, loop = loop_gain(path)
+            magnitude.plot(frequency, 20 * np.log10(np.abs(loop)), label=corner)
+            phase.plot(frequency, np.degrees(np.unwrap(np.angle(loop))), label=corner)
+        magnitude.axhline(0, color="k", linewidth=0.6)
+        phase.axhline(-180, color="k", linewidth=0.6)
+        magnitude.set_title(title, fontsize=10)
+        log_axis(magnitude, "")
+        log_axis(phase, "frequency (Hz)")
+        magnitude.tick_params(labelbottom=False)
+        magnitude.set_ylabel("loop gain (dB)" if column_index == 0 else "")
+        phase.set_ylabel("phase (deg)" if column_index == 0 else "")
+        if column_index == 0:
+            magnitude.legend(fontsize=7, loc="lower left")
+    return save(fig, out / "loop_gain.png")
+
+
+def plot_noise(runs, corners, out):
+    found = corner_runs(runs, "noise", corners, "noise.dat")
+    _, limit = limits()["noise"]
+    fig = figure(source_note(found, ".noise, every device noisy, 400 Ohm source included. "))
+    ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
+    for corner, (path, _source) in found.items():
+        frequency, inoise = read_curve(path, ["frequency", "inoise_spectrum"])
+        ax.plot(frequency, inoise * 1e12, label=corner)
+    ax.plot([1e6], [limit], "rv", markersize=8, label=f"{limit:g} pA/rtHz limit at 1 MHz")
+    ax.axhline(limit, color="r", linestyle=":", linewidth=0.6)
+    ax.set_yscale("log")
+    log_axis(ax, "frequency (Hz)")
+    ax.set_ylabel("input-referred noise (pA/rtHz)")
+    ax.set_title("Input-referred noise current")
+    ax.legend(fontsize=8, loc="upper right")
+    return save(fig, out / "noise.png")
+
+
+def read_sweep(path):
+    """Rows of the IM3 sweep record; im3_db is None where the run gave no figure"""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file (make sweep writes it)")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or [name.strip() for name in reader.fieldnames[:6]] != SWEEP_COLUMNS:
+            raise PlotError(f"{path}: header is {reader.fieldnames}, expected {','.join(SWEEP_COLUMNS)}")
+        rows = []
+        for number, entry in enumerate(reader, start=2):
+            try:
+                corner = entry["corner"].strip()
+                source = entry["source"].strip()
+                tones = [float(entry[name]) for name in ("tone1_mhz", "tone2_mhz", "product_mhz")]
+                text = entry["im3_db"].strip()
+            except (AttributeError, TypeError, ValueError):
+                raise PlotError(f"{path}:{number}: garbled row {entry}") from None
+            if not corner or source not in ("model", "transistor"):
+                raise PlotError(f"{path}:{number}: corner {corner!r} or source {source!r} is not valid")
+            if text == "failed":
+                im3 = None
+            else:
+                try:
+                    im3 = float(text)
+                except ValueError:
+                    raise PlotError(f"{path}:{number}: im3_db {text!r} is neither a number nor 'failed'") from None
+                if not math.isfinite(im3):
+                    raise PlotError(f"{path}:{number}: im3_db {text} is not finite")
+            if not all(math.isfinite(tone) and tone > 0 for tone in tones):
+                raise PlotError(f"{path}:{number}: tone frequencies must be positive")
+            rows.append({"corner": corner, "source": source, "tone1": tones[0], "tone2": tones[1],
+                         "product": tones[2], "im3": im3, "netlist": (entry.get("netlist") or "").strip()})
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    if not any(abs(row["product"] - OFFSET_PRODUCT_MHZ) < 1e-9 for row in rows):
+        raise PlotError(f"{path}: no row with the product at {OFFSET_PRODUCT_MHZ:g} MHz, so no offset sweep")
+    return rows
+
+
+def failed_runs(rows):
+    return [f"{row['source']} {row['corner']} at {row['tone1']:g} and {row['tone2']:g} MHz"
+            for row in rows if row["im3"] is None]
+
+
+def plot_im3_sweep(path, out):
+    rows = read_sweep(path)
+    minimum, _ = limits()["im3"]
+    stretch, _ = limits()["im3_stretch"]
+    failed = failed_runs(rows)
+    netlists = sorted({row["netlist"] for row in rows if row["source"] == "transistor" and row["netlist"]})
+    points = f"transistors, {' and '.join(netlists)}" if netlists else "transistors"
+    note = (f"Lines: Verilog-A model. Points: {points}. Read from {path} (make sweep). "
+            + ("Failed: " + "; ".join(failed) + "." if failed else "No run failed."))
+    fig = figure(note)
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    colours = {corner: f"C{index}" for index, corner in enumerate(corners)}
+    panels = [("offset", "tone nearer the band, tone1 (MHz)", "tone1",
+               lambda row: abs(row["product"] - OFFSET_PRODUCT_MHZ) < 1e-9),
+              ("product", "product frequency, 2 tone1 - tone2 (MHz)", "product",
+               lambda row: abs(row["product"] - OFFSET_PRODUCT_MHZ) >= 1e-9)]
+    for index, (name, label, key, chosen) in enumerate(panels):
+        ax = fig.add_axes([0.08 + index * 0.48, 0.2, 0.4, 0.7])
+        for corner in corners:
+            for source, style in (("model", "-"), ("transistor", "o")):
+                points = sorted((row[key], row["im3"]) for row in rows if chosen(row) and
+                                row["corner"] == corner and row["source"] == source and row["im3"] is not None)
+                if points:
+                    x, y = zip(*points)
+                    ax.plot(x, y, style, color=colours[corner],
+                            label=corner if source == "model" else None, markersize=5)
+        ax.axhline(minimum, color="r", linestyle="--", linewidth=0.8, label=f"{minimum:g} dB limit")
+        ax.axhline(stretch, color="r", linestyle=":", linewidth=0.8, label=f"{stretch:g} dB stretch")
+        ax.set_xlabel(label)
+        ax.grid(True, color="0.9")
+        if index == 0:
+            ax.set_ylabel("IM3 below 0.3 mA tones, input-referred (dB)")
+            ax.set_title(f"Product at {OFFSET_PRODUCT_MHZ:g} MHz, blocker offset swept", fontsize=10)
+            ax.legend(fontsize=7, loc="lower right")
+        else:
+            ax.set_title("Product moved across the passband", fontsize=10)
+    return save(fig, out / "im3_sweep.png")
+
+
+def plot_turnon(runs, corners, out):
+    found = corner_runs(runs, "turnon", corners, "turnon.dat")
+    _, limit = limits()["turnon"]
+    fig = figure(source_note(found, f"Supply ramp of {RAMP_END_S * 1e9:g} ns from 0 V, "
+                                              "1 MHz tone of 0.1 mA peak. "))
+    fig.suptitle("Differential output after the supply ramp", fontsize=11, y=0.97)
+    height = 0.8 / len(found)
+    axes = []
+    for index, (corner, (path, _source)) in enumerate(found.items()):
+        time, vout = read_curve(path, ["time", "vout"])
+        try:
+            turnon = turnon_figures(path)["turnon_us"][0]
+        except MeasureError as error:
+            raise PlotError(str(error)) from None
+        ax = fig.add_axes([0.1, 0.1 + (len(found) - 1 - index) * height, 0.86, height * 0.9],
+                          sharex=axes[0] if axes else None)
+        axes.append(ax)
+        ax.plot(time * 1e6, vout, linewidth=0.7, color=f"C{index}")
+        ax.axvline(RAMP_END_S * 1e6 + turnon, color="k", linewidth=0.8)
+        ax.axvline(RAMP_END_S * 1e6 + limit, color="r", linestyle="--", linewidth=0.8)
+        ax.text(0.995, 0.9, f"{corner}: {turnon:.2f} us", transform=ax.transAxes, ha="right", va="top",
+                fontsize=7, bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
+        ax.set_ylim(-0.3, 0.3)
+        ax.tick_params(labelsize=7, labelbottom=index == len(found) - 1)
+        ax.grid(True, color="0.9")
+    axes[len(axes) // 2].set_ylabel("V(outp, outn) (V)")
+    axes[-1].set_xlabel(f"time (us); black: turn-on time, red dashed: {limit:g} us limit, "
+                        "both from the end of the ramp")
+    return save(fig, out / "turnon.png")
+
+
+PLOTS = ("transimpedance", "input_impedance", "loops", "noise", "im3_sweep", "turnon")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--runs", type=Path, default=RUNS,
+                        help="sign-off folder (FOLDER/spec/BENCH/CORNER) or a folder of "
+                             "signoff sim --out folders named BENCH_CORNER")
+    parser.add_argument("--sweep", type=Path, default=SWEEP, help="IM3 sweep record")
+    parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--only", choices=PLOTS, action="append", help="make only these plots")
+    args = parser.parse_args(argv)
+    if plt is None:
+        raise SystemExit("plots.py needs matplotlib: python3 -m pip install matplotlib")
+    corners = list(config.corners(CONFIG))
+    makers = {"transimpedance": lambda: plot_transimpedance(args.runs, corners, args.out),
+              "input_impedance": lambda: plot_input_impedance(args.runs, corners, args.out),
+              "loops": lambda: plot_loops(args.runs, corners, args.out),
+              "noise": lambda: plot_noise(args.runs, corners, args.out),
+              "im3_sweep": lambda: plot_im3_sweep(args.sweep, args.out),
+              "turnon": lambda: plot_turnon(args.runs, corners, args.out)}
+    try:
+        for name in args.only or PLOTS:
+            print(f"{makers[name]()} written")
+    except PlotError as error:
+        raise SystemExit(f"plots.py: {error}")
+
+
+if __name__ == "__main__":
+    main()
