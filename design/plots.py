@@ -115,10 +115,14 @@ def save(fig, path):
     return path
 
 
-def log_axis(ax, label):
+def log_axis(ax, label, ticks=None):
     ax.set_xscale("log")
     ax.set_xlabel(label)
     ax.grid(True, which="both", color="0.9")
+    if ticks:
+        ax.set_xticks(ticks)
+    ax.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _position: f"{value:g}"))
+    ax.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
 
 
 def plot_transimpedance(runs, corners, out):
@@ -129,14 +133,14 @@ def plot_transimpedance(runs, corners, out):
     ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
     for corner, (path, _source) in found.items():
         frequency, zt = read_curve(path, ["frequency", "zt"])
-        ax.plot(frequency, zt, label=corner)
+        ax.plot(frequency / 1e6, zt, label=corner)
     target = (low + high) / 2
     ax.axhline(target, color="k", linestyle="--", linewidth=0.8, label=f"{target:g} dBOhm target")
     ax.axhline(target - 3, color="0.5", linestyle=":", linewidth=0.8, label="target - 3 dB")
-    ax.axvline(bandwidth * 1e6, color="r", linestyle="--", linewidth=0.8,
+    ax.axvline(bandwidth, color="r", linestyle="--", linewidth=0.8,
                label=f"{bandwidth:g} MHz bandwidth limit")
-    ax.set_xlim(1e5, 1e9)
-    log_axis(ax, "frequency (Hz)")
+    ax.set_xlim(0.1, 1000)
+    log_axis(ax, "frequency (MHz)")
     ax.set_ylabel("transimpedance (dBOhm)")
     ax.set_title("Differential transimpedance")
     ax.legend(fontsize=8, loc="lower left")
@@ -150,14 +154,14 @@ def plot_input_impedance(runs, corners, out):
     ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
     for corner, (path, _source) in found.items():
         frequency, zin = read_curve(path, ["frequency", "zin"])
-        ax.plot(frequency, zin, label=corner)
+        ax.plot(frequency / 1e6, zin, label=corner)
     ax.axhline(limit, color="r", linestyle="--", linewidth=0.8, label=f"{limit:g} Ohm limit")
-    ax.set_xlim(20e6, 200e6)
+    ax.set_xlim(20, 200)
     ax.set_ylim(0, limit * 1.1)
-    log_axis(ax, "frequency (Hz)")
+    log_axis(ax, "frequency (MHz)", [20, 30, 50, 70, 100, 150, 200])
     ax.set_ylabel("|Zin| differential (Ohm)")
     ax.set_title("Differential input impedance")
-    ax.legend(fontsize=8, loc="upper left")
+    ax.legend(fontsize=8, loc="lower right")
     return save(fig, out / "input_impedance.png")
 
 
@@ -181,13 +185,13 @@ def plot_loops(runs, corners, out):
         phase = fig.add_axes([left, 0.14, 0.4, 0.37], sharex=magnitude)
         for corner, (path, _source) in found[bench].items():
             frequency, loop = loop_gain(path)
-            magnitude.plot(frequency, 20 * np.log10(np.abs(loop)), label=corner)
-            phase.plot(frequency, np.degrees(np.unwrap(np.angle(loop))), label=corner)
+            magnitude.plot(frequency / 1e6, 20 * np.log10(np.abs(loop)), label=corner)
+            phase.plot(frequency / 1e6, np.degrees(np.unwrap(np.angle(loop))), label=corner)
         magnitude.axhline(0, color="k", linewidth=0.6)
         phase.axhline(-180, color="k", linewidth=0.6)
         magnitude.set_title(title, fontsize=10)
         log_axis(magnitude, "")
-        log_axis(phase, "frequency (Hz)")
+        log_axis(phase, "frequency (MHz)")
         magnitude.tick_params(labelbottom=False)
         magnitude.set_ylabel("loop gain (dB)" if column_index == 0 else "")
         phase.set_ylabel("phase (deg)" if column_index == 0 else "")
@@ -203,11 +207,11 @@ def plot_noise(runs, corners, out):
     ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
     for corner, (path, _source) in found.items():
         frequency, inoise = read_curve(path, ["frequency", "inoise_spectrum"])
-        ax.plot(frequency, inoise * 1e12, label=corner)
-    ax.plot([1e6], [limit], "rv", markersize=8, label=f"{limit:g} pA/rtHz limit at 1 MHz")
+        ax.plot(frequency / 1e6, inoise * 1e12, label=corner)
+    ax.plot([1], [limit], "rv", markersize=8, label=f"{limit:g} pA/rtHz limit at 1 MHz")
     ax.axhline(limit, color="r", linestyle=":", linewidth=0.6)
     ax.set_yscale("log")
-    log_axis(ax, "frequency (Hz)")
+    log_axis(ax, "frequency (MHz)")
     ax.set_ylabel("input-referred noise (pA/rtHz)")
     ax.set_title("Input-referred noise current")
     ax.legend(fontsize=8, loc="upper right")
