@@ -53,3 +53,13 @@ results-table:
 
 clean:
 	rm -rf build
+
+.PHONY: plots datasheet
+
+# datasheet plots from the last sign-off run; needs matplotlib
+plots:
+	$(PYTHON) design/plots.py
+
+# results section of doc/datasheet.md and doc/results.md, from the last sign-off run
+datasheet:
+	$(PYTHON) design/results.py --reuse $(RUN_COMMIT)
