@@ -60,6 +60,6 @@ clean:
 plots:
 	$(PYTHON) design/plots.py
 
-# results section of doc/datasheet.md and doc/results.md, from the last sign-off run
+# results section of doc/datasheet.md, from the last sign-off run and the schematic runs
 datasheet:
-	$(PYTHON) design/results.py --reuse $(RUN_COMMIT)
+	$(PYTHON) design/results.py --datasheet $(RUN_COMMIT)

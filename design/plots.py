@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import io
 import math
 import os
 import sys
@@ -22,6 +23,7 @@ try:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from PIL import Image
 except ImportError:
     plt = None
 
@@ -31,6 +33,7 @@ SWEEP = Path("doc/im3_sweep.csv")
 OUT = Path("doc/plots")
 SWEEP_COLUMNS = ["corner", "source", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db"]
 OFFSET_PRODUCT_MHZ = 5.0
+TURNON_SPAN_US = 10
 SIZE = (8, 5)
 DPI = 100
 
@@ -109,9 +112,13 @@ def figure(note):
 
 
 def save(fig, path):
+    """PNG of 256 colours, which keeps a plot of five dense curves under 100 kB"""
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=DPI, format="png")
     plt.close(fig)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=256).save(path, optimize=True)
     return path
 
 
@@ -180,9 +187,9 @@ def plot_loops(runs, corners, out):
     fig = figure(source_note({f"{b} {c}": v for b, runs_of in found.items() for c, v in runs_of.items()},
                              "Loop gain from double injection. "))
     for column_index, (bench, title) in enumerate(benches.items()):
-        left = 0.08 + column_index * 0.48
-        magnitude = fig.add_axes([left, 0.55, 0.4, 0.37])
-        phase = fig.add_axes([left, 0.14, 0.4, 0.37], sharex=magnitude)
+        left = 0.1 + column_index * 0.47
+        magnitude = fig.add_axes([left, 0.55, 0.39, 0.37])
+        phase = fig.add_axes([left, 0.14, 0.39, 0.37], sharex=magnitude)
         for corner, (path, _source) in found[bench].items():
             frequency, loop = loop_gain(path)
             magnitude.plot(frequency / 1e6, 20 * np.log10(np.abs(loop)), label=corner)
@@ -208,13 +215,15 @@ def plot_noise(runs, corners, out):
     for corner, (path, _source) in found.items():
         frequency, inoise = read_curve(path, ["frequency", "inoise_spectrum"])
         ax.plot(frequency / 1e6, inoise * 1e12, label=corner)
-    ax.plot([1], [limit], "rv", markersize=8, label=f"{limit:g} pA/rtHz limit at 1 MHz")
-    ax.axhline(limit, color="r", linestyle=":", linewidth=0.6)
+    ax.plot([1], [limit], "rv", markersize=8, label=f"{limit:g} pA/rtHz limit, at 1 MHz only")
     ax.set_yscale("log")
+    ax.set_yticks([5, 7, 10, 15, 20, 30, 50, 70, 100])
+    ax.yaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda value, _position: f"{value:g}"))
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     log_axis(ax, "frequency (MHz)")
     ax.set_ylabel("input-referred noise (pA/rtHz)")
     ax.set_title("Input-referred noise current")
-    ax.legend(fontsize=8, loc="upper right")
+    ax.legend(fontsize=8, loc="upper center")
     return save(fig, out / "noise.png")
 
 
@@ -308,7 +317,9 @@ def plot_turnon(runs, corners, out):
     fig = figure(source_note(found, f"Supply ramp of {RAMP_END_S * 1e9:g} ns from 0 V, "
                                               "1 MHz tone of 0.1 mA peak. "))
     fig.suptitle("Differential output after the supply ramp", fontsize=11, y=0.97)
-    height = 0.8 / len(found)
+    fig.text(0.5, 0.905, f"black: turn-on time, red dashed: {limit:g} us limit, both counted from the end of the ramp",
+             ha="center", fontsize=8)
+    height = 0.75 / len(found)
     axes = []
     for index, (corner, (path, _source)) in enumerate(found.items()):
         time, vout = read_curve(path, ["time", "vout"])
@@ -316,7 +327,7 @@ def plot_turnon(runs, corners, out):
             turnon = turnon_figures(path)["turnon_us"][0]
         except MeasureError as error:
             raise PlotError(str(error)) from None
-        ax = fig.add_axes([0.1, 0.1 + (len(found) - 1 - index) * height, 0.86, height * 0.9],
+        ax = fig.add_axes([0.1, 0.12 + (len(found) - 1 - index) * height, 0.86, height * 0.9],
                           sharex=axes[0] if axes else None)
         axes.append(ax)
         ax.plot(time * 1e6, vout, linewidth=0.7, color=f"C{index}")
@@ -325,11 +336,11 @@ def plot_turnon(runs, corners, out):
         ax.text(0.995, 0.9, f"{corner}: {turnon:.2f} us", transform=ax.transAxes, ha="right", va="top",
                 fontsize=7, bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
         ax.set_ylim(-0.3, 0.3)
+        ax.set_xlim(0, TURNON_SPAN_US)
         ax.tick_params(labelsize=7, labelbottom=index == len(found) - 1)
         ax.grid(True, color="0.9")
     axes[len(axes) // 2].set_ylabel("V(outp, outn) (V)")
-    axes[-1].set_xlabel(f"time (us); black: turn-on time, red dashed: {limit:g} us limit, "
-                        "both from the end of the ramp")
+    axes[-1].set_xlabel("time from the start of the supply ramp (us)", fontsize=9)
     return save(fig, out / "turnon.png")
 
 

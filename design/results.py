@@ -359,7 +359,10 @@ def main(argv=None):
     parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="folder of the sign-off runs")
     parser.add_argument("--jobs", type=int, default=8, help="cores for the schematic and nominal runs")
     parser.add_argument("--reuse", action="store_true", help="keep schematic and nominal runs already made")
+    parser.add_argument("--datasheet", action="store_true",
+                        help="write only the datasheet's results section, keeping runs already made")
     args = parser.parse_args(argv)
+    args.reuse = args.reuse or args.datasheet
 
     specs = {row["name"]: row for row in config.rows(CONFIG)}
     core_specs = {row["name"]: row for row in config.rows(CORE_CONFIG)}
@@ -393,7 +396,8 @@ def main(argv=None):
     for name, low, high, unit, stretch in rows_of(CORE_CONFIG):
         lines.append(f"| {name} | {limit_text(low, high, unit, stretch)} | {figure(core, name, low, high, 'tt')} | "
                      f"{figure(core, name, low, high)} | | |")
-    RECORD.write_text("\n".join(lines) + "\n")
+    if not args.datasheet:
+        RECORD.write_text("\n".join(lines) + "\n")
 
     # datasheet section
     runs = {"A": ("`signoff run signoff/tisal.toml`", run_commit, netlist_of(args.signoff / "tisal" / "spec")),
@@ -450,11 +454,10 @@ def main(argv=None):
     else:
         notes.append("The model bench has not run, so no row has a model line yet.")
     section = datasheet_lines(sources, all_specs, read_pending(), runs, notes)
-    if DATASHEET.exists():
-        DATASHEET.write_text(splice(DATASHEET.read_text(), section))
-        print(f"{RECORD} and the results section of {DATASHEET} written")
-    else:
-        raise ResultsError(f"{RECORD} written, but {DATASHEET} is missing, so its results section was not")
+    if not DATASHEET.exists():
+        raise ResultsError(f"{DATASHEET} is missing, so its results section was not written")
+    DATASHEET.write_text(splice(DATASHEET.read_text(), section))
+    print(f"results section of {DATASHEET} written" + ("" if args.datasheet else f", and {RECORD}"))
 
 
 if __name__ == "__main__":
