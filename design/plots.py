@@ -6,6 +6,7 @@ import io
 import math
 import os
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,7 @@ try:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
     from PIL import Image
 except ImportError:
     plt = None
@@ -107,7 +109,7 @@ def limits():
 
 def figure(note):
     fig = plt.figure(figsize=SIZE, dpi=DPI)
-    fig.text(0.01, 0.01, note, fontsize=7, color="0.3")
+    fig.text(0.01, 0.01, textwrap.fill(note, 170), fontsize=7, color="0.3")
     return fig
 
 

@@ -178,3 +178,14 @@ def test_datasheet_line_of_a_mismatch_row():
     assert "| A | `signoff run` | abc1234 | extracted |" in lines
     assert "| pm_dm_mismatch | at least 50 deg | extracted core | 62.4 | 68.9 | 68.9 | 62.12 (ff_hot sample 4) " \
            "| A | met |" in lines
+
+
+def test_logged_figure_by_corner(tmp_path):
+    for corner, text in (("tt", "zt_dbohm = 65.85\npower_mw = 8.039\n"), ("ff_hot", "power_mw = 10.64\n"),
+                         ("ss_cold", "no figures here\n")):
+        (tmp_path / "tran" / corner).mkdir(parents=True)
+        (tmp_path / "tran" / corner / "run.log").write_text(text)
+    assert results.read_logged(tmp_path, "tran.power_mw") == {"tt": 8.039, "ff_hot": 10.64}
+    (tmp_path / "tran" / "ss_cold" / "run.log").write_text("power_mw = lots\n")
+    with pytest.raises(SystemExit, match="power_mw"):
+        results.read_logged(tmp_path, "tran.power_mw")
