@@ -55,9 +55,9 @@ The TIA inverts: a current into inp and out of inn drives V(outp, outn) negative
 | Temperature | -40 to 85 C |
 | Source | mixer current between inp and inn, 400 Ohm differential in parallel, no common-mode path |
 | Load | 2 pF from each output to vss and 10 kOhm across the outputs (the input of a following active-RC filter) |
-| Largest input | two tones of 0.3 mA peak each (the IM3 condition) |
+| Largest input tested | two tones of 0.3 mA peak each (the IM3 condition) |
 
-Every figure in this datasheet holds at the five corners below, where the passives follow the transistors' extreme.
+Figures are given at the five corners below, where the passives follow the transistors' extreme.
 
 | Corner | Transistors | vdd | Temperature | rppd and MIM |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ The differential and output common-mode loop gains come from double injection at
 
 ![Input-referred noise](plots/noise.png)
 
-The input-referred noise current is set by the 400 Ohm source and the input pair near 1 MHz, where the limit applies, and by the pair's flicker noise below 100 kHz.
+At 1 MHz, where the limit applies, the OTA and the 400 Ohm source give most of the input-referred noise (6.9 and 6.4 pA/rtHz of 9.9 at tt, from the shares that the noise bench prints). At tt the noise rises above 12 pA/rtHz below 250 kHz with flicker noise, and above 25 MHz, where the OTA's voltage noise drives the 20 pF at each input.
 
 ![Turn-on](plots/turnon.png)
 
