@@ -435,7 +435,7 @@ def main(argv=None):
                      schematic_nominal_commit, netlist_of(NOMINAL / "schematic" / "spec"))
     if model:
         runs["F"] = ("`signoff run signoff/tisal.toml`, bench model", run_commit,
-                     "Verilog-A model with the schematic feedback network")
+                     "Verilog-A model")
     all_specs = {**specs, **core_specs}
 
     def from_values(values, run, printed, nominal_run, label):
