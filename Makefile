@@ -64,3 +64,13 @@ results-table:
 
 clean:
 	rm -rf build
+
+.PHONY: plots datasheet
+
+# datasheet plots from the last sign-off run; needs matplotlib
+plots:
+	$(PYTHON) design/plots.py
+
+# results section of doc/datasheet.md, from the last sign-off run and the schematic runs
+datasheet:
+	$(PYTHON) design/results.py --datasheet $(RUN_COMMIT)
