@@ -169,6 +169,7 @@ def node_swings(path):
 AC_SWEEP = "ac dec 20 100k 5g"
 STAGE_PINS = {1: ("inp", "inn", "o1p", "o1n"), 2: ("o1p", "o1n", "o2p", "o2n"), 3: ("o2p", "o2n", "outp", "outn")}
 COMMON_STEP = 5e-3
+CHARGE_HZ = 20e6
 
 
 def drive(source, node_p, node_n, level_p, level_n):
@@ -294,6 +295,22 @@ let current = (i(vsop) - i(vson)) / 2
 let common = (i(vsop) + i(vson)) / 2
 wrdata s{stage}_surface{name}.dat xh yh current common{reset}""")
     surfaces = "\n".join(surfaces)
+
+    # common-mode charge against the differential bias: the slope of the
+    # common-mode transcapacitance at offsets of x and y, one frequency
+    charges = []
+    for offset, level, drive_source in (("x", x_range / 3, "x"), ("y", y_range / 3, "y"), ("y", y_range / 3, "x")):
+        for sign, tag in ((1, "p"), (-1, "m")):
+            charges.append(f"""alter @v{offset}[dc] = {sign * level:.6g}
+{set_drive(drive_source, differential=1)}
+ac lin 1 {CHARGE_HZ:g} {CHARGE_HZ:g}
+let drive = (v({in_p if drive_source == "x" else out_p}) - v({in_n if drive_source == "x" else out_n})) / 2
+let outward = ((i(vsop) + i(vson)) / 2) / drive
+let inward = ((i(vsip) + i(vsin)) / 2) / drive
+wrdata s{stage}_charge_{offset}{tag}_{drive_source}.dat outward inward
+{set_drive(drive_source)}
+alter @v{offset}[dc] = 0""")
+    charges = "\n".join(charges)
     return f"""tisal model: stage {stage} alone, output held
 {corner.includes("benches/parts.sp")}
 vsup vdd 0 {{vdd}}
@@ -317,6 +334,7 @@ let admittance = -(i(vsop) - i(vson)) / (v({out_p}) - v({out_n}))
 wrdata s{stage}_admittance.dat admittance
 {set_drive("y")}
 {surfaces}
+{charges}
 .endc
 .end
 """
@@ -418,6 +436,22 @@ def stage_parameters(folder, stage):
         parameters[f"n{i}{j}"] = even["coefficients"][(i, j)]
     record.update(odd=odd["error"], even=even["error"],
                   linear=[odd["coefficients"][(1, 0)], odd["coefficients"][(0, 1)]])
+
+    # common-mode charges, q = qxx xd^2 + qxy xd yd + qyy yd^2 at the output (o) and the input (i)
+    omega = 2 * np.pi * CHARGE_HZ
+    for side, name in (("o", "outward"), ("i", "inward")):
+        slopes = {}
+        for key in ("x_x", "y_y", "y_x"):
+            offset = key[0]
+            level = (x[np.argmax(np.abs(x))] if offset == "x" else y[np.argmax(np.abs(y))])
+            values = []
+            for tag in "pm":
+                _, response = read_complex(folder / f"s{stage}_charge_{offset}{tag}_{key[2]}.dat", name)
+                values.append(response[0].imag / omega)
+            slopes[key] = (values[0] - values[1]) / (2 * abs(level) / 3)
+        parameters[f"q{side}xx"] = slopes["x_x"] / 2
+        parameters[f"q{side}yy"] = slopes["y_y"] / 2
+        parameters[f"q{side}xy"] = slopes["y_x"]
 
     # common mode times differential mode, from the surfaces at shifted common modes
     for side in "xy":

@@ -1,8 +1,8 @@
 """IM3 over blocker offsets: python3 -m model.sweep at one corner, or --record for doc/.
 
 At one corner (run by `signoff sim design/records.toml sweep --corner C`)
-the model is fitted as the model bench fits it, with fit ranges that cover
-the swings of every tone pair, and run over the tone pairs; the transistors
+the model is fitted as the model bench fits it, for every tone pair over
+the swings that the pair gives, and run at that pair; the transistors
 with the extracted core are run at the spot-check offsets. --record runs
 that at tt and ss_cold and writes doc/im3_sweep.csv and doc/im3_sweep.md.
 """
@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.table import MeasureError, print_figures, read_columns
+from measure.table import MeasureError, column, print_figures, read_columns
 
 from . import bench, fit
 
@@ -36,8 +36,8 @@ def tone_pairs():
     return pairs
 
 
-def linear_swings(corner, op, cards, pairs):
-    """Peak half-differential swing of each stage node over every tone pair, from the model's own AC response."""
+def node_responses(corner, op, cards):
+    """Half-differential response of each stage node to the source current, from the model's own AC analysis."""
     text = f"""tisal model: stage node responses
 .control
 pre_osdi {bench.OSDI}
@@ -66,13 +66,14 @@ wrdata sweep_response.dat ind o1d o2d outd
     bench.simulate(corner, "sweep_response", text)
     path = corner.folder / "sweep_response.dat"
     data = read_columns(path)
-    frequency = np.array(data["frequency"])
-    swings = {}
-    for node in ("ind", "o1d", "o2d", "outd"):
-        response = np.array(data[node])
-        swings[node] = max(bench.TONE_AMPS * sum(np.interp(f * 1e6, frequency, response) for f in pair)
-                           for pair in pairs)
-    return swings
+    return {name: np.array(column(data, name, path)) for name in ("frequency", "ind", "o1d", "o2d", "outd")}
+
+
+def pair_swings(responses, pair):
+    """Peak swing of each stage node under the two tones of a pair, in volts."""
+    frequency = responses["frequency"]
+    return {node: bench.TONE_AMPS * sum(float(np.interp(f * 1e6, frequency, responses[node])) for f in pair)
+            for node in ("ind", "o1d", "o2d", "outd")}
 
 
 def main():
@@ -99,19 +100,19 @@ def main():
     if swings is None:
         raise bench.ModelError("no transistor run at the test point, so the fit ranges are unknown")
 
-    # the model, refitted over ranges that hold every pair's swings
+    # the model, refitted for every pair over ranges that hold its own swings
     pairs = tone_pairs()
     cards, _ = bench.characterise(corner, op, swings)
-    estimate = linear_swings(corner, op, cards, pairs)
-    cards, _ = bench.characterise(corner, op, {node: max(swings[node], estimate[node]) for node in estimate})
+    responses = node_responses(corner, op, cards)
     for f1, f2 in pairs:
         product = 2 * f1 - f2
         label = f"sweep_{f1:g}_{f2:g}".replace(".", "p")
         try:
-            bench.simulate(corner, label, bench.model_deck(corner, op, cards, (f1 * 1e6, f2 * 1e6),
+            fitted, _ = bench.characterise(corner, op, pair_swings(responses, (f1, f2)))
+            bench.simulate(corner, label, bench.model_deck(corner, op, fitted, (f1 * 1e6, f2 * 1e6),
                                                            product * 1e6, label))
             value = f"{bench.two_tone(corner.folder, f'{label}_ac.dat', f'{label}_tran.dat', product * 1e6):.2f}"
-        except (bench.ModelError, MeasureError) as failure:
+        except (bench.ModelError, MeasureError, fit.FitError) as failure:
             print(f"sweep: model at {f1:g} and {f2:g} MHz: {failure}", file=sys.stderr)
             value = "failed"
         rows.append((name, "model", "model", f1, f2, product, value))

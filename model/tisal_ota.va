@@ -9,9 +9,11 @@
 //   id = Y21(s) xd - Y22(s) yd + sum k_ij xd^i yd^j       (i + j = 3, 5)
 //        + xc (mxx xd + mxy yd) + yc (myx xd + myy yd)
 //   ic = Y21c(s) xc - Y22c(s) yc + n20 xd^2 + n11 xd yd + n02 yd^2
+//        + d/dt (qoxx xd^2 + qoxy xd yd + qoyy yd^2)
 //
 // id enters outp and leaves outn, ic enters both. The input draws
-// Y11(s) xd + Y11c(s) xc on each side, with the sign of its side. Each
+// Y11(s) xd + Y11c(s) xc + d/dt (qixx xd^2 + qixy xd yd + qiyy yd^2) on
+// each side, with the sign of its side for the differential part. Each
 // admittance, fitted to block simulations of the stage at the TIA's
 // operating point, is
 //
@@ -71,10 +73,12 @@ module tisal_stage(inp, inn, outp, outn);
   // common mode times differential mode, and the even terms of the common-mode current
   parameter real mxx = 0, mxy = 0, myx = 0, myy = 0;
   parameter real n20 = 0, n11 = 0, n02 = 0;
+  // even terms of the common-mode charge at the output and at the input
+  parameter real qoxx = 0, qoxy = 0, qoyy = 0, qixx = 0, qixy = 0, qiyy = 0;
 
   real xd, xc, yd, yc, dxd, dxc, dyd, dyc;
   real forward, load, entry, forwardc, loadc, entryc;
-  real odd, mixed, even, differential, common;
+  real odd, mixed, even, charge, charged, differential, common;
 
   analog begin
     xd = (V(inp) - V(inn)) / 2;
@@ -138,14 +142,16 @@ module tisal_stage(inp, inn, outp, outn);
           + k23 * xd * xd * pow(yd, 3) + k14 * xd * pow(yd, 4) + k05 * pow(yd, 5);
     mixed = xc * (mxx * xd + mxy * yd) + yc * (myx * xd + myy * yd);
     even = n20 * xd * xd + n11 * xd * yd + n02 * yd * yd;
+    charge = 2 * qoxx * xd * dxd + qoxy * (xd * dyd + yd * dxd) + 2 * qoyy * yd * dyd;
+    charged = 2 * qixx * xd * dxd + qixy * (xd * dyd + yd * dxd) + 2 * qiyy * yd * dyd;
 
     differential = forward - load + odd + mixed;
-    common = forwardc - loadc + even;
+    common = forwardc - loadc + even + charge;
 
     // a branch current leaves its node, so the stage's own current enters with a minus sign
     I(outp) <+ -(common + differential);
     I(outn) <+ -(common - differential);
-    I(inp) <+ entryc + entry;
-    I(inn) <+ entryc - entry;
+    I(inp) <+ entryc + charged + entry;
+    I(inn) <+ entryc + charged - entry;
   end
 endmodule
