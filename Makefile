@@ -5,7 +5,7 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing model results test pytest signoff layout layout-png oprecord crossings sweep results-table clean
+.PHONY: all sizing model results test pytest signoff layout layout-png oprecord crossings sweep results-table plots datasheet clean
 
 all: sizing model results
 
@@ -62,11 +62,6 @@ layout-png: layout
 results-table:
 	$(PYTHON) design/results.py $(RUN_COMMIT)
 
-clean:
-	rm -rf build
-
-.PHONY: plots datasheet
-
 # datasheet plots from the last sign-off run; needs matplotlib
 plots:
 	$(PYTHON) design/plots.py
@@ -74,3 +69,6 @@ plots:
 # results section of doc/datasheet.md, from the last sign-off run and the schematic runs
 datasheet:
 	$(PYTHON) design/results.py --datasheet $(RUN_COMMIT)
+
+clean:
+	rm -rf build

@@ -14,6 +14,10 @@ iinj 0 b dc 0 ac 0
 vsb b cmi 0
 
 .control
+* at ss with bcs passives, 1.08 V and -40 C gmin and source stepping fail, and
+* the transient fallback at its default 100 ns step had not settled after 20
+* minutes; at 10 ns over 4 us it settles in a few
+optran 1 1 1 10n 4u 0
 ac dec 40 10k 3g
 let tv = -v(cmo) / v(b)
 alter @vinj[acmag] = 0
