@@ -148,8 +148,8 @@ Findings made while closing the corners and drawing the core
    * - D4
      - ngspice finds the DC operating point of the whole TIA with the extracted core hard at low supply and cold. In the sign-off run, loop_cm at ss_cold and psrr and quiescent on one sample at ss_cold failed dynamic and true gmin stepping and source stepping and were settled by ngspice's transient fallback, which signoff notes. The figures agree with a run whose operating point converged by gmin stepping within 0.2 deg (pm_cm at ss_cold, 84.11 against 84.31 deg). At the crossing of ss transistors with bcs passives, 1.08 V and -40 C, the loop_cm run was still in its transient fallback after 20 minutes and was stopped.
      - minor
-     - None yet. More gmin steps, more source steps and a larger iteration limit were tried: none made every run converge, and 100 source steps was slower than the fallback. Initial guesses for the high-impedance nodes of the stage 2 integrator and the two start-up branches are the next step.
-     - signoff's operating-point notes in the sign-off run; make crossings (doc/crossings.md lists the run that gave no figure). Listed in the pending list as crossing_loop_cm_ss_bcs_cold.
+     - More gmin steps, more source steps and a larger iteration limit did not make every run converge, and 100 source steps was slower than the fallback. The loop_cm deck now sets ngspice's transient fallback to 10 ns steps over 4 us (optran), against its default of 100 ns over 10 us. At the crossing it then settles in a few minutes and gives 80.91 deg, against 80.46 deg with the stepping skipped.
+     - signoff's operating-point notes in the sign-off run; make crossings (doc/crossings.md at commit e9c1131, every crossing with a figure).
 
 Findings made while building the model
 --------------------------------------
