@@ -236,7 +236,7 @@ def read_sweep(path):
         raise PlotError(f"{path}: no such file (make sweep writes it)")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames is None or [name.strip() for name in reader.fieldnames[:6]] != SWEEP_COLUMNS:
+        if reader.fieldnames is None or not set(SWEEP_COLUMNS) <= {name.strip() for name in reader.fieldnames}:
             raise PlotError(f"{path}: header is {reader.fieldnames}, expected {','.join(SWEEP_COLUMNS)}")
         rows = []
         for number, entry in enumerate(reader, start=2):

@@ -39,9 +39,12 @@ def test_garbled_or_incomplete_sweep_fails(tmp_path, body):
         plots.read_sweep(path)
 
 
-def test_sweep_with_a_wrong_header_or_no_file_fails(tmp_path):
+def test_sweep_reads_columns_by_name_and_fails_on_a_missing_column_or_file(tmp_path):
     path = tmp_path / "sweep.csv"
-    path.write_text("corner,source,tone2_mhz,tone1_mhz,product_mhz,im3_db\ntt,model,75,40,5,79\n")
+    path.write_text("corner,source,netlist,tone2_mhz,tone1_mhz,product_mhz,im3_db\ntt,model,model,75,40,5,79\n")
+    row = plots.read_sweep(path)[0]
+    assert row["tone1"] == 40 and row["tone2"] == 75
+    path.write_text("corner,source,tone_mhz,tone2_mhz,product_mhz,im3_db\ntt,model,40,75,5,79\n")
     with pytest.raises(plots.PlotError, match="header"):
         plots.read_sweep(path)
     with pytest.raises(plots.PlotError, match="missing.csv"):
