@@ -307,7 +307,7 @@ def plot_im3_sweep(path, out):
         if index == 0:
             ax.set_ylabel("IM3 below 0.3 mA tones, input-referred (dB)")
             ax.set_title(f"Product at {OFFSET_PRODUCT_MHZ:g} MHz, blocker offset swept", fontsize=10)
-            ax.legend(fontsize=7, loc="lower right")
+            ax.legend(fontsize=7, loc="upper right")
         else:
             ax.set_title("Product moved across the passband", fontsize=10)
     return save(fig, out / "im3_sweep.png")
