@@ -52,17 +52,9 @@ Every row, locked and the project's own, is given at tt and at its worst corner,
 
 The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_core.area_um2 of the same run). Every locked row but model_im3 is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model row (model_im3) has no bench yet, so it is listed in `signoff/pending`, which CI prints, together with the model itself and the stage 3 mirror fault. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with model_im3 its only failure, and `signoff run signoff/tisal_core.toml` ended SIGNOFF PASS. The whole `.ci/run` took 1263 s on 8 cores.
 
-Other records, each made by a make target outside CI and named with its commit:
-
-| Record | Target | Contents |
-|---|---|---|
-| doc/crossings.md | make crossings | every bench at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2), and the output common-mode loop bench at ss with bcs passives, 1.08 V and -40 C gave no figure, because ngspice found no operating point there in 20 minutes (row D4). |
-| doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
-| doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
-
 ## Set-up
 
-The machine must have ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and netgen (the sign-off command calls them for DRC, LVS and extraction), and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The machine must have ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model, KLayout with the kit's PCells, Magic and netgen (the sign-off command calls them for DRC, LVS and extraction), and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
 python3 -m pip install pytest numpy gdstk
@@ -70,6 +62,16 @@ make test
 ```
 
 `make` runs every bench once at tt and prints its figures, and `make test` draws the core, runs the measurement tests and the whole sign-off on both configurations, as `.ci/run` does. `make layout` writes the core's GDS to build/gds/ and `make layout-png` its picture, doc/layout.png. `make sizing` sweeps the gm/ID tables and prints every block's sizes.
+
+Other records, each made by a make target outside CI and named with its commit:
+
+| Record | Target | Contents |
+|---|---|---|
+| doc/datasheet.md | make datasheet, make plots | the reference manual: results of every row with least, typical and greatest over the five corners from the schematic, the extracted core and the model, and the plots in doc/plots/ (matplotlib, `python3 -m pip install matplotlib`) |
+| doc/im3_sweep.md | make sweep | IM3 over blocker offsets and across the passband from the model at tt and ss_cold, with transistor spot checks on the extracted core at three offsets |
+| doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2). |
+| doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
+| doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
 
 ## Ports
 
@@ -125,6 +127,7 @@ The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds
 | startup | zt_dbohm | .tran from 0 V with uic, vdd ramped in 10 us, measured 20 to 22 us |
 | turnon | turnon_us | .tran from 0 V with uic, vdd ramped in 100 ns with the 1 MHz tone applied |
 | quiescent | iq3_ma | short .tran, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
+| model (command) | im3_model_dbc, im3_transistor_dbc, im3_error_db, fit_error_pct | `python3 -m model.bench`: block simulations of the three stages at the TIA's operating point, fits, the Verilog-A model TIA and the transistor TIA through the im3 test |
 
 The FFT, phase-margin, intercept, noise-share and settling code that the benches call is in `measure/`, with its tests in `tests/`. Both configurations set abstol to 0.1 nA, because the extracted core's one device a finger otherwise needs six times the Newton iterations (the design note Run time of the extracted core).
 
@@ -133,4 +136,11 @@ The FFT, phase-margin, intercept, noise-share and settling code that the benches
 | Fault | Patch | Caught by |
 |---|---|---|
 | stage 1 Rc shorted | tests/faults/stage1_rc_short.patch, then `make layout` remakes the drawn core from the patched netlist | pm_dm in signoff/tisal.toml |
+| stage 3 replica mirror output at half width, so the class AB quiescent current falls | tests/faults/stage3_replica_mirror_half.patch, then `make layout` (and `make model` for the second entry) | im3, and im3_model through the model, in signoff/tisal.toml |
 | a diagonal unit of the input cross-quad on the wrong drain | tests/faults/crossquad_drain.patch to the layout script, then `make layout` | lvs in signoff/tisal_core.toml |
+
+The stage 3 PMOS mirrors at half width were tried first and fail no row (IM3 falls by 3.6 to 5.4 dB, to 67.5 dB at ss_cold), so the replica mirror carries the stage 3 fault.
+
+## Model
+
+model/tisal_ota.va describes one OTA stage: a transconductance with second- and third-order terms, differential and common mode, into its own output admittance, after the stage-by-stage method of the Pini paper (Section IV and the Appendix). `make model` compiles it with OpenVAF into build/model/. The model bench fits it at every corner from block simulations of the stage netlists and compares its IM3 with the extracted core (rows model_im3 and im3_model), and `make sweep` runs it over blocker offsets. The datasheet describes it, and the design note Model IM3 against the transistors records how it came to agree.

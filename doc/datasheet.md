@@ -166,24 +166,42 @@ The differential output of the 1 MHz test tone after a 100 ns supply ramp from 0
 
 The drawn core, made by `make layout-png` from the GDS of `make layout`.
 
-The IM3 of two 0.3 mA tones over blocker offset (doc/plots/im3_sweep.png) is drawn by `make plots` from the record of `make sweep` (doc/im3_sweep.csv), as model curves with transistor points. That record has not been made yet.
+![IM3 over blocker offset](plots/im3_sweep.png)
+
+The IM3 of two 0.3 mA tones over blocker offset, from `make sweep` (doc/im3_sweep.md, commit 4b234ae) at tt and ss_cold. The lines are the Verilog-A model and the points the extracted core. With the product held at 5 MHz, IM3 falls as the blockers move out, because the loop gain at the tones falls and the o2 common mode grows: the extracted core gives 75.5, 79.1 and 61.3 dB at tt for a near tone at 20, 40 and 150 MHz, and 72.3, 71.1 and 55.0 dB at ss_cold. The specification holds IM3 at the 40 and 75 MHz test point only; blockers at 150 MHz and beyond give less than 60 dB at ss_cold. With the near blocker at 100 MHz, moving the product across the passband from 2.5 to 15 MHz changes the model's IM3 by less than 2 dB.
 
 ## Model
 
-A Verilog-A model of the OTA describes each stage by its transconductance, its third-order coefficient and its output impedance, all fitted from block simulations of the stage netlists at the same corner. It carries the schematic feedback network, and it sweeps IM3 over blocker offsets where transistor runs would be too long. Its IM3 at the test point (tones at 40 and 75 MHz, product at 5 MHz) is held within 3 dB of the transistors by the row model_im3. The model bench has not run yet, so the results section has no model line and the row is pending.
+model/tisal_ota.va is a Verilog-A model of one OTA stage, compiled by OpenVAF (`make model`) and used three times. Each stage works on the half-differential and common-mode deviations of its input and output from the operating point. Its output current is a transconductance with second- and third-order terms into its own output admittance: the differential current carries the odd terms of input and output up to the fifth order and the common-mode by differential-mode products, and the common-mode current carries the even terms and their charge. Every admittance (forward, output and input, differential and common mode) is a vector fit with three second-order sections. The even terms matter because most of the product comes from the second stage's square on the o2 common mode, which the third stage multiplies with the differential swing.
+
+The model bench (`python3 -m model.bench`, bench model of the sign-off) fits the model at every corner. It finds the transistor TIA's operating point on the extracted core, simulates each stage netlist alone at that point and loaded by the stages after it, fits the admittances and the polynomial surfaces over 1.5 times the swings of the two-tone test, and checks the compiled stages against those block simulations (fit_error_pct). It then runs the two-tone test on the model with the schematic feedback network, the 400 Ohm source and the next-stage load, and on the transistors with the extracted core. The row model_im3 holds their difference within 3 dB at the five corners, and the row im3_model holds the model's own IM3 to the 60 dB limit, so that a circuit fault shows in the model too. The figures are in the results section (source model). Over the six crossings of doc/crossings.md the difference is at most 0.57 dB.
+
+The agreement is best at the test point. Over blocker offset (doc/im3_sweep.md) the model reads 1.5 to 5 dB higher than the extracted core at 20 and 150 MHz. The extracted core is not exactly symmetric, which a symmetric model cannot carry, and the model's even-order terms come from static and low-frequency fits.
+
+## Planted faults
+
+Each planted fault is a patch that the sign-off applies to a copy of the project, rebuilding what it touches, and it must fail the row named here.
+
+| Fault | Slip | Row it fails |
+|---|---|---|
+| stage1_rc_short | Rc of stage 1 shorted in the netlist | pm_dm |
+| stage3_replica_mirror_half | the 4x output of the stage 3 replica mirror drawn at half width, so the class AB quiescent current falls | im3 |
+| stage3_replica_mirror_half_model | the same slip, with the model fitted to the patched stage 3 | im3_model |
+| crossquad_drain | one diagonal unit of the input cross-quad wired to the wrong drain in the layout script | lvs (signoff/tisal_core.toml) |
+
+The crossed PMOS mirrors of stage 3 at half width were tried as the stage 3 slip first. They lower IM3 by 3.6 to 5.4 dB, to 67.5 dB at ss_cold on the extracted core, and fail no row, so the replica mirror took their place.
 
 ## Not checked or not met
 
-The following items stand open in the project's pending list (signoff/pending), so a sign-off run ends open and no release is cut while they stand:
+Every row of both sign-off configurations is met, and the pending list (signoff/pending) is empty. The following are not checked by the sign-off:
 
-| Item | State |
-|---|---|
-| model_im3 | the Verilog-A model and its bench (model) are not built, so the model's IM3 is not compared with the transistors |
-| model | the model bench (block simulations of the three stages, fitted coefficients, the model TIA and its IM3 sweep over blocker offsets) is not built |
-| fault_stage3_mirror | the planted fault with the stage 3 PMOS mirror at half width, which must fail im3 and move the model's IM3, is not written |
-| crossing_loop_cm_ss_bcs_cold | the output common-mode margin at ss transistors with bcs passives, 1.08 V and -40 C has no figure |
+- IM3 is held at the 40 and 75 MHz test point only. Over blocker offset it is a record (doc/im3_sweep.md), and at ss_cold it falls below 60 dB for blockers at 150 MHz and beyond.
+- The 70 dB IM3 stretch goal is printed and gates nothing. The worst of 20 mismatch samples at ss_cold is below it.
+- Supply rejection is judged on 20 mismatch samples. At nominal devices the schematic is exactly symmetric and its rejection carries no meaning.
+- Noise is computed by .noise at 1 MHz, because the devices are silent in ngspice's transient analysis.
+- The extraction is capacitance only (Magic), with no resistance or inductance of the wiring.
 
-The crossings record (Crossings, doc/crossings.md, `make crossings` at commit 9a9fc60) runs every bench once at nominal devices at six crossings of process, supply, temperature and passives beyond the five corners, on the extracted core. Every row held at the five corners is met at every crossing that gave a figure. At ss transistors with bcs passives, 1.08 V and -40 C, ngspice found no DC operating point of the extracted core for the output common-mode loop bench, so that margin is not known there.
+The crossings record (doc/crossings.md, `make crossings` at commit e9c1131) runs every bench once at nominal devices at six crossings of process, supply, temperature and passives beyond the five corners, on the extracted core, the model bench included. Every row held at the five corners is met at every crossing. The closest is the stage 3 quiescent current at fast transistors with wcs passives, 1.08 V and 85 C: 1.22 mA a side at nominal devices against the 1.2 mA floor that the row iq3 holds over mismatch at the five corners.
 
 Power is held to 9 mW at tt alone, because the specification states it at typical. At 1.32 V it is higher: both fast corners exceed 9 mW (the table of nominal figures above), and the crossings record gives 11.65 mW with ss transistors and bcs passives at 1.32 V and 85 C.
 
