@@ -185,3 +185,8 @@ The model bench fits the Verilog-A stage model at every corner and compares its 
      - minor
      - None: the difference is within the 3 dB limit at every corner.
      - model_im3 at five corners.
+   * - M5
+     - The planted stage 3 fault was to be the crossed PMOS mirror at half width. On the extracted core it lowers IM3 by 3.6 to 5.4 dB, to 67.5 dB at ss_cold, and fails no row. The diode side at half width (a 24x mirror) and the two sizes swapped fail none either, the worst being 62.1 dB of IM3 at ss_cold.
+     - minor
+     - None in the circuit: the CMFB takes up the PMOS drive that the mirror loses, so the output stage tolerates a 2:1 error there. The planted fault is the replica mirror's output at half width instead, which halves the class AB quiescent current and fails im3 at four corners (52.1 dB at ff_hot), iq3 at all five and pm_dm at ff_hot.
+     - Faults stage3_replica_mirror_half (im3) and stage3_replica_mirror_half_model (im3_model) in signoff/tisal.toml.
