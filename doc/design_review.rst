@@ -169,7 +169,7 @@ The model bench fits the Verilog-A stage model at every corner and compares its 
      - A model of differential stages alone, each a transconductance with its cube into its output admittance, gave 83.08 dB at tt against 79.06 dB on the extracted core, 4 dB too optimistic. With a common-mode-only load on o2 the schematic TIA gives 87.49 dB against 79.68 dB, so most of the product is stage 2's square on the o2 common mode (35, 80 and 115 MHz), multiplied in stage 3 with the differential o2 swing.
      - serious
      - The model carries common-mode admittances, the even terms of each stage's common-mode current and its common-mode by differential-mode products. The circuit is left as it is: IM3 holds the 60 dB limit with 11 dB of room at ss_cold, and a common-mode-only load on o2 would lift it by about 8 dB, which would clear the 70 dB stretch goal over mismatch.
-     - model_im3 at five corners (0.18 to 1.79 dB). Note: Model IM3 against the transistors.
+     - model_im3 at five corners (0.00 to 1.34 dB in the sign-off run at commit 0abcd97). Note: Model IM3 against the transistors.
    * - M2
      - The stage 2 common-mode output admittance, loaded by stage 3 and the output common-mode loop, has a negative real part near 80 MHz and a resonance with a Q of about 5 near 85 MHz. Sums of real poles missed it by 54 %, and the closed-loop o2 common mode is sensitive to its phase.
      - serious
@@ -181,7 +181,7 @@ The model bench fits the Verilog-A stage model at every corner and compares its 
      - ddt() taken on node voltages only. The bench runs each compiled stage alone through the held-output measurement and stops when it differs from its block simulations by more than 5 %.
      - fit_error_pct from the model bench.
    * - M4
-     - The extracted core is not exactly symmetric. It puts 0.5 mV of common mode on o2 at the tone frequencies and even-order products on the differential output, which a symmetric model cannot carry. The schematic TIA and the model agree within 0.3 dB at tt, the extracted core within 0.5 dB.
+     - The extracted core is not exactly symmetric. It puts 0.5 mV of common mode on o2 at the tone frequencies and even-order products on the differential output, which a symmetric model cannot carry. At tt the model is 0.96 dB from the schematic TIA and 0.19 dB from the extracted core.
      - minor
      - None: the difference is within the 3 dB limit at every corner.
      - model_im3 at five corners.

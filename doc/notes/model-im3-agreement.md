@@ -26,14 +26,18 @@ Tracing the closed-loop common mode showed the model's stage 1 common-mode gain 
 
 The capacitive terms now take `ddt()` of the node voltages themselves. The bench also runs each compiled stage alone through the held-output measurement and compares it with the block simulations it was fitted to. It stops when they differ by more than 5 %, and prints the worst as fit_error_pct.
 
-Results of `signoff sim signoff/tisal.toml model`, extracted core, at the five corners:
+With that fix the model came within 0.18 to 1.79 dB of the extracted core at the five corners. A last term was then added: the even-order common-mode charge of each stage at its input and its output, taken from the common-mode transcapacitance at offsets of the differential input and output, because the stage 3 input draws 28 to 194 nA of common-mode current at 35 to 115 MHz from nonlinear gate charge alone. It brought the worst corner from 1.79 to 1.34 dB.
+
+Results of `signoff run signoff/tisal.toml` (bench model, extracted core) at commit 0abcd97:
 
 | Corner | Model (dB) | Transistors (dB) | Difference (dB) | Realisation error (%) |
 |---|---|---|---|---|
-| tt | 79.57 | 79.06 | 0.51 | 0.56 |
-| ss_cold | 72.00 | 71.10 | 0.91 | 0.56 |
-| ss_hot | 74.26 | 74.08 | 0.18 | 0.60 |
-| ff_cold | 82.43 | 81.84 | 0.59 | 1.01 |
-| ff_hot | 84.43 | 82.64 | 1.79 | 0.73 |
+| tt | 78.87 | 79.06 | 0.19 | 0.56 |
+| ss_cold | 71.41 | 71.10 | 0.31 | 0.56 |
+| ss_hot | 73.60 | 74.08 | 0.48 | 0.60 |
+| ff_cold | 81.84 | 81.84 | 0.00 | 1.01 |
+| ff_hot | 83.98 | 82.64 | 1.34 | 0.73 |
 
-Against the schematic TIA at tt (`--schematic`), the model gives 79.39 dB and the transistors 79.68 dB. The extracted core is not exactly symmetric: it puts 0.5 mV of common mode on o2 at the tone frequencies and even-order products on the differential output, which a symmetric model cannot carry.
+Against the schematic TIA at tt (`--schematic`), the model gives 78.72 dB and the transistors 79.68 dB. The extracted core is not exactly symmetric: it puts 0.5 mV of common mode on o2 at the tone frequencies and even-order products on the differential output, which a symmetric model cannot carry.
+
+Away from the test point the agreement is looser. At tones of 20 and 35 MHz the model reads 3.3 dB (tt) and 4.9 dB (ss_cold) above the extracted core, and 4.5 dB above the schematic at tt, so a mechanism that grows at low offsets is still missing from it (doc/im3_sweep.md).
