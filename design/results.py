@@ -444,7 +444,12 @@ def main(argv=None):
             nominal, how = nominal_cells(values, all_specs, name, printed)
             if not own and not nominal:
                 return None
-            shown = "model against transistors" if all_specs[name]["figure"].startswith("model.") else label
+            figure = all_specs[name]["figure"]
+            shown = label
+            if figure == "model.im3_error_db":
+                shown = f"model against the {label}"
+            elif figure.startswith("model."):
+                shown = f"model, at the {label}'s operating point"
             return {"cells": own, "nominal": nominal, "run": run, "label": shown,
                     "nominal_run": nominal_run if how == "nominal" else run}
         return cells

@@ -23,7 +23,7 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
 
 ## Results
 
-Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` in `.ci/run` on a clean clone at commit def5922, with the core as Magic extracts it from the drawn layout and the feedback network and the bias as schematics. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 9a9fc60, whose circuits and benches are those of def5922. signoff's own tables label these rows 'met on the schematic', because the feedback network and the bias are schematics; the core in the extracted runs is Magic's netlist (each run folder's cells.spice opens with 'tisal_core, extracted by Magic'). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`.
+Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` (`make signoff`) at commit 0abcd97, with the core as Magic extracts it from the drawn layout and the feedback network and the bias as schematics. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at the same commit. signoff's own tables label these rows 'met on the schematic', because the feedback network and the bias are schematics; the core in the extracted runs is Magic's netlist (each run folder's cells.spice opens with 'tisal_core, extracted by Magic'). The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |
 |---|---|---|---|---|---|
@@ -41,16 +41,17 @@ Every row, locked and the project's own, is given at tt and at its worst corner,
 | im3 | at least 60 dB | 79.06 | 71.1 (ss_cold) | 79.68 | 72.25 (ss_cold) |
 | im3_stretch | at least 70 dB (stretch) | 79.06 | 71.1 (ss_cold) | 79.68 | 72.25 (ss_cold) |
 | power | at most 9 mW | 8.039 | 8.039 (tt) | 8.03 | 8.03 (tt) |
-| model_im3 | at most 3 dB | not measured | not measured | not measured | not measured |
+| model_im3 | at most 3 dB | 0.19 | 1.34 (ff_hot) | 0.98 | 1.11 (ss_hot) |
 | iq3 | at least 1.2 mA | 1.524 | 1.305 (ss_hot sample 4) | 1.536 | 1.326 (ss_hot sample 14) |
 | im3_mismatch | at least 60 dB | not run here | 68.25 (ss_cold sample 19) | not run here | 69.11 (ss_cold sample 15) |
+| im3_model | at least 60 dB | 78.87 | 71.41 (ss_cold) | 78.7 | 71.4 (ss_cold) |
 | pm_s2cm | at least 50 deg | 66.68 | 62.76 (ff_cold) | 73.42 | 69.97 (ff_cold) |
 | turnon | at most 5 us | 1.51 | 2.29 (ss_cold) | 1.3 | 2.29 (ss_cold) |
 | turnon_mismatch | at most 5 us | not run here | 2.75 (ss_cold sample 12) | not run here | 2.3 (ss_cold sample 15) |
 | pm_dm_mismatch | at least 50 deg | 68.72 | 62.12 (ff_hot sample 4) | 73.38 | 64.78 (ff_cold sample 13) |
 | pm_dm_drawn | at least 50 deg | 68.9 | 62.4 (ff_hot) | | |
 
-The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_core.area_um2 of the same run). Every locked row but model_im3 is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model row (model_im3) has no bench yet, so it is listed in `signoff/pending`, which CI prints, together with the model itself and the stage 3 mirror fault. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with model_im3 its only failure, and `signoff run signoff/tisal_core.toml` ended SIGNOFF PASS. The whole `.ci/run` took 1263 s on 8 cores.
+The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty.
 
 ## Set-up
 
