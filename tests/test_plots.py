@@ -95,7 +95,6 @@ def test_a_missing_corner_stops_the_plot(tmp_path):
 
 
 def test_transimpedance_plot_is_written(tmp_path):
-    pytest.importorskip("matplotlib")
     for corner in ("tt", "ss_cold"):
         make_run(tmp_path / "runs", "ac", corner, {"zt.dat": "frequency zt\n1e5 66\n1e7 65\n1e9 20\n"})
     path = plots.plot_transimpedance(tmp_path / "runs", ["tt", "ss_cold"], tmp_path / "plots")
@@ -103,7 +102,6 @@ def test_transimpedance_plot_is_written(tmp_path):
 
 
 def test_script_stops_naming_the_missing_run(tmp_path):
-    pytest.importorskip("matplotlib")
     with pytest.raises(SystemExit, match="no run of ac at tt"):
         plots.main(["--runs", str(tmp_path), "--out", str(tmp_path / "plots"), "--only", "transimpedance"])
     assert not (tmp_path / "plots").exists()

@@ -58,7 +58,7 @@ The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_cor
 The machine must have ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model, KLayout with the kit's PCells, Magic and netgen (the sign-off command calls them for DRC, LVS and extraction), and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-python3 -m pip install pytest numpy gdstk
+python3 -m pip install pytest numpy gdstk matplotlib
 make test
 ```
 
