@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon
+BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon model
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -15,8 +15,8 @@ sizing:
 	$(PYTHON) design/size.py > build/sizing.log
 	@echo "sizes written to build/sizing.log"
 
-# every bench once at the typical corner, nominal devices, schematic netlists
-results:
+# every bench once at the typical corner, nominal devices, on the extracted core
+results: layout model
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/tisal.toml $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
