@@ -14,22 +14,26 @@ PRODUCT_HZ = 2 * TONES_HZ[0] - TONES_HZ[1]
 WINDOW_S = (300e-9, 700e-9)
 
 
-def main(folder):
-    folder = Path(folder)
-    ac_path = folder / "im3_ac.dat"
+def product_rejection(ac_path, tran_path, product_hz=PRODUCT_HZ):
+    """IM3 rejection, transimpedance at the product and the output waveform of one two-tone run."""
     ac = read_columns(ac_path)
     frequency = column(ac, "frequency", ac_path)
-    if len(frequency) != 1 or abs(frequency[0] - PRODUCT_HZ) > 1:
-        raise MeasureError(f"{ac_path}: expected one point at {PRODUCT_HZ:g} Hz")
+    if len(frequency) != 1 or abs(frequency[0] - product_hz) > 1:
+        raise MeasureError(f"{ac_path}: expected one point at {product_hz:g} Hz")
     zt = abs(complex(column(ac, "zt5_re", ac_path)[0], column(ac, "zt5_im", ac_path)[0]))
 
-    tran_path = folder / "im3_tran.dat"
     tran = read_columns(tran_path)
     time = np.array(column(tran, "time", tran_path))
     vout = np.array(column(tran, "vout", tran_path))
-    product = tone_amplitude(time, vout, PRODUCT_HZ, *WINDOW_S)
+    product = tone_amplitude(time, vout, product_hz, *WINDOW_S)
+    return im3_dbc(product, zt, TONE_AMPS), zt, tran, time, vout
+
+
+def main(folder):
+    folder = Path(folder)
+    tran_path = folder / "im3_tran.dat"
+    rejection, zt, tran, time, vout = product_rejection(folder / "im3_ac.dat", tran_path)
     tones = [tone_amplitude(time, vout, f, *WINDOW_S) for f in TONES_HZ]
-    rejection = im3_dbc(product, zt, TONE_AMPS)
 
     inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
     swing = max(np.ptp(np.array(column(tran, name, tran_path))[inside]) / 2 for name in ("vop", "von"))

@@ -9,18 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.intercept import im3_dbc
-from measure.spectrum import tone_amplitude
+from measure.post_im3 import TONE_AMPS, TONES_HZ, WINDOW_S, product_rejection
 from measure.table import MeasureError, column, print_figures, read_columns
 
 from . import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "tisal_ota.osdi"
-TONE_AMPS = 0.3e-3
-TONES_HZ = (40e6, 75e6)
-PRODUCT_HZ = 5e6
-WINDOW_S = (300e-9, 700e-9)
+PRODUCT_HZ = 2 * TONES_HZ[0] - TONES_HZ[1]
 
 # operating-point nodes of the transistor TIA (the core sits at xdut.xcore)
 NODES = {
@@ -143,13 +139,7 @@ def transistor_two_tone(corner, tones=TONES_HZ, product=PRODUCT_HZ, name="im3"):
 
 
 def two_tone(folder, ac_name, tran_name, product_hz=PRODUCT_HZ):
-    ac_path, tran_path = folder / ac_name, folder / tran_name
-    ac = read_columns(ac_path)
-    zt = abs(complex(column(ac, "zt5_re", ac_path)[0], column(ac, "zt5_im", ac_path)[0]))
-    tran = read_columns(tran_path)
-    time = np.array(column(tran, "time", tran_path))
-    product = tone_amplitude(time, np.array(column(tran, "vout", tran_path)), product_hz, *WINDOW_S)
-    return im3_dbc(product, zt, TONE_AMPS)
+    return product_rejection(folder / ac_name, folder / tran_name, product_hz)[0]
 
 
 def node_swings(path):
@@ -464,21 +454,25 @@ def stage_parameters(folder, stage):
     return parameters, record
 
 
-def model_deck(corner, op, cards, tones=TONES_HZ, product=PRODUCT_HZ, name="model", window=WINDOW_S):
-    models = model_cards(op, cards)
-    step = 0.1e-9
-    start = window[0] - 20e-9
-    return f"""tisal model: two-tone test of the verilog-a model
-.control
+def model_tia(corner, op, cards):
+    """The model TIA: the three fitted stages, the schematic feedback network and the next-stage load."""
+    return f""".control
 pre_osdi {OSDI}
 .endc
 {corner.includes("benches/parts.sp")}
-{models}
+{model_cards(op, cards)}
 n1 inp inn o1p o1n stage1
 n2 o1p o1n o2p o2n stage2
 n3 o2p o2n outp outn stage3
 xfb inp inn outp outn 0 tisal_feedback
-xload outp outn 0 next_stage
+xload outp outn 0 next_stage"""
+
+
+def model_deck(corner, op, cards, tones=TONES_HZ, product=PRODUCT_HZ, name="model", window=WINDOW_S):
+    step = 0.1e-9
+    start = window[0] - 20e-9
+    return f"""tisal model: two-tone test of the verilog-a model
+{model_tia(corner, op, cards)}
 
 iac inn inp dc 0 ac 1
 itone1 inn inp dc 0 sin(0 {TONE_AMPS} {tones[0]})

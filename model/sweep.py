@@ -39,16 +39,7 @@ def tone_pairs():
 def node_responses(corner, op, cards):
     """Half-differential response of each stage node to the source current, from the model's own AC analysis."""
     text = f"""tisal model: stage node responses
-.control
-pre_osdi {bench.OSDI}
-.endc
-{corner.includes("benches/parts.sp")}
-{bench.model_cards(op, cards)}
-n1 inp inn o1p o1n stage1
-n2 o1p o1n o2p o2n stage2
-n3 o2p o2n outp outn stage3
-xfb inp inn outp outn 0 tisal_feedback
-xload outp outn 0 next_stage
+{bench.model_tia(corner, op, cards)}
 iac inn inp dc 0 ac 1
 rsrc inp inn 400
 .control
