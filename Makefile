@@ -56,7 +56,8 @@ layout:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
 
 layout-png: layout
-	$(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
+	@mkdir -p build/tmp
+	scratch=$$(mktemp -d -p build/tmp) && TMPDIR=$$scratch $(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
 
 # every row, extracted beside schematic, after a whole sign-off run
 results-table:

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import subprocess
+import tempfile
 from dataclasses import dataclass, field
 
 import gdstk
@@ -185,8 +186,14 @@ class PCells:
         pdk = env.setdefault("PDK_ROOT", "/opt/pdk")
         env["KLAYOUT_PATH"] = os.path.join(pdk, "ihp-sg13g2/libs.tech/klayout")
         script = os.path.join(ROOT, "layout", "pcells.py")
-        subprocess.run(["klayout", "-zz", "-rd", f"spec_file={spec}", "-rd", f"gds_file={gds}", "-r", script],
-                       check=True, env=env, stdout=subprocess.DEVNULL)
+        # the kit's pcell library writes and deletes a file of fixed name in the temporary
+        # folder, so builds side by side would race on it without a folder of their own
+        scratch = os.path.join(BUILD, "tmp")
+        os.makedirs(scratch, exist_ok=True)
+        with tempfile.TemporaryDirectory(dir=scratch) as private:
+            env.update(TMPDIR=private, TEMP=private, TMP=private)
+            subprocess.run(["klayout", "-zz", "-rd", f"spec_file={spec}", "-rd", f"gds_file={gds}", "-r", script],
+                           check=True, env=env, stdout=subprocess.DEVNULL)
         library = gdstk.read_gds(gds)
         self.cells = {}
         for cell in library.cells:
