@@ -36,10 +36,15 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg
 
 # metal widths of the nets that carry the supply, tail and output currents
 WIDE = {"vdd": 3.0, "vss": 3.0, "outp": 2.0, "outn": 2.0, "vsop": 2.0, "vson": 2.0, "x1.cs": 2.0}
-RIGHT_PINS = {"outp", "outn", "vsop", "vson"}
 
-# largest part of a split device, and finger height above which taps go beside each part
-PART_WIDTH = 28.0
+# matched nets, the p member drawn left of the axis and the n member right of it
+NET_PAIRS = [("inp", "inn"), ("outp", "outn"), ("o1p", "o1n"), ("o2p", "o2n"), ("vsop", "vson"),
+             ("x1.g3", "x1.g4"), ("x1.s3", "x1.s4"), ("x2.s5", "x2.s6"), ("x2.g7", "x2.g8"),
+             ("x3.gpp", "x3.gpn")]
+LEFT_NETS = {p for p, _ in NET_PAIRS}
+NET_PARTNER = {**dict(NET_PAIRS), **{n: p for p, n in NET_PAIRS}}
+
+# finger height above which taps go beside each part
 TALL_FINGER = 15.0
 
 # longest strip of a resistor meander
@@ -231,7 +236,14 @@ class Part:
 def finger_split(fingers, parts):
     parts = max(1, min(parts, fingers))
     base, extra = divmod(fingers, parts)
-    return [base + (1 if i < extra else 0) for i in range(parts)]
+    sizes = [base] * parts
+    # spare fingers go to the outer parts in pairs, so that a split device reads the same from either end
+    for index in range(extra // 2):
+        sizes[index] += 1
+        sizes[-1 - index] += 1
+    if extra % 2:
+        sizes[parts // 2] += 1
+    return sizes
 
 
 def mos_geometry(device):
@@ -393,51 +405,107 @@ def capacitor_unit(pcells, device):
     return unit
 
 
+def mirror_unit(unit):
+    """the unit reflected about its own y axis"""
+    x0, y0, x1, y1 = unit.bbox
+    image = Unit(unit.name, unit.kind, (-x1, y0, -x0, y1), family=unit.family)
+    image.shapes = [shape.copy().mirror((0, 0), (0, 1)) for shape in unit.shapes]
+    image.references = [(cell, -x, y, not flipped) for cell, x, y, *rest in unit.references
+                        for flipped in [bool(rest and rest[0])]]
+    image.straps = [(-x, y, net) for x, y, net in unit.straps]
+    image.rises = [(-x, y, net) for x, y, net in unit.rises]
+    if unit.nwell:
+        n0, m0, n1, m1 = unit.nwell
+        image.nwell = (-n1, m0, -n0, m1)
+    return image
+
+
 # parts and floorplan items
 
 class Parts:
-    def __init__(self, devices, split):
+    def __init__(self, devices, split, partners):
         self.devices = {d.name: d for d in devices}
         self.parts = {}
         self.used = set()
+        self.partners = {**partners, **{b: a for a, b in partners.items()}}
         for device in devices:
             if device.kind in ("nmos", "pmos"):
                 finger, length, fingers = mos_geometry(device)
-                count = split.get(device.name) or math.ceil(mos_span(length, fingers) / PART_WIDTH)
                 nets = dict(zip("dgsb", device.nodes))
                 # nmos sit in the substrate, which the ptap ties join to vss
                 if device.kind == "nmos" and nets["b"] != "vss":
                     raise SystemExit(f"{device.name}: nmos bulk on {nets['b']}, the substrate is vss")
                 self.parts[device.name] = [Part(device, i, n, nets)
-                                           for i, n in enumerate(finger_split(fingers, count))]
+                                           for i, n in enumerate(finger_split(fingers, split.get(device.name, 1)))]
             else:
                 self.parts[device.name] = [Part(device, 0, 1, device.nodes)]
+        for name, other in partners.items():
+            self.check_partners(name, other)
+
+    def check_partners(self, name, other):
+        if name not in self.devices or other not in self.devices:
+            raise SystemExit(f"{name} and {other}: matched pair not in the netlist")
+        first, second = self.devices[name], self.devices[other]
+        swapped = [NET_PARTNER.get(net, net) for net in first.nodes]
+        if first.model != second.model or first.params != second.params or swapped != second.nodes:
+            raise SystemExit(f"{name} and {other} are not mirror images: {first.nodes} {second.nodes}")
+
+    def expand(self, item):
+        """floorplan item -> items of one part each"""
+        if item in ("tap<", "tap>") or item.startswith("dummy:"):
+            return [item]
+        match = re.fullmatch(r"([\w.]+)(?:\[(\d+)(?::(\d+))?\])?", item)
+        if not match or match.group(1) not in self.parts:
+            raise SystemExit(f"floorplan item {item} names no device of the netlist")
+        name, first, last = match.groups()
+        count = len(self.parts[name])
+        if first is None:
+            indices = range(count)
+        else:
+            indices = range(int(first), min(count, int(last) if last else int(first) + 1))
+        return [f"{name}[{index}]" for index in indices]
+
+    def mirror(self, item):
+        """the item that sits at the mirror image of this one, nets swapped"""
+        if item in ("tap<", "tap>"):
+            return item
+        if item.startswith("dummy:"):
+            _, name, *rest = item.split(":")
+            return ":".join(["dummy", self.partners.get(name, name), *rest])
+        name, index = re.fullmatch(r"([\w.]+)\[(\d+)\]", item).groups()
+        index = int(index)
+        if name in self.partners:
+            image, image_index = self.partners[name], index
+        else:
+            # a device of its own straddles the axis, its parts paired from the two ends
+            image, image_index = name, len(self.parts[name]) - 1 - index
+            if image_index == index:
+                raise SystemExit(f"{item} is its own mirror image and must sit on the axis")
+        if self.parts[name][index].fingers != self.parts[image][image_index].fingers:
+            raise SystemExit(f"{item} and its mirror image differ in fingers")
+        return f"{image}[{image_index}]"
 
     def take(self, item):
-        """floorplan item -> list of parts; names that the netlist lacks give nothing"""
         if item.startswith("dummy:"):
             _, name, *rest = item.split(":")
             device = self.devices.get(name)
             if device is None:
-                return []
+                raise SystemExit(f"floorplan item {item} names no device of the netlist")
             if device.kind in ("nmos", "pmos"):
                 fingers = int(rest[0]) if rest else 2
                 rail = device.nodes[3]
                 return [Part(device, 0, fingers, dict.fromkeys("dgsb", rail), dummy=True)]
             return [Part(device, 0, 1, ["vss", "vss"], dummy=True)]
-        match = re.fullmatch(r"([\w.]+)(?:\[(\d+)(?::(\d+))?\])?", item)
-        name, first, last = match.groups()
-        parts = self.parts.get(name, [])
-        if first is not None:
-            first = int(first)
-            last = int(last) if last is not None else first + 1
-            parts = parts[first:last]
-        parts = [p for p in parts if (name, p.index) not in self.used]
-        self.used.update((name, p.index) for p in parts)
-        return parts
+        name, index = re.fullmatch(r"([\w.]+)\[(\d+)\]", item).groups()
+        key = (name, int(index))
+        if key in self.used:
+            raise SystemExit(f"{item} is placed twice")
+        self.used.add(key)
+        return [self.parts[name][int(index)]]
 
     def leftovers(self):
-        return [p for name, parts in self.parts.items() for p in parts if (name, p.index) not in self.used]
+        return [f"{name}[{p.index}]" for name, parts in self.parts.items() for p in parts
+                if (name, p.index) not in self.used]
 
 
 def build_unit(pcells, part):
@@ -510,38 +578,46 @@ class Layout:
             return 4.0
         return 3.0 if left.family == "c" else 0.4
 
-    def add_row(self, sides, top):
-        """sides: units left of the middle group, the middle group (centred on the axis), units right of it"""
-        left, middle, right = ([u for u in side if u is not None] for side in sides)
-        if not middle:
-            middle, left = left + middle, []
-        units = left + middle + right
+    def add_row(self, left, centre, right):
+        """left: units from the outer edge to the axis; right: their mirror images; centre: a group on the axis"""
+        units = left + centre + right
         if not units:
-            return top
+            return None
         height = max(u.bbox[3] - u.bbox[1] for u in units)
-        width = sum(u.bbox[2] - u.bbox[0] for u in middle) + sum(map(self.gap, middle, middle[1:]))
-        x = -width / 2
-        for index, unit in enumerate(middle + right):
-            if index:
-                x += self.gap((middle + right)[index - 1], unit)
-            unit.x = snap(x - unit.bbox[0])
-            x += unit.bbox[2] - unit.bbox[0]
-        x = -width / 2
-        for index, unit in enumerate(reversed(left)):
-            x -= self.gap(unit, ([middle[0]] + left[::-1])[index])
-            unit.x = snap(x - unit.bbox[2])
-            x -= unit.bbox[2] - unit.bbox[0]
-        offsets = [u.x for u in units]
 
-        rises = [(snap(dx + x), y - unit.bbox[3], net) for unit, dx in zip(units, offsets) for x, y, net in unit.rises]
+        # the centre group straddles the axis, the halves mirror each other about it
+        width = sum(u.bbox[2] - u.bbox[0] for u in centre) + sum(map(self.gap, centre, centre[1:]))
+        x = snap(-width / 2)
+        for index, unit in enumerate(centre):
+            if index:
+                x += self.gap(centre[index - 1], unit)
+            unit.x = snap(x - unit.bbox[0])
+            x = unit.x + unit.bbox[2]
+        if left and centre:
+            cursor = snap(-width / 2) - max(self.gap(left[-1], centre[0]), self.gap(centre[-1], right[-1]))
+        elif left:
+            cursor = -self.gap(left[-1], right[-1]) / 2
+        for index in range(len(left) - 1, -1, -1):
+            unit = left[index]
+            if index < len(left) - 1:
+                cursor -= self.gap(unit, left[index + 1])
+            unit.x = snap(cursor - unit.bbox[2])
+            cursor = unit.x + unit.bbox[0]
+        for unit, image in zip(left, right):
+            image.x = -unit.x
+        ordered = left + centre + right[::-1]
+        return ordered, height
+
+    def place_row(self, ordered, height, top):
+        rises = [(snap(u.x + x), y - u.bbox[3], net) for u in ordered for x, y, net in u.rises]
         if rises:
             top = self.add_channel(rises, top, rising=True)
 
         # units hang from the top of the row, so the bulk ties of a row line up
-        row = [Placed(unit, dx, snap(top - unit.bbox[3])) for unit, dx in zip(units, offsets)]
-        for channel in self.channels[-1:]:
-            if channel["rising"]:
-                channel["straps"] = [(x, snap(top + y), net) for x, y, net in channel["straps"]]
+        row = [Placed(unit, unit.x, snap(top - unit.bbox[3])) for unit in ordered]
+        if rises:
+            channel = self.channels[-1]
+            channel["straps"] = [(x, snap(top + y), net) for x, y, net in channel["straps"]]
         bottom = snap(top - height)
         self.placed.extend(row)
         self.rows.append((row, bottom, top))
@@ -549,22 +625,68 @@ class Layout:
         return self.add_channel(straps, bottom)
 
     def add_channel(self, straps, top, rising=False):
-        """one metal3 track a net; the nets with most straps take the tracks nearest the row"""
-        count = {}
-        for _, _, net in straps:
+        """metal3 tracks under a row (over it, for rising straps), laid out in mirror image about the axis"""
+        count, reach = {}, {}
+        for x, _, net in straps:
             count[net] = count.get(net, 0) + 1
-        order = sorted(count, key=lambda net: (-count[net], net))
+            low, high = reach.get(net, (x, x))
+            reach[net] = (min(low, x), max(high, x))
+        spans = {net: [low - 0.3, high + 0.3] for net, (low, high) in reach.items()}
+
+        # a net of its own spans a symmetric range; a matched net spans the mirror image of its partner
+        for net in list(spans):
+            partner = NET_PARTNER.get(net)
+            if partner is None:
+                edge = max(-spans[net][0], spans[net][1])
+                spans[net] = [-edge, edge]
+                continue
+            own, other = spans[net], spans.get(partner)
+            if other is not None:
+                own = [min(own[0], -other[1]), max(own[1], -other[0])]
+            spans[net], spans[partner] = own, [-own[1], -own[0]]
+            count[net] = count[partner] = max(count.get(net, 0), count.get(partner, 0))
+
+        # a pair whose tracks meet at the axis takes two tracks between guards of vss, so that each
+        # member has the same neighbours; a pair kept to its own sides shares one track height.
+        # The p trunk is left of the axis, so a p track right of it would cross over to it.
+        slots, seen = [], set()
+        for net in sorted(spans, key=lambda n: (-count[n], n)):
+            if net in seen:
+                continue
+            partner = NET_PARTNER.get(net)
+            if partner is None:
+                slots.append([(net,)])
+                seen.add(net)
+                continue
+            p, n = (net, partner) if net in LEFT_NETS else (partner, net)
+            seen.update((p, n))
+            low, high = spans[p]
+            if high < -0.2:
+                slots.append([(p, n)])
+            else:
+                slots.append(["guard", (p,), (n,), "guard"])
         if rising:
-            order.reverse()
+            slots.reverse()
+        order = []
+        for slot in (s for group in slots for s in group):
+            if slot == "guard" and order and order[-1] == "guard":
+                continue
+            order.append(slot)
+
         cursor = top - 0.8
-        tracks = {}
-        for net in order:
-            width = WIDE.get(net, 0.3)
-            xs = [x for x, _, n in straps if n == net]
-            tracks[net] = [snap(cursor - width), snap(cursor), min(xs) - 0.3, max(xs) + 0.3]
+        tracks, primary = [], {}
+        for slot in order:
+            nets = ("vss",) if slot == "guard" else slot
+            width = WIDE.get(nets[0], 0.3) if slot != "guard" else 0.3
+            for net in nets:
+                span = list(spans[net]) if slot != "guard" else [-0.3, 0.3]
+                track = {"net": net, "y0": snap(cursor - width), "y1": snap(cursor), "x0": span[0], "x1": span[1]}
+                tracks.append(track)
+                if slot != "guard":
+                    primary[net] = track
             cursor -= width + 0.4
         # rising straps are stored relative to the row top until the row is placed
-        self.channels.append({"straps": straps, "tracks": tracks, "rising": rising})
+        self.channels.append({"straps": straps, "tracks": tracks, "primary": primary, "rising": rising})
         return snap(cursor - 0.4)
 
     def nwells(self):
@@ -586,8 +708,8 @@ class Layout:
                     run.append(placed)
 
     def trunks(self, ports):
-        xs = [p.x + p.unit.bbox[0] for p in self.placed] + [p.x + p.unit.bbox[2] for p in self.placed]
-        self.left, self.right = snap(min(xs) - 8.0), snap(max(xs) + 8.0)
+        edge = max(max(abs(p.x + p.unit.bbox[0]), abs(p.x + p.unit.bbox[2])) for p in self.placed)
+        self.left, self.right = snap(-edge - 8.0), snap(edge + 8.0)
         # metal4 inside the units (the capacitor terminals) is kept clear of the trunks
         reserved = []
         for placed in self.placed:
@@ -597,65 +719,81 @@ class Layout:
                     reserved.append((placed.x + x0, placed.x + x1, placed.y + y0, placed.y + y1))
         where = {}
         for index, channel in enumerate(self.channels):
-            for net in channel["tracks"]:
+            for net in channel["primary"]:
                 where.setdefault(net, []).append(index)
         self.trunk_list = []
 
-        def span(net):
-            ys = [y for i in where[net] for y in self.channels[i]["tracks"][net][:2]]
+        def span(*nets):
+            ys = [y for net in nets for i in where[net] for y in (self.channels[i]["primary"][net]["y0"],
+                                                                  self.channels[i]["primary"][net]["y1"])]
             return snap(min(ys) - 0.1), snap(max(ys) + 0.1)
 
-        # supply rails run down both edges
-        rails = [("vss", 1.5), ("vdd", 5.5)]
-        for net, inset in rails:
-            if net not in where:
+        def free(x, width, y0, y1):
+            return all(x + width / 2 + 0.4 <= r[0] or x - width / 2 - 0.4 >= r[1] or y1 + 0.4 <= r[2]
+                       or y0 - 0.4 >= r[3] for r in reserved)
+
+        # supply rails run down both edges, and every supply track, guards included, reaches both
+        rails = {"vss": 1.5, "vdd": 5.5}
+        for net, inset in rails.items():
+            ys = [y for channel in self.channels for track in channel["tracks"] if track["net"] == net
+                  for y in (track["y0"], track["y1"])]
+            if not ys:
                 continue
-            y0, y1 = span(net)
+            y0, y1 = snap(min(ys) - 0.1), snap(max(ys) + 0.1)
             for x in (self.left + inset, self.right - inset):
                 width = WIDE[net]
                 self.trunk_list.append((net, x, width, y0, y1))
                 reserved.append((x - width / 2, x + width / 2, y0, y1))
+
+        # other trunks come in mirror pairs: a matched net and its partner, or a net of its own twice
         for net in sorted(where):
-            if net in dict(rails) or len(where[net]) < 2:
+            partner = NET_PARTNER.get(net)
+            if net in rails or len(where[net]) < 2 or (partner and net not in LEFT_NETS):
                 continue
-            y0, y1 = span(net)
+            y0, y1 = span(net, partner or net)
             width = max(0.4, WIDE.get(net, 0.4))
-            xs = sorted(x for i in where[net] for x, _, n in self.channels[i]["straps"] if n == net)
-            preferred = xs[len(xs) // 2]
-            for step in range(400):
+            xs = sorted(abs(x) for i in where[net] for x, _, n in self.channels[i]["straps"] if n == net)
+            preferred = -max(xs[len(xs) // 2], width + 1.0)
+            for step in range(600):
                 offset = (step + 1) // 2 * (1 if step % 2 else -1) * 0.8
                 x = snap(preferred + offset)
-                if x - width / 2 < self.left + 9 or x + width / 2 > self.right - 9:
+                if x > -(width / 2 + 0.6) or x - width / 2 < self.left + 9:
                     continue
-                if all(x + width / 2 + 0.4 <= r[0] or x - width / 2 - 0.4 >= r[1] or y1 + 0.4 <= r[2] or y0 - 0.4 >= r[3]
-                       for r in reserved):
+                if free(x, width, y0, y1) and free(-x, width, y0, y1):
                     break
             else:
-                raise SystemExit(f"no room for the trunk of {net}")
-            reserved.append((x - width / 2, x + width / 2, y0, y1))
-            self.trunk_list.append((net, x, width, y0, y1))
+                raise SystemExit(f"no room for the trunks of {net}")
+            for image, at in ((net, x), (partner or net, -x)):
+                reserved.append((at - width / 2, at + width / 2, y0, y1))
+                self.trunk_list.append((image, at, width, y0, y1))
 
         for net, x, width, y0, y1 in self.trunk_list:
             self.cell.add(rect(METAL4, x - width / 2, y0, x + width / 2, y1))
-            for index in where[net]:
-                track = self.channels[index]["tracks"][net]
-                track[2] = min(track[2], x - width / 2 - 0.3)
-                track[3] = max(track[3], x + width / 2 + 0.3)
-                self.via_array(VIA3, x - width / 2, track[0], x + width / 2, track[1])
+            for channel in self.channels:
+                tracks = channel["tracks"] if net in rails else [channel["primary"][net]] if net in channel["primary"] else []
+                for track in tracks:
+                    if track["net"] != net:
+                        continue
+                    track["x0"] = min(track["x0"], x - width / 2 - 0.3)
+                    track["x1"] = max(track["x1"], x + width / 2 + 0.3)
+                    self.via_array(VIA3, x - width / 2, track["y0"], x + width / 2, track["y1"])
 
-        # port tracks reach the edge of the cell, where their labels sit
+        # port tracks reach the edge of the cell, where their labels sit: a matched port on its own
+        # side, a port of its own on both sides with its label on the left
         self.labels = []
         for port in ports:
             if port not in where:
                 continue
-            track = self.channels[where[port][0]]["tracks"][port]
-            if port in RIGHT_PINS:
-                track[3] = self.right
-                at = (self.right - 0.3, (track[0] + track[1]) / 2)
+            track = self.channels[where[port][0]]["primary"][port]
+            middle = (track["y0"] + track["y1"]) / 2
+            if port in NET_PARTNER and port not in LEFT_NETS:
+                track["x1"] = self.right
+                self.labels.append((port, (self.right - 0.3, middle)))
             else:
-                track[2] = self.left
-                at = (self.left + 0.3, (track[0] + track[1]) / 2)
-            self.labels.append((port, at))
+                track["x0"] = self.left
+                if port not in NET_PARTNER:
+                    track["x1"] = self.right
+                self.labels.append((port, (self.left + 0.3, middle)))
 
     def via_array(self, layer, x0, y0, x1, y1, pitch=0.48):
         nx = max(1, int((x1 - x0 - 0.29) // pitch) + 1)
@@ -670,13 +808,16 @@ class Layout:
             unit = placed.unit
             for shape in unit.shapes:
                 self.cell.add(shape.copy().translate(placed.x, placed.y))
-            for cell, x, y in unit.references:
-                self.cell.add(gdstk.Reference(cell, (snap(placed.x + x), snap(placed.y + y))))
+            for cell, x, y, *rest in unit.references:
+                flipped = bool(rest and rest[0])
+                self.cell.add(gdstk.Reference(cell, (snap(placed.x + x), snap(placed.y + y)),
+                                              rotation=math.pi if flipped else 0, x_reflection=flipped))
         for channel in self.channels:
-            for net, (y0, y1, x0, x1) in channel["tracks"].items():
-                self.cell.add(rect(METAL3, x0, y0, x1, y1))
+            for track in channel["tracks"]:
+                self.cell.add(rect(METAL3, track["x0"], track["y0"], track["x1"], track["y1"]))
             for x, y, net in channel["straps"]:
-                y0, y1 = channel["tracks"][net][:2]
+                track = channel["primary"][net]
+                y0, y1 = track["y0"], track["y1"]
                 if channel["rising"]:
                     self.cell.add(rect(METAL2, x - 0.1, y, x + 0.1, y1))
                 else:
@@ -688,28 +829,34 @@ class Layout:
             self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
 
-def assemble(name, ports, devices, floorplan, split):
+def assemble(name, ports, devices, floorplan, split, partners):
     pcells = PCells()
     for attempt in range(2):
-        parts = Parts(devices, split)
+        parts = Parts(devices, split, partners)
         rows = []
-        for row in floorplan:
-            sides = row if isinstance(row, tuple) else ([], row, [])
-            rows.append([row_units(pcells, parts, items) for items in sides])
+        for left, centre in floorplan:
+            left = [item for entry in left for item in parts.expand(entry)]
+            centre = [item for entry in centre for item in parts.expand(entry)]
+            images = [parts.mirror(item) for item in left]
+            rows.append([row_units(pcells, parts, items) for items in (left, centre, images)])
         leftover = parts.leftovers()
-        for kind in ("cap", "pmos", "nmos", "res"):
-            items = [f"{p.device.name}[{p.index}]" for p in leftover if p.device.kind == kind]
-            if items:
-                rows.append([[], row_units(pcells, parts, items), []])
-                if attempt:
-                    print(f"{name}: placed in a row of their own: {' '.join(items)}")
+        if leftover:
+            raise SystemExit(f"{name}: not in the floorplan: {' '.join(leftover)}")
         if attempt == 0:
             pcells.build(os.path.join(BUILD, "layout"))
 
     layout = Layout(name)
     top = 0.0
-    for units in rows:
-        top = layout.add_row(units, top)
+    for left, centre, images in rows:
+        if len(left) != len(images):
+            raise SystemExit(f"{name}: a row and its mirror image differ in units")
+        right = [mirror_unit(unit) for unit in images]
+        for unit, image in zip(left, right):
+            if abs((unit.bbox[2] - unit.bbox[0]) - (image.bbox[2] - image.bbox[0])) > 1e-6:
+                raise SystemExit(f"{name}: {unit.name} and {image.name} differ in size")
+        placed = layout.add_row(left, centre, right)
+        if placed:
+            top = layout.place_row(*placed, top)
     layout.trunks(ports)
     layout.draw()
     library = gdstk.Library(name + "_lib", unit=1e-6, precision=1e-9)
@@ -717,70 +864,78 @@ def assemble(name, ports, devices, floorplan, split):
     return library, layout
 
 
-# floorplan of the core: the p half on the left, the n half on the right, signal flowing down
+# floorplan of the core: the p half left of the axis, the n half its mirror image, signal flowing down
 
 # tails whose drains leave downwards, to meet the sources of their pair in the same channel
 FLIPPED = {"x1.xmt", "x4.xmt"}
 
+# devices drawn at each other's mirror image
+PARTNERS = {
+    "x1.xm1a": "x1.xm2a", "x1.xm1b": "x1.xm2b", "x1.xm3": "x1.xm4",
+    "x1.xrd3": "x1.xrd4", "x1.xrb1p": "x1.xrb1n", "x1.xrc3": "x1.xrc4",
+    "x1.xcc3a": "x1.xcc4a", "x1.xcc3b": "x1.xcc4b",
+    "x2.xm5": "x2.xm6", "x2.xrd5": "x2.xrd6", "x2.xm7": "x2.xm8", "x2.xrz7": "x2.xrz8",
+    "x2.xcz7": "x2.xcz8", "x2.xrb2p": "x2.xrb2n", "x2.xccm1": "x2.xccm3",
+    "x3.xmnp": "x3.xmnn", "x3.xm9n": "x3.xm9p", "x3.xm11n": "x3.xm11p", "x3.xmpp": "x3.xmpn",
+    "x3.xm13p": "x3.xm13n", "x3.xmr1": "x3.xmr3", "x3.xmr2": "x3.xmr4",
+    "x4.xrsp": "x4.xrsn", "x4.xcsp": "x4.xcsn",
+}
+
+# parts of each split device; a device of its own split across the axis needs an even count
 SPLIT = {
     "x1.xmt": 16,
     "x1.xm1a": 2, "x1.xm1b": 2, "x1.xm2a": 2, "x1.xm2b": 2,
     "x1.xm3": 4, "x1.xm4": 4, "x2.xm5": 2, "x2.xm6": 2,
-    "x2.xmnb": 4,
+    "x2.xmnb": 3,
     "x3.xmnp": 4, "x3.xmnn": 4,
     "x3.xmpp": 2, "x3.xmpn": 2,
-    "x4.xm1": 2, "x4.xm2": 2,
+    "x4.xm1": 4, "x4.xm2": 4,
+    "xmbd": 2, "xmb1": 2, "xmb2": 2, "xmb4": 2, "x1.xmpd": 2, "x4.xmpb": 2, "x4.xmt": 2,
+    "x3.xmpd": 2, "x3.xmpr": 2, "x3.xmnm": 2, "x3.xmi": 2, "x3.xmk": 2, "x4.xm3": 2, "x4.xm4": 2,
 }
 
-CAPACITORS = ["x3.xcq", "x4.xcsp", "x2.xccm1", "x2.xcz7", "x1.xcc3a", "x1.xcc3b",
-              "x1.xcc4a", "x1.xcc4b", "x2.xcz8", "x2.xccm2", "x2.xccm3", "x4.xcsn", "x4.xcc"]
+# each row: the left half from its outer edge to the axis, and a group centred on the axis;
+# the right half is the mirror image of the left, every device replaced by its partner
 
-# rows of three groups: left of the axis, centred on it, right of it
+# input pair, ABAB over BABA in halves of each unit, the tail outside on both sides
+PAIR_UPPER = (["x1.xmt[0:4]", "tap>", "dummy:x1.xm1a:4", "x1.xm1a[0]", "x1.xm2a[1]"], [])
+PAIR_LOWER = (["x1.xmt[4:8]", "tap>", "dummy:x1.xm1a:4", "x1.xm2b[0]", "x1.xm1b[1]"], [])
 
-# cross-quad, ABBA over BAAB, each unit in two halves, with the tail on both sides
-PAIR_UPPER = (["x1.xmt[0:4]"],
-              ["tap>", "dummy:x1.xm1a:4", "x1.xm1a[0]", "x1.xm2a[0]", "x1.xm2b[0]", "x1.xm1b[0]",
-               "dummy:x1.xm1a:4", "tap<"],
-              ["x1.xmt[4:8]"])
-PAIR_LOWER = (["x1.xmt[8:12]"],
-              ["tap>", "dummy:x1.xm1a:4", "x1.xm2a[1]", "x1.xm1a[1]", "x1.xm1b[1]", "x1.xm2b[1]",
-               "dummy:x1.xm1a:4", "tap<"],
-              ["x1.xmt[12:16]"])
+# stage 1 loads ABAB over BABA, the stage 2 transconductors crossed between the rows
+LOADS_UPPER = (["x2.xmnb[0]", "dummy:x1.xm3:2", "x2.xm5[0]", "x1.xm3[0]", "x1.xm4[2]"], [])
+LOADS_LOWER = (["dummy:x1.xm3:2", "x2.xm6[1]", "x1.xm4[3]", "x1.xm3[1]"], [])
 
-# stage 1 loads and stage 2 transconductors, common centroid
-LOADS = (["x2.xmnb[0:2]", "x1.xmnb", "x1.xmnm"],
-         ["dummy:x1.xm3:2", "x2.xm5[0]", "x1.xm3[0]", "x1.xm4[0]", "x1.xm3[1]", "x1.xm4[1]", "x2.xm6[0]",
-          "x2.xm6[1]", "x1.xm4[2]", "x1.xm3[2]", "x1.xm4[3]", "x1.xm3[3]", "x2.xm5[1]", "dummy:x1.xm3:2"],
-         ["x2.xmca", "x2.xmct", "x2.xmcb", "x2.xmnb[2:4]", "x2.xmsd", "x2.xmsp"])
+CAPACITORS = (["x2.xcz7", "x1.xcc3a", "x1.xcc3b", "x2.xccm1"], ["x2.xccm2"])
 
-# matched resistor pairs side by side, each group with dummy strips at its ends
-RESISTORS = (["x3.xrq", "x1.xrd3", "x1.xrd4",
-              "dummy:x1.xrb1p", "x1.xrb1p", "x1.xrb1n", "dummy:x1.xrb1n"],
-             ["dummy:x1.xrc3", "x1.xrc3", "x1.xrc4", "x2.xrz7", "x2.xrz8", "dummy:x2.xrz8"],
-             ["dummy:x2.xrb2p", "x2.xrb2p", "x2.xrb2n", "dummy:x2.xrb2n",
-              "dummy:x4.xrsp", "x4.xrsp", "x4.xrsn", "dummy:x4.xrsn",
-              "x2.xrd5", "x2.xrd6", "x2.xr2", "x3.xrs"])
+# matched resistors, each with a dummy strip on both sides; the stage 2 load across the axis
+RESISTORS = (["dummy:x2.xrb2p", "x2.xrb2p", "dummy:x2.xrb2p", "dummy:x4.xrsp", "x4.xrsp", "dummy:x4.xrsp",
+              "dummy:x1.xrb1p", "x1.xrb1p", "dummy:x1.xrb1p", "dummy:x1.xrd3", "x1.xrd3", "dummy:x1.xrd3",
+              "dummy:x2.xrd5", "x2.xrd5", "dummy:x2.xrd5", "dummy:x2.xrz7", "x2.xrz7", "dummy:x2.xrz7",
+              "dummy:x1.xrc3", "x1.xrc3", "dummy:x1.xrc3"],
+             ["x2.xr2"])
 
-# stage 2 loads, crossed mirrors of stage 3 and the cmfb pair between the halves
-PMOS = (["xmbd", "xmb1", "x1.xmpd", "x2.xmpa", "x2.xm7",
-         "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p", "x4.xmpb", "x3.xmpd"],
-        ["dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]", "dummy:x4.xm1:2"],
-        ["x4.xmt", "x3.xm13n", "dummy:x3.xmpn:2", "x3.xmpn[0]", "x3.xm11p", "x3.xmpn[1]", "dummy:x3.xmpn:2",
-         "x3.xmpr", "x2.xm8", "x2.xmpb", "x3.xmps", "xmb2", "xmb4", "x2.xmsu"])
+# bias mirrors, stage 2 loads, stage 3 crossed mirrors, the cmfb pair ABBA across the axis
+PMOS = (["xmbd[0]", "xmb1[0]", "xmb2[0]", "xmb4[0]", "x1.xmpd[0]", "x4.xmpb[0]", "x3.xmpd[0]", "x3.xmpr[0]",
+         "x2.xm7", "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p",
+         "x4.xmt[0]", "dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]"], [])
 
-# output nmos with a replica finger group inside each half, cmfb mirror between
-OUTPUT = (["x3.xmnp[0:1]", "x3.xmr1", "x3.xmnp[1:3]", "x3.xmr2", "x3.xmnp[3:4]", "x3.xm9n", "x3.xmns"],
-          ["x3.xmi", "x4.xmb", "x4.xm3", "x4.xm4", "x4.xmbm", "x3.xmk"],
-          ["x3.xmnm", "x3.xm9p", "x3.xmnn[0:1]", "x3.xmr3", "x3.xmnn[1:3]", "x3.xmr4", "x3.xmnn[3:4]"])
+# output nmos with the replica fingers inside, the cmfb mirror across the axis
+OUTPUT = (["x4.xcsp", "x3.xmnp[0]", "x3.xmr1", "x3.xmnp[1]", "x3.xmnp[2]", "x3.xmr2", "x3.xmnp[3]", "x3.xm9n",
+           "x3.xmnm[0]", "x3.xmi[0]", "x3.xmk[0]", "x4.xm3[0]", "x4.xm4[0]"], [])
 
-FLOORPLAN = [CAPACITORS, PAIR_UPPER, PAIR_LOWER, LOADS, RESISTORS, PMOS, OUTPUT]
+# devices of their own that cannot be split in two, on the axis
+SINGLES = ([], ["x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x2.xmct", "x2.xmca", "x2.xmcb", "x2.xmsd", "x2.xmsp",
+                "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq", "x4.xcc", "x3.xrs",
+                "x2.xmpa", "x2.xmpb", "x3.xmps", "x2.xmsu"])
+
+FLOORPLAN = [PAIR_UPPER, PAIR_LOWER, CAPACITORS, LOADS_UPPER, LOADS_LOWER, RESISTORS, PMOS, OUTPUT, SINGLES]
 
 
 def main():
     circuits = os.path.join(ROOT, "circuits")
     paths = [os.path.join(circuits, name) for name in sorted(os.listdir(circuits)) if name.endswith(".sp")]
     ports, devices = flatten(read_subcircuits(paths), "tisal_core")
-    library, layout = assemble("tisal_core", ports, devices, FLOORPLAN, SPLIT)
+    library, layout = assemble("tisal_core", ports, devices, FLOORPLAN, SPLIT, PARTNERS)
     folder = os.path.join(BUILD, "gds")
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "tisal_core.gds")
