@@ -443,20 +443,27 @@ class Parts:
             self.check_partners(name, other)
 
     def check_partners(self, name, other):
+        # a netlist may drop both members of a pair (a planted fault shorts Rc), never one
+        if name not in self.devices and other not in self.devices:
+            return
         if name not in self.devices or other not in self.devices:
-            raise SystemExit(f"{name} and {other}: matched pair not in the netlist")
+            raise SystemExit(f"{name} and {other}: one of a matched pair is missing from the netlist")
         first, second = self.devices[name], self.devices[other]
         swapped = [NET_PARTNER.get(net, net) for net in first.nodes]
         if first.model != second.model or first.params != second.params or swapped != second.nodes:
             raise SystemExit(f"{name} and {other} are not mirror images: {first.nodes} {second.nodes}")
 
     def expand(self, item):
-        """floorplan item -> items of one part each"""
-        if item in ("tap<", "tap>") or item.startswith("dummy:"):
+        """floorplan item -> items of one part each; a device that the netlist lacks gives none"""
+        if item in ("tap<", "tap>"):
             return [item]
+        if item.startswith("dummy:"):
+            return [item] if item.split(":")[1] in self.devices else []
         match = re.fullmatch(r"([\w.]+)(?:\[(\d+)(?::(\d+))?\])?", item)
-        if not match or match.group(1) not in self.parts:
-            raise SystemExit(f"floorplan item {item} names no device of the netlist")
+        if not match:
+            raise SystemExit(f"floorplan item {item} is not understood")
+        if match.group(1) not in self.parts:
+            return []
         name, first, last = match.groups()
         count = len(self.parts[name])
         if first is None:
