@@ -640,9 +640,13 @@ class Layout:
             reach[net] = (min(low, x), max(high, x))
         spans = {net: [low - 0.3, high + 0.3] for net, (low, high) in reach.items()}
 
-        # a net of its own spans a symmetric range; a matched net spans the mirror image of its partner
+        # beside a matched net, a net of its own spans a symmetric range and a matched net spans the
+        # mirror image of its partner; a channel of local nets alone keeps its tracks short
+        matched = any(net in NET_PARTNER for net in spans)
         for net in list(spans):
             partner = NET_PARTNER.get(net)
+            if partner is None and not matched:
+                continue
             if partner is None:
                 edge = max(-spans[net][0], spans[net][1])
                 spans[net] = [-edge, edge]
@@ -752,25 +756,31 @@ class Layout:
                 self.trunk_list.append((net, x, width, y0, y1))
                 reserved.append((x - width / 2, x + width / 2, y0, y1))
 
-        # other trunks come in mirror pairs: a matched net and its partner, or a net of its own twice
+        # other trunks come in mirror pairs, a matched net and its partner or a net of its own twice,
+        # except that a net met only in channels without matched nets takes one trunk
         for net in sorted(where):
             partner = NET_PARTNER.get(net)
             if net in rails or len(where[net]) < 2 or (partner and net not in LEFT_NETS):
                 continue
             y0, y1 = span(net, partner or net)
             width = max(0.4, WIDE.get(net, 0.4))
-            xs = sorted(abs(x) for i in where[net] for x, _, n in self.channels[i]["straps"] if n == net)
-            preferred = -max(xs[len(xs) // 2], width + 1.0)
+            local = partner is None and not any(other in NET_PARTNER for i in where[net]
+                                                for other in self.channels[i]["primary"])
+            xs = sorted(x for i in where[net] for x, _, n in self.channels[i]["straps"] if n == net)
+            if local:
+                preferred = xs[len(xs) // 2]
+            else:
+                preferred = -max(sorted(map(abs, xs))[len(xs) // 2], width + 1.0)
             for step in range(600):
                 offset = (step + 1) // 2 * (1 if step % 2 else -1) * 0.8
                 x = snap(preferred + offset)
-                if x > -(width / 2 + 0.6) or x - width / 2 < self.left + 9:
+                if abs(x) - width / 2 > self.right - 9 or (not local and x > -(width / 2 + 0.6)):
                     continue
-                if free(x, width, y0, y1) and free(-x, width, y0, y1):
+                if free(x, width, y0, y1) and (local or free(-x, width, y0, y1)):
                     break
             else:
                 raise SystemExit(f"no room for the trunks of {net}")
-            for image, at in ((net, x), (partner or net, -x)):
+            for image, at in ((net, x),) if local else ((net, x), (partner or net, -x)):
                 reserved.append((at - width / 2, at + width / 2, y0, y1))
                 self.trunk_list.append((image, at, width, y0, y1))
 
@@ -786,19 +796,21 @@ class Layout:
                     self.via_array(VIA3, x - width / 2, track["y0"], x + width / 2, track["y1"])
 
         # port tracks reach the edge of the cell, where their labels sit: a matched port on its own
-        # side, a port of its own on both sides with its label on the left
+        # side, a port of its own on the left from a channel without matched nets where it has one
         self.labels = []
         for port in ports:
             if port not in where:
                 continue
-            track = self.channels[where[port][0]]["primary"][port]
+            apart = [i for i in where[port] if not any(net in NET_PARTNER for net in self.channels[i]["primary"])]
+            index = where[port][0] if port in NET_PARTNER or not apart else apart[0]
+            track = self.channels[index]["primary"][port]
             middle = (track["y0"] + track["y1"]) / 2
             if port in NET_PARTNER and port not in LEFT_NETS:
                 track["x1"] = self.right
                 self.labels.append((port, (self.right - 0.3, middle)))
             else:
                 track["x0"] = self.left
-                if port not in NET_PARTNER:
+                if port not in NET_PARTNER and not apart:
                     track["x1"] = self.right
                 self.labels.append((port, (self.left + 0.3, middle)))
 
@@ -914,11 +926,12 @@ LOADS_LOWER = (["dummy:x1.xm3:2", "x2.xm6[1]", "x1.xm4[3]", "x1.xm3[1]"], [])
 
 CAPACITORS = (["x2.xcz7", "x1.xcc3a", "x1.xcc3b", "x2.xccm1"], ["x2.xccm2"])
 
-# matched resistors, each with a dummy strip on both sides; the stage 2 load across the axis
-RESISTORS = (["dummy:x2.xrb2p", "x2.xrb2p", "dummy:x2.xrb2p", "dummy:x4.xrsp", "x4.xrsp", "dummy:x4.xrsp",
-              "dummy:x1.xrb1p", "x1.xrb1p", "dummy:x1.xrb1p", "dummy:x1.xrd3", "x1.xrd3", "dummy:x1.xrd3",
-              "dummy:x2.xrd5", "x2.xrd5", "dummy:x2.xrd5", "dummy:x2.xrz7", "x2.xrz7", "dummy:x2.xrz7",
-              "dummy:x1.xrc3", "x1.xrc3", "dummy:x1.xrc3"],
+# matched resistors, each with a dummy strip on both sides, the stage 2 load across the axis,
+# and the sense resistors of the common-mode loops nearest the axis, to keep their middle nodes short
+RESISTORS = (["dummy:x1.xrd3", "x1.xrd3", "dummy:x1.xrd3", "dummy:x2.xrd5", "x2.xrd5", "dummy:x2.xrd5",
+              "dummy:x1.xrb1p", "x1.xrb1p", "dummy:x1.xrb1p", "dummy:x2.xrz7", "x2.xrz7", "dummy:x2.xrz7",
+              "dummy:x1.xrc3", "x1.xrc3", "dummy:x1.xrc3", "dummy:x4.xrsp", "x4.xrsp", "dummy:x4.xrsp",
+              "dummy:x2.xrb2p", "x2.xrb2p", "dummy:x2.xrb2p"],
              ["x2.xr2"])
 
 # bias mirrors, stage 2 loads, stage 3 crossed mirrors, the cmfb pair ABBA across the axis
@@ -931,7 +944,7 @@ OUTPUT = (["x4.xcsp", "x3.xmnp[0]", "x3.xmr1", "x3.xmnp[1]", "x3.xmnp[2]", "x3.x
            "x3.xmnm[0]", "x3.xmi[0]", "x3.xmk[0]", "x4.xm3[0]", "x4.xm4[0]"], [])
 
 # devices of their own that cannot be split in two, on the axis
-SINGLES = ([], ["x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x2.xmct", "x2.xmca", "x2.xmcb", "x2.xmsd", "x2.xmsp",
+SINGLES = ([], ["x2.xmsd", "x2.xmsp", "x2.xmct", "x2.xmca", "x2.xmcb", "x1.xmnb", "x1.xmnm", "x2.xmnb[1]",
                 "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq", "x4.xcc", "x3.xrs",
                 "x2.xmpa", "x2.xmpb", "x3.xmps", "x2.xmsu"])
 
