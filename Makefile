@@ -5,7 +5,7 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing model results test pytest signoff layout layout-png oprecord crossings sweep results-table plots datasheet clean
+.PHONY: all sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet clean
 
 all: sizing model results
 
@@ -58,6 +58,11 @@ layout:
 layout-png: layout
 	@mkdir -p build/tmp
 	scratch=$$(mktemp -d -p build/tmp) && TMPDIR=$$scratch $(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
+
+# pair capacitances of the extracted core and its supply rejection, written to doc/
+symmetry: layout
+	signoff extract signoff/tisal.toml tisal_core
+	$(PYTHON) records/symmetry.py
 
 # every row, extracted beside schematic, after a whole sign-off run
 results-table:

@@ -573,7 +573,8 @@ class Placed:
 
 
 class Layout:
-    def __init__(self, name):
+    def __init__(self, name, ports=()):
+        self.ports = set(ports) - {"vdd", "vss"} - set(NET_PARTNER)
         self.cell = gdstk.Cell(name)
         self.placed = []
         self.rows = []
@@ -666,7 +667,10 @@ class Layout:
                 continue
             partner = NET_PARTNER.get(net)
             if partner is None:
-                slots.append([(net,)])
+                # a port of its own runs to the edge of the cell from here, between guards, because
+                # the common-mode loops must not couple along those runs
+                guarded = net in self.ports and not matched
+                slots.append(["guard", (net,), "guard"] if guarded else [(net,)])
                 seen.add(net)
                 continue
             p, n = (net, partner) if net in LEFT_NETS else (partner, net)
@@ -864,7 +868,7 @@ def assemble(name, ports, devices, floorplan, split, partners):
         if attempt == 0:
             pcells.build(os.path.join(BUILD, "layout"))
 
-    layout = Layout(name)
+    layout = Layout(name, ports)
     top = 0.0
     for left, centre, images in rows:
         if len(left) != len(images):
