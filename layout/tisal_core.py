@@ -947,10 +947,11 @@ PMOS = (["xmbd[0]", "xmb1[0]", "xmb2[0]", "xmb4[0]", "x1.xmpd[0]", "x4.xmpb[0]",
 OUTPUT = (["x4.xcsp", "x3.xmnp[0]", "x3.xmr1", "x3.xmnp[1]", "x3.xmnp[2]", "x3.xmr2", "x3.xmnp[3]", "x3.xm9n",
            "x3.xmnm[0]", "x3.xmi[0]", "x3.xmk[0]", "x4.xm3[0]", "x4.xm4[0]"], [])
 
-# devices of their own that cannot be split in two, on the axis
-SINGLES = ([], ["x2.xmsd", "x2.xmsp", "x2.xmct", "x2.xmca", "x2.xmcb", "x1.xmnb", "x1.xmnm", "x2.xmnb[1]",
-                "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq", "x4.xcc", "x3.xrs",
-                "x2.xmpa", "x2.xmpb", "x3.xmps", "x2.xmsu"])
+# devices of their own that cannot be split in two, on the axis; the stage 2 common-mode amplifier
+# is kept together, because wiring on its mirror and tail nodes costs that loop its phase margin
+SINGLES = ([], ["x2.xmsd", "x2.xmsp", "x2.xmct", "x2.xmca", "x2.xmcb", "x2.xmpa", "x2.xmpb",
+                "x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq", "x4.xcc",
+                "x3.xrs", "x3.xmps", "x2.xmsu"])
 
 FLOORPLAN = [PAIR_UPPER, PAIR_LOWER, CAPACITORS, LOADS_UPPER, LOADS_LOWER, RESISTORS, PMOS, OUTPUT, SINGLES]
 
