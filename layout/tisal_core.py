@@ -573,8 +573,7 @@ class Placed:
 
 
 class Layout:
-    def __init__(self, name, ports=()):
-        self.ports = set(ports) - {"vdd", "vss"} - set(NET_PARTNER)
+    def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.placed = []
         self.rows = []
@@ -667,10 +666,7 @@ class Layout:
                 continue
             partner = NET_PARTNER.get(net)
             if partner is None:
-                # a port of its own runs to the edge of the cell from here, between guards, because
-                # the common-mode loops must not couple along those runs
-                guarded = net in self.ports and not matched
-                slots.append(["guard", (net,), "guard"] if guarded else [(net,)])
+                slots.append([(net,)])
                 seen.add(net)
                 continue
             p, n = (net, partner) if net in LEFT_NETS else (partner, net)
@@ -799,24 +795,49 @@ class Layout:
                     track["x1"] = max(track["x1"], x + width / 2 + 0.3)
                     self.via_array(VIA3, x - width / 2, track["y0"], x + width / 2, track["y1"])
 
-        # port tracks reach the edge of the cell, where their labels sit: a matched port on its own
-        # side, a port of its own on the left from a channel without matched nets where it has one
+        # a matched port and a supply run on their own side to the edge of the cell, where the label
+        # sits; a port of its own drops on metal4 from its lowest channel to a pad at the bottom edge,
+        # in a mirror pair of drops unless that channel is the last one and holds no matched net
         self.labels = []
+        bottom = snap(min(t["y0"] for channel in self.channels for t in channel["tracks"]) - 1.6)
         for port in ports:
             if port not in where:
                 continue
-            apart = [i for i in where[port] if not any(net in NET_PARTNER for net in self.channels[i]["primary"])]
-            index = where[port][0] if port in NET_PARTNER or not apart else apart[0]
-            track = self.channels[index]["primary"][port]
-            middle = (track["y0"] + track["y1"]) / 2
-            if port in NET_PARTNER and port not in LEFT_NETS:
-                track["x1"] = self.right
-                self.labels.append((port, (self.right - 0.3, middle)))
-            else:
-                track["x0"] = self.left
-                if port not in NET_PARTNER and not apart:
+            if port in NET_PARTNER or port in rails:
+                track = self.channels[where[port][0]]["primary"][port]
+                middle = (track["y0"] + track["y1"]) / 2
+                if port in NET_PARTNER and port not in LEFT_NETS:
                     track["x1"] = self.right
-                self.labels.append((port, (self.left + 0.3, middle)))
+                    self.labels.append((port, (self.right - 0.3, middle)))
+                else:
+                    track["x0"] = self.left
+                    self.labels.append((port, (self.left + 0.3, middle)))
+                continue
+            index = max(where[port])
+            channel = self.channels[index]
+            track = channel["primary"][port]
+            single = index == len(self.channels) - 1 and not any(net in NET_PARTNER for net in channel["primary"])
+            xs = sorted(x for x, _, net in channel["straps"] if net == port)
+            preferred = xs[len(xs) // 2] if single else -max(0.8, min(map(abs, xs)))
+            width = 0.4
+            for step in range(600):
+                offset = (step + 1) // 2 * (1 if step % 2 else -1) * 0.8
+                x = snap(preferred + offset)
+                if abs(x) + width / 2 > self.right - 9 or (not single and x > -(width / 2 + 0.6)):
+                    continue
+                if free(x, width, bottom, track["y1"]) and (single or free(-x, width, bottom, track["y1"])):
+                    break
+            else:
+                raise SystemExit(f"no room for the drop of port {port}")
+            for at in (x,) if single else (x, -x):
+                reserved.append((at - width / 2, at + width / 2, bottom, track["y1"]))
+                self.cell.add(rect(METAL4, at - width / 2, bottom, at + width / 2, track["y1"]))
+                self.via_array(VIA3, at - width / 2, track["y0"], at + width / 2, track["y1"])
+                track["x0"] = min(track["x0"], at - width / 2 - 0.3)
+                track["x1"] = max(track["x1"], at + width / 2 + 0.3)
+                self.cell.add(rect(METAL3, at - width / 2, bottom, at + width / 2, bottom + 0.8))
+                self.via_array(VIA3, at - width / 2, bottom, at + width / 2, bottom + 0.8)
+            self.labels.append((port, (x, bottom + 0.4)))
 
     def via_array(self, layer, x0, y0, x1, y1, pitch=0.48):
         nx = max(1, int((x1 - x0 - 0.29) // pitch) + 1)
@@ -868,7 +889,7 @@ def assemble(name, ports, devices, floorplan, split, partners):
         if attempt == 0:
             pcells.build(os.path.join(BUILD, "layout"))
 
-    layout = Layout(name, ports)
+    layout = Layout(name)
     top = 0.0
     for left, centre, images in rows:
         if len(left) != len(images):
