@@ -684,9 +684,13 @@ class Layout:
                 continue
             order.append(slot)
 
+        # the two tracks of a pair that meets at the axis keep wider spaces, for less load on either
+        def alone(slot):
+            return slot != "guard" and len(slot) == 1 and slot[0] in NET_PARTNER
+
         cursor = top - 0.8
         tracks, primary = [], {}
-        for slot in order:
+        for position, slot in enumerate(order):
             nets = ("vss",) if slot == "guard" else slot
             width = WIDE.get(nets[0], 0.3) if slot != "guard" else 0.3
             for net in nets:
@@ -695,7 +699,8 @@ class Layout:
                 tracks.append(track)
                 if slot != "guard":
                     primary[net] = track
-            cursor -= width + 0.4
+            following = order[position + 1] if position + 1 < len(order) else "guard"
+            cursor -= width + (0.8 if alone(slot) or alone(following) else 0.4)
         # rising straps are stored relative to the row top until the row is placed
         self.channels.append({"straps": straps, "tracks": tracks, "primary": primary, "rising": rising})
         return snap(cursor - 0.4)
