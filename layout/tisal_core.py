@@ -410,8 +410,8 @@ def mirror_unit(unit):
     x0, y0, x1, y1 = unit.bbox
     image = Unit(unit.name, unit.kind, (-x1, y0, -x0, y1), family=unit.family)
     image.shapes = [shape.copy().mirror((0, 0), (0, 1)) for shape in unit.shapes]
-    image.references = [(cell, -x, y, not flipped) for cell, x, y, *rest in unit.references
-                        for flipped in [bool(rest and rest[0])]]
+    for cell, x, y, *flipped in unit.references:
+        image.references.append((cell, -x, y, not any(flipped)))
     image.straps = [(-x, y, net) for x, y, net in unit.straps]
     image.rises = [(-x, y, net) for x, y, net in unit.rises]
     if unit.nwell:
@@ -430,7 +430,7 @@ class Parts:
         self.partners = {**partners, **{b: a for a, b in partners.items()}}
         for device in devices:
             if device.kind in ("nmos", "pmos"):
-                finger, length, fingers = mos_geometry(device)
+                fingers = mos_geometry(device)[2]
                 nets = dict(zip("dgsb", device.nodes))
                 # nmos sit in the substrate, which the ptap ties join to vss
                 if device.kind == "nmos" and nets["b"] != "vss":
@@ -857,8 +857,8 @@ class Layout:
             unit = placed.unit
             for shape in unit.shapes:
                 self.cell.add(shape.copy().translate(placed.x, placed.y))
-            for cell, x, y, *rest in unit.references:
-                flipped = bool(rest and rest[0])
+            for cell, x, y, *flags in unit.references:
+                flipped = any(flags)
                 self.cell.add(gdstk.Reference(cell, (snap(placed.x + x), snap(placed.y + y)),
                                               rotation=math.pi if flipped else 0, x_reflection=flipped))
         for channel in self.channels:
