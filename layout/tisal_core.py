@@ -489,7 +489,8 @@ class Parts:
             if image_index == index:
                 raise SystemExit(f"{item} is its own mirror image and must sit on the axis")
         if self.parts[name][index].fingers != self.parts[image][image_index].fingers:
-            raise SystemExit(f"{item} and its mirror image differ in fingers")
+            raise SystemExit(f"{item} and its mirror image differ in fingers: a device split across the axis "
+                             f"needs a finger count that its parts share evenly (SPLIT), or a place on the axis")
         return f"{image}[{image_index}]"
 
     def take(self, item):
