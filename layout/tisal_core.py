@@ -586,21 +586,38 @@ class Layout:
             return 4.0
         return 3.0 if left.family == "c" else 0.4
 
-    def add_row(self, left, centre, right):
-        """left: units from the outer edge to the axis; right: their mirror images; centre: a group on the axis"""
+    def add_row(self, left, centre, right, pivot=None):
+        """left: units from the outer edge to the axis; right: their mirror images; centre: a group on
+        the axis, centred as a whole or on its pivot unit"""
         units = left + centre + right
         if not units:
             return None
         height = max(u.bbox[3] - u.bbox[1] for u in units)
 
         # the centre group straddles the axis, the halves mirror each other about it
-        width = sum(u.bbox[2] - u.bbox[0] for u in centre) + sum(map(self.gap, centre, centre[1:]))
-        x = snap(-width / 2)
-        for index, unit in enumerate(centre):
-            if index:
-                x += self.gap(centre[index - 1], unit)
-            unit.x = snap(x - unit.bbox[0])
-            x = unit.x + unit.bbox[2]
+        names = [u.name.split(".dummy")[0] for u in centre]
+        middle = next((i for i, name in enumerate(names) if name == pivot or name.startswith(f"{pivot}.")), None)
+        if pivot and middle is None:
+            raise SystemExit(f"{pivot} is not in the centre group of its row")
+        if middle is None:
+            width = sum(u.bbox[2] - u.bbox[0] for u in centre) + sum(map(self.gap, centre, centre[1:]))
+            x = snap(-width / 2)
+            for index, unit in enumerate(centre):
+                if index:
+                    x += self.gap(centre[index - 1], unit)
+                unit.x = snap(x - unit.bbox[0])
+                x = unit.x + unit.bbox[2]
+        else:
+            anchor = centre[middle]
+            anchor.x = snap(-(anchor.bbox[0] + anchor.bbox[2]) / 2)
+            for index in range(middle + 1, len(centre)):
+                before = centre[index - 1]
+                centre[index].x = snap(before.x + before.bbox[2] + self.gap(before, centre[index]) - centre[index].bbox[0])
+            for index in range(middle - 1, -1, -1):
+                after = centre[index + 1]
+                centre[index].x = snap(after.x + after.bbox[0] - self.gap(centre[index], after) - centre[index].bbox[2])
+        if centre:
+            width = 2 * max(max(-(u.x + u.bbox[0]), u.x + u.bbox[2]) for u in centre)
         if left and centre:
             cursor = snap(-width / 2) - max(self.gap(left[-1], centre[0]), self.gap(centre[-1], right[-1]))
         elif left:
@@ -884,11 +901,11 @@ def assemble(name, ports, devices, floorplan, split, partners):
     for attempt in range(2):
         parts = Parts(devices, split, partners)
         rows = []
-        for left, centre in floorplan:
+        for left, centre, *pivot in floorplan:
             left = [item for entry in left for item in parts.expand(entry)]
             centre = [item for entry in centre for item in parts.expand(entry)]
             images = [parts.mirror(item) for item in left]
-            rows.append([row_units(pcells, parts, items) for items in (left, centre, images)])
+            rows.append([row_units(pcells, parts, items) for items in (left, centre, images)] + pivot)
         leftover = parts.leftovers()
         if leftover:
             raise SystemExit(f"{name}: not in the floorplan: {' '.join(leftover)}")
@@ -897,14 +914,14 @@ def assemble(name, ports, devices, floorplan, split, partners):
 
     layout = Layout(name)
     top = 0.0
-    for left, centre, images in rows:
+    for left, centre, images, *pivot in rows:
         if len(left) != len(images):
             raise SystemExit(f"{name}: a row and its mirror image differ in units")
         right = [mirror_unit(unit) for unit in images]
         for unit, image in zip(left, right):
             if abs((unit.bbox[2] - unit.bbox[0]) - (image.bbox[2] - image.bbox[0])) > 1e-6:
                 raise SystemExit(f"{name}: {unit.name} and {image.name} differ in size")
-        placed = layout.add_row(left, centre, right)
+        placed = layout.add_row(left, centre, right, *pivot)
         if placed:
             top = layout.place_row(*placed, top)
     layout.trunks(ports)
@@ -944,7 +961,8 @@ SPLIT = {
     "x3.xmpd": 2, "x3.xmpr": 2, "x3.xmnm": 2, "x3.xmi": 2, "x3.xmk": 2, "x4.xm3": 2, "x4.xm4": 2,
 }
 
-# each row: the left half from its outer edge to the axis, and a group centred on the axis;
+# each row: the left half from its outer edge to the axis, a group centred on the axis, and the
+# unit of that group to centre exactly, where it is not the group as a whole;
 # the right half is the mirror image of the left, every device replaced by its partner
 
 # input pair, ABAB over BABA in halves of each unit, the tail outside on both sides
@@ -965,20 +983,22 @@ RESISTORS = (["dummy:x1.xrd3", "x1.xrd3", "dummy:x1.xrd3", "dummy:x2.xrd5", "x2.
               "dummy:x2.xrb2p", "x2.xrb2p", "dummy:x2.xrb2p"],
              ["x2.xr2"])
 
-# bias mirrors, stage 2 loads, stage 3 crossed mirrors, the cmfb pair ABBA across the axis
+# bias mirrors, stage 2 loads, stage 3 crossed mirrors, the cmfb pair ABBA across the axis about
+# the capacitor on its output
 PMOS = (["xmbd[0]", "xmb1[0]", "xmb2[0]", "xmb4[0]", "x1.xmpd[0]", "x4.xmpb[0]", "x3.xmpd[0]", "x3.xmpr[0]",
          "x2.xm7", "dummy:x3.xmpp:2", "x3.xmpp[0]", "x3.xm11n", "x3.xmpp[1]", "dummy:x3.xmpp:2", "x3.xm13p",
-         "x4.xmt[0]", "dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]"], [])
+         "x4.xmt[0]", "dummy:x4.xm1:2", "x4.xm1[0]", "x4.xm2[0]", "x4.xm2[1]", "x4.xm1[1]"], ["x4.xcc"])
 
 # output nmos with the replica fingers inside, the cmfb mirror across the axis
 OUTPUT = (["x4.xcsp", "x3.xmnp[0]", "x3.xmr1", "x3.xmnp[1]", "x3.xmnp[2]", "x3.xmr2", "x3.xmnp[3]", "x3.xm9n",
            "x3.xmnm[0]", "x3.xmi[0]", "x3.xmk[0]", "x4.xm3[0]", "x4.xm4[0]"], [])
 
-# devices of their own that cannot be split in two, on the axis; the stage 2 common-mode amplifier
-# is kept together, because wiring on its mirror and tail nodes costs that loop its phase margin
+# devices of their own that cannot be split in two, about the vq capacitor on the axis; the stage 2
+# common-mode amplifier is kept together, because wiring on its mirror and tail nodes costs that
+# loop its phase margin
 SINGLES = ([], ["x2.xmsd", "x2.xmsp", "x2.xmct", "x2.xmca", "x2.xmcb", "x2.xmpa", "x2.xmpb",
-                "x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq", "x4.xcc",
-                "x3.xrs", "x3.xmps", "x2.xmsu"])
+                "x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq",
+                "x3.xrs", "x3.xmps", "x2.xmsu"], "x3.xcq")
 
 FLOORPLAN = [PAIR_UPPER, PAIR_LOWER, CAPACITORS, LOADS_UPPER, LOADS_LOWER, RESISTORS, PMOS, OUTPUT, SINGLES]
 
