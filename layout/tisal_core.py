@@ -994,10 +994,10 @@ OUTPUT = (["x4.xcsp", "x3.xmnp[0]", "x3.xmr1", "x3.xmnp[1]", "x3.xmnp[2]", "x3.x
            "x3.xmnm[0]", "x3.xmi[0]", "x3.xmk[0]", "x4.xm3[0]", "x4.xm4[0]"], [])
 
 # devices of their own that cannot be split in two, about the vq capacitor on the axis; the stage 2
-# common-mode amplifier is kept together and near the axis, because wiring on its mirror, tail and
-# sense nodes costs that loop its phase margin
-SINGLES = ([], ["x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x3.xmns", "x4.xmb", "x4.xmbm", "x2.xmsp", "x2.xmsd",
-                "x2.xmct", "x2.xmca", "x2.xmcb", "x2.xmpa", "x2.xmpb", "x3.xrq", "x3.xcq",
+# common-mode amplifier is kept together, because wiring on its mirror and tail nodes costs that
+# loop its phase margin
+SINGLES = ([], ["x2.xmsd", "x2.xmsp", "x2.xmct", "x2.xmca", "x2.xmcb", "x2.xmpa", "x2.xmpb",
+                "x1.xmnb", "x1.xmnm", "x2.xmnb[1]", "x3.xmns", "x4.xmb", "x4.xmbm", "x3.xrq", "x3.xcq",
                 "x3.xrs", "x3.xmps", "x2.xmsu"], "x3.xcq")
 
 FLOORPLAN = [PAIR_UPPER, PAIR_LOWER, CAPACITORS, LOADS_UPPER, LOADS_LOWER, RESISTORS, PMOS, OUTPUT, SINGLES]
