@@ -18,13 +18,15 @@ The n half is drawn as the reflected p half with its nets swapped, device by dev
 
 Nets met only in channels without matched nets keep their own span and one trunk. Ports of their own drop on Metal4 from their lowest channel to pads at the bottom edge instead of running to a side edge, and the stage 2 common-mode amplifier sits together on the axis, which brings x2.da from 73.9 to 16.7 fF and cm2o from 69.8 to 44.9 fF. The two tracks of a pair that meets at the axis keep 0.8 um spaces, which takes 25 fF off each stage 1 output and 16 fF off each stage 2 output.
 
-Figures at tt and the corners named, nominal devices, extracted core (`signoff sim signoff/tisal.toml BENCH --corner CORNER --samples 0`), before at commit 64567b2 and after at commit 5d5bfd7:
+Figures at tt and the corners named, nominal devices, extracted core (`signoff sim signoff/tisal.toml BENCH --corner CORNER --samples 0`), before at commit 64567b2 and after at commit 55c5c9d:
 
 | Figure | Before | After |
 |---|---|---|
-| supply rejection at 1 and 48 MHz, tt | 76.9, 63.5 dB | 127.7, 83.4 dB |
-| loop_dm, tt, ff_hot, ff_cold | 68.9, 62.4, 62.4 deg | 69.5, 63.0, 63.0 deg |
-| loop_cm, tt, ff_hot, ff_cold | 72.1, 56.8, 73.6 deg | 81.2, 66.6, 78.9 deg |
-| loop_s2cm, tt, ff_cold | 66.7, 62.8 deg | 66.4, 61.7 deg |
+| supply rejection at 1 and 48 MHz, tt | 76.9, 63.5 dB | 127.6, 83.3 dB |
+| loop_dm, tt, ff_hot, ff_cold | 68.9, 62.4, 62.4 deg | 69.4, 62.9, 62.8 deg |
+| loop_cm, tt, ff_hot, ff_cold | 72.1, 56.8, 73.6 deg | 81.3, 66.6, 79.2 deg |
+| loop_s2cm, tt, ff_cold | 66.7, 62.8 deg | 65.1, 60.4 deg |
+| im3, tt | 79.06 dB | 79.02 dB |
+| noise, tt | 9.885 pA/rtHz | 9.885 pA/rtHz |
 
-The stage 2 common-mode loop keeps about 1 deg less at ff_cold than before. Its sense node cm2o now has no coupling to cm2i across the loop break (34.5 fF before). The rest of the difference was not traced further.
+The stage 2 common-mode loop keeps 2.4 deg less at ff_cold than before. Its sense node cm2o no longer couples to cm2i across the loop break (34.5 fF before). Moving the vq capacitor and the CMFB compensation capacitor onto the axis cost it 1.3 deg at ff_cold (61.7 deg at commit 5d5bfd7), and moving the amplifier beside the vq capacitor gave none of that back. The rest was not traced further.
