@@ -41,11 +41,11 @@ build/model/tisal_ota.osdi: model/tisal_ota.va
 
 # operating point of every transistor at the five corners, written to doc/
 oprecord:
-	$(PYTHON) design/oprecord.py
+	$(PYTHON) records/oprecord.py
 
 # every bench at the crossings of process, supply, temperature and passives
 crossings:
-	$(PYTHON) design/crossings.py
+	$(PYTHON) records/crossings.py
 
 # IM3 over blocker offsets from the model, with transistor spot checks, written to doc/
 sweep: layout model
@@ -61,15 +61,15 @@ layout-png: layout
 
 # every row, extracted beside schematic, after a whole sign-off run
 results-table:
-	$(PYTHON) design/results.py $(RUN_COMMIT)
+	$(PYTHON) records/results.py $(RUN_COMMIT)
 
 # datasheet plots from the last sign-off run; needs matplotlib
 plots:
-	$(PYTHON) design/plots.py
+	$(PYTHON) records/plots.py
 
 # results section of doc/datasheet.md, from the last sign-off run and the schematic runs
 datasheet:
-	$(PYTHON) design/results.py --datasheet $(RUN_COMMIT)
+	$(PYTHON) records/results.py --datasheet $(RUN_COMMIT)
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 """IM3 over blocker offsets: python3 -m model.sweep at one corner, or --record for doc/.
 
-At one corner (run by `signoff sim design/records.toml sweep --corner C`)
+At one corner (run by `signoff sim records/records.toml sweep --corner C`)
 the model is fitted as the model bench fits it, for every tone pair over
 the swings that the pair gives, and run at that pair; the transistors
 with the extracted core are run at the spot-check offsets. --record runs
@@ -24,7 +24,7 @@ OFFSETS_MHZ = (20, 30, 40, 50, 60, 75, 100, 125, 150, 200)
 PRODUCTS_MHZ = (2.5, 7.5, 10, 12.5, 15)
 SPOT_CHECKS_MHZ = (20, 40, 150)
 CORNERS = ("tt", "ss_cold")
-CONFIG = "design/records.toml"
+CONFIG = "records/records.toml"
 RECORD_CSV = Path("doc/im3_sweep.csv")
 RECORD_TEXT = Path("doc/im3_sweep.md")
 FIELDS = ("corner", "source", "netlist", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db")

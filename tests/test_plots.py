@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-spec = importlib.util.spec_from_file_location("plots", Path(__file__).parent.parent / "design" / "plots.py")
+spec = importlib.util.spec_from_file_location("plots", Path(__file__).parent.parent / "records" / "plots.py")
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 

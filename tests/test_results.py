@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-spec = importlib.util.spec_from_file_location("results", Path(__file__).parent.parent / "design" / "results.py")
+spec = importlib.util.spec_from_file_location("results", Path(__file__).parent.parent / "records" / "results.py")
 results = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results)
 
@@ -43,7 +43,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_config_adds_the_included_rows_first(tmp_path, monkeypatch):
     config = importlib.util.module_from_spec(
-        importlib.util.spec_from_file_location("config", Path(__file__).parent.parent / "design" / "config.py"))
+        importlib.util.spec_from_file_location("config", Path(__file__).parent.parent / "records" / "config.py"))
     config.__spec__.loader.exec_module(config)
     (tmp_path / "limits.toml").write_text('kind = "models"\n[[spec]]\nname = "locked"\nmin = 1\n')
     (tmp_path / "own.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'

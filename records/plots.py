@@ -1,4 +1,4 @@
-"""Datasheet plots from the benches' run folders: python3 design/plots.py [--runs FOLDER]."""
+"""Datasheet plots from the benches' run folders: python3 records/plots.py [--runs FOLDER]."""
 
 import argparse
 import csv
@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "design"))
+sys.path.insert(0, str(ROOT / "records"))
 import config  # noqa: E402
 from measure.loop import middlebrook  # noqa: E402
 from measure.post_turnon import RAMP_END_S  # noqa: E402
