@@ -44,7 +44,7 @@ xmpo ibp pv vdd vdd sg13_lv_pmos w=110u l=2u ng=11 $ 53.5 uA source
 
 * vcm replica
 xra vdd vs vss rppd w=1u l=72u b=0 $ tail allowance 0.19 v
-xmrep vr vr vs vs sg13_lv_pmos w=15u l=0.3u ng=3 $ three input pair fingers, same density
+xmrep vr vr vs vs sg13_lv_pmos w=21.75u l=0.3u ng=3 $ input pair density at tt, 0.47 uA/um: vsg within 2 mv of the pair at five corners
 xmcr vr nco xr vss sg13_lv_nmos w=15u l=1u ng=2 $ cascode, 1.5 units: splits the room under vr between it (ss_hot) and xmnr (ff_hot)
 xmnr xr ngo vss vss sg13_lv_nmos w=20u l=2u ng=2 $ 10 uA sink
 

@@ -13,8 +13,8 @@ xmpb pb pb vdd vdd sg13_lv_pmos w=220u l=1u ng=10 $ tail reference, 50 ua
 
 * pmos pair with nmos mirror
 xmt tail pb vdd vdd sg13_lv_pmos w=352u l=1u ng=16 $ 80 ua at the stage 1 tail density, vdsat 0.1 v when cold
-xm1 d1 cms tail tail sg13_lv_pmos w=120u l=0.3u ng=24 $ input pair fingers at half its density, vsg 25 to 35 mv below the vcm replica
-xm2 cmo vcm tail tail sg13_lv_pmos w=120u l=0.3u ng=24
+xm1 d1 cms tail tail sg13_lv_pmos w=180u l=0.3u ng=36 $ half the input pair density, vsg 22 to 38 mv below the vcm replica
+xm2 cmo vcm tail tail sg13_lv_pmos w=180u l=0.3u ng=36
 xm3 d1 d1 vss vss sg13_lv_nmos w=8.8u l=2u ng=2 $ gm/id 9, low vdsat for xm4 under cmo at ss_hot
 xm4 cmo d1 vss vss sg13_lv_nmos w=8.8u l=2u ng=2
 
