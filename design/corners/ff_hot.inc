@@ -1,5 +1,0 @@
-.lib cornerMOSlv.lib mos_ff
-.lib cornerRES.lib res_bcs
-.lib cornerCAP.lib cap_bcs
-.temp 85
-.param vdd=1.32

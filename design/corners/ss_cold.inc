@@ -1,5 +1,0 @@
-.lib cornerMOSlv.lib mos_ss
-.lib cornerRES.lib res_wcs
-.lib cornerCAP.lib cap_wcs
-.temp -40
-.param vdd=1.08
