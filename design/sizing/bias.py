@@ -17,12 +17,12 @@ BETA_RATIO = 4
 IBN_A = 50e-6
 VGS_BIAS_A = 10e-6
 IBP_FLOOR_A = 50e-6
-# ibp at ss_hot over tt is 0.95 in tb_bias_op, less 1.5 % for the vgs error of the table
+# ibp at ss_hot over tt is 0.95 in a simulation of the bias alone, less 1.5 % for the vgs error of the table
 IBP_SS_HOT_RATIO = 0.935
 PV_FINGERS = 2
 IBP_FINGERS = 11
-REPLICA_W_UM = 15.0
-REPLICA_DENSITY = 0.8e-3 / 1200.0
+REPLICA_W_UM = 22.5
+REPLICA_DENSITY = 0.8e-3 / 1800.0
 ALLOWANCE_V = 0.165
 CASCODE_HEADROOM_V = 0.16
 WIDE_VDS_V = 0.2
@@ -136,7 +136,7 @@ def main():
         gm_id = at_density(table, current / (fingers * FINGER_UM), table.gmid)
         print(f"{name:12} {kind:5} {length:5.1f} {fingers:3d} {fingers * FINGER_UM:6.0f} "
               f"{current * 1e6:6.2f} {gm_id:6.1f}")
-    print(f"{'xmrep':12} {'pmos':5} {0.3:5.1f} {3:3d} {REPLICA_W_UM:6.0f} {replica_a * 1e6:6.2f} "
+    print(f"{'xmrep':12} {'pmos':5} {0.3:5.1f} {3:3d} {REPLICA_W_UM:6.1f} {replica_a * 1e6:6.2f} "
           f"{at_density(p03, REPLICA_DENSITY, p03.gmid):6.1f}")
 
     print()
