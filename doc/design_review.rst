@@ -85,7 +85,7 @@ The first cut on transistors, which met every locked row at the five corners on 
    * - L2
      - The CMFB tail sat 1 to 14 mV below its saturation voltage at every corner, because its pair ran at 2.6 times the input pair's current density, above the source-gate voltage that the vcm allowance replicates.
      - serious
-     - The CMFB pair runs at half the input pair's density and its tail at the stage 1 tail's density. The tail keeps 61 to 123 mV above saturation. The record then showed the CMFB mirror output and the stage 2 amplifier inputs at or below 30 mV at ss_hot, so the mirror doubled in width and the inputs went to 2 um fingers. Every transistor held to saturation now keeps 30 mV or more at the five corners.
+     - The CMFB pair runs at half the input pair's density and its tail at the stage 1 tail's density. The tail keeps 61 to 123 mV above saturation. The record then showed the CMFB mirror output and the stage 2 amplifier inputs at or below 30 mV at ss_hot, so the mirror doubled in width and the inputs went to 2 um fingers. Every transistor held to saturation now keeps 30 mV or more at the five corners. After the input pair grew (L7), the CMFB pair (180 um a side) and the vcm replica (21.75 um) were sized again from its density. Note: vcm replica and CMFB pair density.
      - make oprecord (doc/operating_points.md, five corners, schematic); psrr_1m and psrr_48m over 20 samples.
    * - L3
      - The stage 2 transconductors were 25 mV into triode at ff_hot, where vq was 0.33 V with 0.17 V dropped in their degeneration.

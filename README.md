@@ -64,7 +64,7 @@ make test
 
 `make` runs every bench once at tt and prints its figures, and `make test` draws the core, runs the measurement tests and the whole sign-off on both configurations, as `.ci/run` does. `make layout` writes the core's GDS to build/gds/ and `make layout-png` its picture, doc/layout.png. `make sizing` sweeps the gm/ID tables and prints every block's sizes.
 
-Other records, each made by a make target outside CI and named with its commit, are written by the scripts in records/. Their configuration, records/records.toml, adds the operating-point deck, the crossings and the sweep to signoff/tisal.toml.
+The records below are made outside CI by the make targets named, and each names its commit. Their writers are in records/, where records/records.toml adds the operating-point deck, the crossings and the sweep to the benches of signoff/tisal.toml.
 
 | Record | Target | Contents |
 |---|---|---|
