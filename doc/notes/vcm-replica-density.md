@@ -45,5 +45,12 @@ Figures before (commit 64567b2) and after (commit 443421b), worst of 20 samples 
 | noise | ss_hot | 11.16 pA/rtHz | 11.15 pA/rtHz |
 | iq3 | ss_cold | 1.484 mA | 1.502 mA |
 | function_tt, power | tt | 65.85 dBOhm, 8.03 mW | 65.86 dBOhm, 8.08 mW |
+| im3, extracted core | ss_cold | 71.10 dB | 70.99 dB |
+| psrr_1m, psrr_48m, extracted core, nominal devices | ss_cold | 76.02 dB, 65.13 dB | 76.00 dB, 64.00 dB |
+| psrr_1m, psrr_48m, extracted core, nominal devices | ff_hot | 77.67 dB, 58.75 dB | 77.63 dB, 59.96 dB |
+| psrr_1m, psrr_48m, extracted core | ss_cold | 60.01 dB, 40.84 dB | 57.11 dB, 42.29 dB |
+| psrr_1m, psrr_48m, extracted core | ff_hot | 65.58 dB, 45.32 dB | 60.43 dB, 41.62 dB |
 
-Runs: `signoff sim signoff/tisal.toml BENCH --corner C --schematic` (schematic unless marked), `signoff sim signoff/tisal.toml loop_cm --corner C` after `make layout` and `signoff extract signoff/tisal.toml tisal_core` (extracted core), `signoff run signoff/tisal_core.toml --only drc,lvs`, and `make oprecord`.
+On the schematic the worst supply rejection over 20 samples moved by at most 0.13 dB. On the extracted core the nominal figures held within 1.3 dB and the spread over the samples stayed about the same (a standard deviation of 4.4 to 7.1 dB), but the worst sample moved by up to 5.1 dB, to 57.1 dB at 1 MHz (ss_cold) and 41.6 dB at 48 MHz (ff_hot). The move is put down to the draws, not to the circuit. Magic writes each of the 24 added fingers as a device of its own, so every device after them in the extracted netlist draws a different sample, and single samples do not compare across the change.
+
+Runs: `signoff sim signoff/tisal.toml BENCH --corner C --schematic` (schematic unless marked), `signoff sim signoff/tisal.toml BENCH --corner C` after `make layout` and `signoff extract signoff/tisal.toml tisal_core` (extracted core), `signoff run signoff/tisal_core.toml --only drc,lvs`, and `make oprecord`.
