@@ -51,6 +51,6 @@ Figures before (commit 64567b2) and after (commit 443421b), worst of 20 samples 
 | psrr_1m, psrr_48m, extracted core | ss_cold | 60.01 dB, 40.84 dB | 57.11 dB, 42.29 dB |
 | psrr_1m, psrr_48m, extracted core | ff_hot | 65.58 dB, 45.32 dB | 60.43 dB, 41.62 dB |
 
-On the schematic the worst supply rejection over 20 samples moved by at most 0.13 dB. On the extracted core the nominal figures held within 1.3 dB and the spread over the samples stayed about the same (a standard deviation of 4.4 to 7.1 dB), but the worst sample moved by up to 5.1 dB, to 57.1 dB at 1 MHz (ss_cold) and 41.6 dB at 48 MHz (ff_hot). The move is put down to the draws, not to the circuit. Magic writes each of the 24 added fingers as a device of its own, so every device after them in the extracted netlist draws a different sample, and single samples do not compare across the change.
+On the schematic the worst supply rejection over 20 samples moved by at most 0.13 dB. On the extracted core the nominal figures held within 1.3 dB and the spread over the samples stayed about the same (a standard deviation of 4.4 to 7.1 dB), but the worst sample moved by up to 5.1 dB, to 57.1 dB at 1 MHz (ss_cold) and 41.6 dB at 48 MHz (ff_hot). The move is put down to the draws, not to the circuit. Magic writes each finger as a device of its own and orders them anew when the layout changes: with the 24 added fingers, only 180 of the 1,115 earlier device lines keep their place in the extracted netlist. ngspice draws the mismatch of each instance in netlist order, so nearly every finger takes a different sample, and single samples do not compare across the change.
 
 Runs: `signoff sim signoff/tisal.toml BENCH --corner C --schematic` (schematic unless marked), `signoff sim signoff/tisal.toml BENCH --corner C` after `make layout` and `signoff extract signoff/tisal.toml tisal_core` (extracted core), `signoff run signoff/tisal_core.toml --only drc,lvs`, and `make oprecord`.
