@@ -1,6 +1,6 @@
 # vcm replica and CMFB pair density
 
-vcm is made as vdd minus the source-gate voltage of a replica of the input device, minus the tail allowance across xra. The allowance is what the stage 1 tail receives only if the replica runs at the input pair's current density. The CMFB pair sits one of its own source-gate voltages above vcm, so its tail receives the allowance plus the amount by which the pair's source-gate voltage falls short of the replica's.
+vcm is made as vdd minus the source-gate voltage of a replica of the input device, minus the tail allowance across xra. The stage 1 tail receives exactly that allowance only while the replica runs at the input pair's current density. The CMFB pair sits one of its own source-gate voltages above vcm, so its tail receives the allowance plus the amount by which the pair's source-gate voltage falls short of the replica's.
 
 ## Failure
 
@@ -12,7 +12,7 @@ The pair's density fell from about 0.67 uA/um to 0.47 uA/um at tt when it grew f
 
 ## Fix
 
-The replica is 21.75 um by 0.3 um in three fingers of 7.25 um, at the pair's 0.47 uA/um at tt. Its source-gate voltage now stays within 2 mV of the pair's at the five corners, and vcm rises by 13 to 22 mV. The CMFB pair is 180 um by 0.3 um a side in 36 fingers of 5 um, half the pair's density again. Its source-gate voltage sits 22 to 38 mV below the replica's, so the CMFB tail keeps the room it had.
+The replica is 21.75 um by 0.3 um in three fingers of 7.25 um, at the pair's 0.47 uA/um at tt. Its source-gate voltage now stays within 2 mV of the pair's at the five corners, and vcm rises by 13 to 22 mV. The CMFB pair is 180 um by 0.3 um a side in 36 fingers of 5 um, half the pair's density again. Its source-gate voltage sits 22 to 38 mV below the replica's, so the CMFB tail keeps the room it had. The figures below come from the idle operating point on the schematic.
 
 | Corner | vsg replica - vsg pair, before | after | vcm before | vcm after |
 |---|---|---|---|---|
