@@ -23,4 +23,4 @@ Each unit is now 900 um by 0.3 um (180 fingers of 5 um) at the same 1.6 mA tail.
 
 The margin falls because the wider pair runs at a higher gm/ID and lifts the stage 1 gain at the crossover. The pair is now 41 % of the output noise power at ss_hot (flicker 18 %, channel thermal 17 %, gate current 6 %), and the whole TIA gives 9.89 pA/rtHz at tt and 11.15 pA/rtHz at ss_hot.
 
-At 0.46 uA/um the pair needs about 15 mV less source-gate voltage than the vcm replica in the bias block, which still models the old density. That leaves the tail 42 mV above its saturation voltage at ff_cold, where it had 26 mV.
+At 0.46 uA/um the pair needs about 15 mV less source-gate voltage than the vcm replica in the bias block, which still models the old density. That leaves the tail 42 mV above its saturation voltage at ff_cold, where it had 26 mV. The replica and the CMFB pair were later sized again from this density (note: vcm replica and CMFB pair density).
