@@ -53,4 +53,6 @@ Figures before (commit 64567b2) and after (commit 443421b), worst of 20 samples 
 
 On the schematic the worst supply rejection over 20 samples moved by at most 0.13 dB. On the extracted core the nominal figures held within 1.3 dB and the spread over the samples stayed about the same (a standard deviation of 4.4 to 7.1 dB), but the worst sample moved by up to 5.1 dB, to 57.1 dB at 1 MHz (ss_cold) and 41.6 dB at 48 MHz (ff_hot). The move is put down to the draws, not to the circuit. Magic writes each finger as a device of its own and orders them anew when the layout changes: with the 24 added fingers, only 180 of the 1,115 earlier device lines keep their place in the extracted netlist. ngspice draws the mismatch of each instance in netlist order, so nearly every finger takes a different sample, and single samples do not compare across the change.
 
+After the change the extracted core also gives pm_dm 62.47 deg at worst (ff_cold, nominal devices), im3_mismatch 67.83 dB on the worst of 20 samples at ss_cold (68.25 dB in the sign-off run at 0abcd97), iq3 1.362 mA on the worst of 20 samples at ss_hot, turnon_mismatch 2.68 us at ss_cold, and from the model bench model_im3 1.54 dB (ff_hot) and im3_model 71.38 dB (ss_cold), all at commit 74473eb (the sizes of 443421b).
+
 Runs: `signoff sim signoff/tisal.toml BENCH --corner C --schematic` (schematic unless marked), `signoff sim signoff/tisal.toml BENCH --corner C` after `make layout` and `signoff extract signoff/tisal.toml tisal_core` (extracted core), `signoff run signoff/tisal_core.toml --only drc,lvs`, and `make oprecord`.
