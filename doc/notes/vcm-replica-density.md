@@ -22,7 +22,7 @@ The replica is 21.75 um by 0.3 um in three fingers of 7.25 um, at the pair's 0.4
 | ff_cold | 15.3 mV | 1.4 mV | 0.772 V | 0.787 V |
 | ff_hot | 22.7 mV | 1.1 mV | 0.722 V | 0.744 V |
 
-The stage 1 tail gives up what vcm gains. It keeps 40 mV above its saturation voltage at ss_cold and 42 mV at ff_cold (53 and 55 mV before), and the CMFB tail keeps 61 mV at ss_cold. Every transistor held to saturation keeps 30 mV or more at the five corners (doc/operating_points.md). The wider CMFB pair loads the sense node more, which lowers the output common-mode loop's crossover by about 10 % and adds 3.7 deg at ff_hot on the extracted core. That loop still crosses at least eleven times above the stage 2 common-mode loop. The drawn core grows from 541.9 um to 550.1 um wide and still passes DRC and LVS.
+The stage 1 tail gives up what vcm gains. It keeps 40 mV above its saturation voltage at ss_cold and 42 mV at ff_cold (53 and 55 mV before), and the CMFB tail keeps 61 mV at ss_cold. Every transistor held to saturation keeps 30 mV or more at the five corners (doc/operating_points.md). The wider CMFB pair loads the sense node more, which lowers the output common-mode loop's crossover by 8 to 14 % and adds 3.7 deg at ff_hot on the extracted core. That loop still crosses at least eleven times above the stage 2 common-mode loop. The drawn core grows from 541.9 um to 550.1 um wide and still passes DRC and LVS.
 
 Figures before (commit 64567b2) and after (commit 443421b), worst of 20 samples where the row has them:
 
