@@ -51,9 +51,13 @@ crossings:
 sweep: layout model
 	$(PYTHON) -m model.sweep --record
 
-# the drawn core, from the stage netlists
+# the drawn core, from the stage netlists, Magic's netlist of it and the
+# merged netlist that signoff/tisal.toml simulates; Magic's is extracted with
+# the merged one taken away, since signoff extract would otherwise return it
 layout:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
+	signoff extract signoff/tisal.toml -D core_netlist= tisal_core
+	$(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice
 
 layout-png: layout
 	@mkdir -p build/tmp
