@@ -56,13 +56,13 @@ def run_folder(runs, bench, corner):
 
 
 def netlist_source(folder):
-    """'extracted core' when the run simulated Magic's netlist of tisal_core, else 'schematic'"""
+    """'extracted core' when the run simulated Magic's or the merged netlist of tisal_core, else 'schematic'"""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise PlotError(f"{path}: no such file, so the netlist of the run is unknown")
     with path.open() as handle:
         head = "".join(handle.readline() for _ in range(5))
-    return "extracted core" if "extracted by Magic" in head else "schematic"
+    return "extracted core" if "extracted by Magic" in head or "extracted by the project" in head else "schematic"
 
 
 def read_curve(path, names):

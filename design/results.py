@@ -220,7 +220,7 @@ def netlist_of(spec_folder):
     for cells in sorted(Path(spec_folder).glob("*/*/cells.spice")):
         with cells.open() as handle:
             head = "".join(handle.readline() for _ in range(5))
-        if "extracted by Magic" in head:
+        if "extracted by Magic" in head or "extracted by the project" in head:
             return "extracted core, feedback network and bias as schematics"
         return "schematics"
     return "unknown (no cells.spice in the run folders)"

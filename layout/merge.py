@@ -1,10 +1,4 @@
-"""Merge the finger devices of Magic's netlist of a drawn cell into one instance per device.
-
-Fingers with the same model, gate, bulk, w, l and drain-source pair become one
-instance with the finger's w, ng=1 and m equal to the finger count, and with the
-mean junction areas and perimeters of its fingers. Wiring capacitors, resistors
-and every other kit device are written as Magic wrote them.
-"""
+"""Magic's netlist of a drawn cell with the fingers of each device merged into one instance."""
 
 import argparse
 import re
@@ -64,6 +58,10 @@ class Group:
         self.width, self.length, self.extra = width, length, extra
         self.junctions = []
 
+    # Fingers are counted with m, not ng: PSP takes the gate-edge perimeter of
+    # an ng device as w/ng and loses about a quarter of its drain junction.
+    # pre_layout=0 stays, or the kit adds estimated overlap and fringe
+    # capacitance on top of what Magic extracted.
     def line(self, name):
         count = len(self.junctions)
         mean = {key: sum(finger[key] for finger in self.junctions) / count for key in JUNCTION}

@@ -63,6 +63,9 @@ def test_run_folder_in_both_layouts(tmp_path):
 def test_netlist_source_reads_the_cells_file(tmp_path):
     assert plots.netlist_source(make_run(tmp_path, "ac", "tt", {})) == "extracted core"
     assert plots.netlist_source(make_run(tmp_path, "ac", "ss_hot", {}, extracted=False)) == "schematic"
+    merged = make_run(tmp_path, "ac", "ff_hot", {})
+    (merged / "cells.spice").write_text("* The cells of bench ac\n* tisal_core, extracted by the project\n")
+    assert plots.netlist_source(merged) == "extracted core"
     with pytest.raises(plots.PlotError, match="cells.spice"):
         plots.netlist_source(tmp_path)
 
