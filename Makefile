@@ -5,7 +5,7 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing model results test pytest signoff layout layout-png oprecord crossings sweep results-table plots datasheet clean
+.PHONY: all sizing model results test pytest signoff layout layout-png oprecord crossings sweep results-table plots datasheet cpu-record clean
 
 all: sizing model results
 
@@ -74,6 +74,11 @@ plots:
 # results section of doc/datasheet.md, from the last sign-off run and the schematic runs
 datasheet:
 	$(PYTHON) design/results.py --datasheet $(RUN_COMMIT)
+
+# CPU minutes by bench, faults included, of the last signoff run of signoff/tisal.toml
+CPU_RUNS ?= build/signoff/tisal
+cpu-record:
+	$(PYTHON) records/cpu.py $(CPU_RUNS)
 
 clean:
 	rm -rf build
