@@ -1,12 +1,14 @@
 """Magic's netlist of a drawn cell with the fingers of each device merged into one instance."""
 
 import argparse
+import collections
 import re
 import sys
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 FINGER_KEYS = {"w", "l", "ad", "as", "pd", "ps", "ng", "pre_layout"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -53,23 +55,40 @@ def split_instance(line):
 
 
 class Group:
-    def __init__(self, model, drain, gate, source, bulk, width, length, extra):
-        self.model, self.drain, self.gate, self.source, self.bulk = model, drain, gate, source, bulk
+    def __init__(self, model, gate, bulk, width, length, extra):
+        self.model, self.gate, self.bulk = model, gate, bulk
         self.width, self.length, self.extra = width, length, extra
-        self.junctions = []
+        self.fingers = []
+
+    def add(self, drain, source, junctions):
+        self.fingers.append((drain, source, junctions))
+
+    def orientation(self):
+        """drain and source as most fingers have them, alphabetical on a tie, so that rebuilds agree"""
+        counts = collections.Counter((drain, source) for drain, source, _ in self.fingers)
+        return max(sorted(counts), key=lambda pair: (counts[pair], pair[0] <= pair[1]))
 
     # Fingers are counted with m, not ng: PSP takes the gate-edge perimeter of
     # an ng device as w/ng and loses about a quarter of its drain junction.
     # pre_layout=0 stays, or the kit adds estimated overlap and fringe
     # capacitance on top of what Magic extracted.
     def line(self, name):
-        count = len(self.junctions)
-        mean = {key: sum(finger[key] for finger in self.junctions) / count for key in JUNCTION}
-        words = [name, self.drain, self.gate, self.source, self.bulk, self.model]
+        drain, source = self.orientation()
+        total = dict.fromkeys(JUNCTION, 0.0)
+        for finger_drain, _, junctions in self.fingers:
+            swap = SWAPPED if finger_drain != drain else {key: key for key in JUNCTION}
+            for key in JUNCTION:
+                total[swap[key]] += junctions[key]
+        count = len(self.fingers)
+        words = [name, drain, self.gate, source, self.bulk, self.model]
         words += [f"w={self.width}", f"l={self.length}", "ng=1", f"m={count}"]
-        words += [f"{key}={mean[key] * 1e12:.6g}p" if key[0] == "a" else f"{key}={mean[key] * 1e6:.6g}u" for key in JUNCTION]
+        words += [f"{key}={total[key] / count * 1e12:.6g}p" if key[0] == "a" else f"{key}={total[key] / count * 1e6:.6g}u"
+                  for key in JUNCTION]
         words += [f"{key}={value}" for key, value in self.extra]
         return " ".join(words)
+
+    def order(self):
+        return (self.model.lower(), *self.orientation(), self.gate, self.bulk, self.width, self.length)
 
 
 def finger(name, nodes, model, parameters):
@@ -94,7 +113,7 @@ def merge(text, cell, source="netlist"):
     if not lines or lines[0][1] != f"* {cell}, extracted by Magic":
         raise MergeError(f"{source}: first line is not '* {cell}, extracted by Magic'")
 
-    body, groups, order = [], {}, []
+    body, groups = [], {}
     inside = done = False
     fingers = 0
     for index, line in lines[1:]:
@@ -142,16 +161,10 @@ def merge(text, cell, source="netlist"):
 
         drain, gate, source_node, bulk = nodes
         extra = tuple(sorted((key, value) for key, value in parameters.items() if key not in ("w", "l", "ng", *JUNCTION)))
-        pair = tuple(sorted((drain, source_node)))
-        key = (model.lower(), gate, bulk, pair, parameters["w"], parameters["l"], extra)
+        key = (model.lower(), gate, bulk, tuple(sorted((drain, source_node))), parameters["w"], parameters["l"], extra)
         if key not in groups:
-            groups[key] = Group(model, drain, gate, source_node, bulk, parameters["w"], parameters["l"], extra)
-            order.append(key)
-        group = groups[key]
-        if (drain, source_node) != (group.drain, group.source):
-            # drawn the other way round, so its drain junction is the group's source
-            junctions = {"ad": junctions["as"], "as": junctions["ad"], "pd": junctions["ps"], "ps": junctions["pd"]}
-        group.junctions.append(junctions)
+            groups[key] = Group(model, gate, bulk, parameters["w"], parameters["l"], extra)
+        groups[key].add(drain, source_node, junctions)
         fingers += 1
 
     if not done:
@@ -159,11 +172,11 @@ def merge(text, cell, source="netlist"):
     if not fingers:
         raise MergeError(f"{source}: no MOS finger found")
 
-    merged = [groups[key].line(f"Xm{index}") for index, key in enumerate(order)]
+    merged = [group.line(f"Xm{index}") for index, group in enumerate(sorted(groups.values(), key=Group.order))]
     out = []
     for item in body:
         out.extend(merged if item == ("merged",) else [item])
-    return "\n".join(out) + "\n", (fingers, len(order))
+    return "\n".join(out) + "\n", (fingers, len(groups))
 
 
 def main(argv=None):

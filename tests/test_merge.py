@@ -85,3 +85,14 @@ def test_missing_netlist_stops_the_build(tmp_path):
     with pytest.raises(SystemExit):
         merge.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice"), "--cell", "pair"])
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_orientation_follows_most_fingers_then_the_alphabet():
+    flipped = devices(merge.merge(CASE.read_text().replace("X2 out inp tail", "X2 tail inp out"), "pair")[0])
+    pair = flipped[("tail", "inp", "out", "vdd", "sg13_lv_pmos")]
+    assert merge.number(pair["ad"]) == pytest.approx((1.9 + 1.0 + 1.3) / 3 * 1e-12, rel=1e-5)
+    lines = [line for line in CASE.read_text().splitlines() if not line.startswith("X2 ")]
+    even = devices(merge.merge("\n".join(lines), "pair")[0])
+    pair = even[("out", "inp", "tail", "vdd", "sg13_lv_pmos")]
+    assert pair["m"] == "2"
+    assert merge.number(pair["ad"]) == pytest.approx((1.9 + 3.4) / 2 * 1e-12, rel=1e-5)
