@@ -73,6 +73,7 @@ Other records, each made by a make target outside CI and named with its commit:
 | doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
+| doc/cpu_time.md | make cpu-record | CPU minutes by bench, the faults included, from the run folders of the last `signoff run signoff/tisal.toml` |
 
 ## Ports
 
@@ -112,7 +113,7 @@ layout/tisal_core.py reads the core's netlists, makes each device from the kit's
 
 ![tisal_core layout](doc/layout.png)
 
-The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and the layout key in `signoff/tisal.toml` puts Magic's extraction of the core (capacitance only, one device a finger) into every bench there.
+The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and every bench of `signoff/tisal.toml` simulates the core as extracted. Magic extracts capacitance only and writes one device a finger (1,115 MOS instances). `make layout` merges the fingers of each device into one instance (layout/merge.py, 55 devices, wiring as Magic wrote it), and the extracted key in `signoff/tisal.toml` puts that netlist into the benches. It gives Magic's figures at tt and runs 2 to 9 times faster (doc/merged_netlist.md). `signoff/tisal_core.toml` simulates Magic's own netlist.
 
 ## Benches
 
@@ -137,7 +138,7 @@ The FFT, phase-margin, intercept, noise-share and settling code that the benches
 | Fault | Patch | Caught by |
 |---|---|---|
 | stage 1 Rc shorted | tests/faults/stage1_rc_short.patch, then `make layout` remakes the drawn core from the patched netlist | pm_dm in signoff/tisal.toml |
-| stage 3 replica mirror output at half width, so the class AB quiescent current falls | tests/faults/stage3_replica_mirror_half.patch, then `make layout` (and `make model` for the second entry) | im3, and im3_model through the model, in signoff/tisal.toml |
+| stage 3 replica mirror output at half width, so the class AB quiescent current falls | tests/faults/stage3_replica_mirror_half.patch, then `make layout` (and `make model` for the second entry) | zin, and im3_model through the model, in signoff/tisal.toml |
 | a diagonal unit of the input cross-quad on the wrong drain | tests/faults/crossquad_drain.patch to the layout script, then `make layout` | lvs in signoff/tisal_core.toml |
 
 The stage 3 PMOS mirrors at half width were tried first and fail no row (IM3 falls by 3.6 to 5.4 dB, to 67.5 dB at ss_cold), so the replica mirror carries the stage 3 fault.
