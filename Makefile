@@ -52,12 +52,21 @@ sweep: layout model
 	$(PYTHON) -m model.sweep --record
 
 # the drawn core, from the stage netlists, Magic's netlist of it and the
-# merged netlist that signoff/tisal.toml simulates; Magic's is extracted with
-# the merged one taken away, since signoff extract would otherwise return it
+# merged netlist that signoff/tisal.toml simulates
+#
+# Magic's netlist is extracted with the merged one taken away, since signoff
+# extract would otherwise return it. A layout that does not match its
+# schematic still builds, so that the lvs check can judge it (the cross-quad
+# fault), but it leaves no merged netlist, and every bench of
+# signoff/tisal.toml then fails on the missing file.
 layout:
+	rm -f build/merged/tisal_core.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
-	signoff extract signoff/tisal.toml -D core_netlist= tisal_core
-	$(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice
+	if signoff extract signoff/tisal.toml -D core_netlist= tisal_core; then \
+	  $(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice; \
+	else \
+	  echo "make layout: no netlist of tisal_core was extracted, so build/merged/tisal_core.spice is not written" >&2; \
+	fi
 
 layout-png: layout
 	@mkdir -p build/tmp
