@@ -59,11 +59,12 @@ sweep: layout model
 # schematic still builds, so that the lvs check can judge it (the cross-quad
 # fault), but it leaves no merged netlist, and every bench of
 # signoff/tisal.toml then fails on the missing file.
+CORE_SCHEMATIC := circuits/tisal_core.sp circuits/tisal_stage1.sp circuits/tisal_stage2.sp circuits/tisal_stage3.sp circuits/tisal_cmfb.sp
 layout:
 	rm -f build/merged/tisal_core.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
 	if signoff extract signoff/tisal.toml -D core_netlist= tisal_core; then \
-	  $(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice; \
+	  $(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice $(CORE_SCHEMATIC); \
 	else \
 	  echo "make layout: no netlist of tisal_core was extracted, so build/merged/tisal_core.spice is not written" >&2; \
 	fi

@@ -2,6 +2,7 @@
 
 import argparse
 import collections
+import itertools
 import re
 import sys
 from pathlib import Path
@@ -54,6 +55,54 @@ def split_instance(line):
     return words[0], plain[:-1], plain[-1], parameters
 
 
+def schematic_fingers(texts, cell):
+    """{finger key: [ng of each schematic device]} of the flattened cell, nets named as Magic names them (x1/n is x1_n)"""
+    subcircuits, current = {}, None
+    for source, text in texts:
+        for index, line in logical_lines(text, source):
+            line = line.split("$")[0].strip().lower()
+            if not line or line.startswith("*"):
+                continue
+            words = line.split()
+            if words[0] == ".subckt":
+                current = subcircuits[words[1]] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0][0] == "x":
+                current[1].append((f"{source}:{index}", line))
+    if cell not in subcircuits:
+        raise MergeError(f"no .subckt {cell} in the schematic")
+
+    found = collections.defaultdict(list)
+
+    def walk(name, nets, prefix):
+        ports, lines = subcircuits[name]
+        for where, line in lines:
+            try:
+                instance, nodes, model, parameters = split_instance(line)
+            except MergeError as error:
+                raise MergeError(f"{where}: {error}") from None
+            mapped = [nets.get(node, prefix + node) for node in nodes]
+            if model in subcircuits:
+                if len(nodes) != len(subcircuits[model][0]):
+                    raise MergeError(f"{where}: {instance} has {len(nodes)} nodes, {model} {len(subcircuits[model][0])} ports")
+                walk(model, dict(zip(subcircuits[model][0], mapped)), prefix + instance + "_")
+            elif model in MOS_MODELS:
+                if len(nodes) != 4 or "w" not in parameters or "l" not in parameters:
+                    raise MergeError(f"{where}: cannot read the MOS device {instance}")
+                count = round(number(parameters.get("ng", "1")))
+                drain, gate, source, bulk = mapped
+                found[finger_key(model, gate, bulk, drain, source, number(parameters["w"]) / count, number(parameters["l"]))].append(count)
+
+    walk(cell, {port: port for port in subcircuits[cell][0]}, "")
+    return found
+
+
+def finger_key(model, gate, bulk, drain, source, width, length):
+    return (model.lower(), gate.lower(), bulk.lower(), tuple(sorted((drain.lower(), source.lower()))),
+            round(width * 1e9), round(length * 1e9))
+
+
 class Group:
     def __init__(self, model, gate, bulk, width, length, extra):
         self.model, self.gate, self.bulk = model, gate, bulk
@@ -71,21 +120,23 @@ class Group:
     # Fingers are counted with m, not ng: PSP takes the gate-edge perimeter of
     # an ng device as w/ng and loses about a quarter of its drain junction.
     # pre_layout=0 stays, or the kit adds estimated overlap and fringe
-    # capacitance on top of what Magic extracted.
-    def line(self, name):
+    # capacitance on top of what Magic extracted. Each schematic device keeps
+    # an instance of its own, because the kit draws the length and width
+    # errors once an instance: four replica fingers merged into one would see
+    # one length error where the schematic averages four.
+    def lines(self, names, counts):
         drain, source = self.orientation()
         total = dict.fromkeys(JUNCTION, 0.0)
         for finger_drain, _, junctions in self.fingers:
             swap = SWAPPED if finger_drain != drain else {key: key for key in JUNCTION}
             for key in JUNCTION:
                 total[swap[key]] += junctions[key]
-        count = len(self.fingers)
-        words = [name, drain, self.gate, source, self.bulk, self.model]
-        words += [f"w={self.width}", f"l={self.length}", "ng=1", f"m={count}"]
-        words += [f"{key}={total[key] / count * 1e12:.6g}p" if key[0] == "a" else f"{key}={total[key] / count * 1e6:.6g}u"
-                  for key in JUNCTION]
-        words += [f"{key}={value}" for key, value in self.extra]
-        return " ".join(words)
+        mean = {key: total[key] / len(self.fingers) for key in JUNCTION}
+        junction = [f"{key}={mean[key] * 1e12:.6g}p" if key[0] == "a" else f"{key}={mean[key] * 1e6:.6g}u" for key in JUNCTION]
+        extra = [f"{key}={value}" for key, value in self.extra]
+        return [" ".join([next(names), drain, self.gate, source, self.bulk, self.model,
+                          f"w={self.width}", f"l={self.length}", "ng=1", f"m={count}", *junction, *extra])
+                for count in counts]
 
     def order(self):
         return (self.model.lower(), *self.orientation(), self.gate, self.bulk, self.width, self.length)
@@ -107,8 +158,8 @@ def finger(name, nodes, model, parameters):
     return {key: number(parameters[key]) for key in JUNCTION}
 
 
-def merge(text, cell, source="netlist"):
-    """the merged netlist of cell, and (fingers, devices)"""
+def merge(text, cell, schematic, source="netlist"):
+    """the merged netlist of cell, and (fingers, devices); schematic is what schematic_fingers returns"""
     lines = logical_lines(text, source)
     if not lines or lines[0][1] != f"* {cell}, extracted by Magic":
         raise MergeError(f"{source}: first line is not '* {cell}, extracted by Magic'")
@@ -172,28 +223,40 @@ def merge(text, cell, source="netlist"):
     if not fingers:
         raise MergeError(f"{source}: no MOS finger found")
 
-    merged = [group.line(f"Xm{index}") for index, group in enumerate(sorted(groups.values(), key=Group.order))]
+    names = (f"Xm{index}" for index in itertools.count())
+    merged, unmatched = [], dict(schematic)
+    for group in sorted(groups.values(), key=Group.order):
+        key = finger_key(group.model, group.gate, group.bulk, *group.orientation(), number(group.width), number(group.length))
+        counts = sorted(unmatched.pop(key, []), reverse=True)
+        if counts and sum(counts) != len(group.fingers):
+            raise MergeError(f"{source}: {len(group.fingers)} fingers of {group.model} {' '.join(key[3])} with gate {group.gate}, "
+                             f"against {sum(counts)} in the schematic")
+        merged += group.lines(names, counts or [len(group.fingers)])
+    if unmatched:
+        model, gate, _, pair, *_ = next(iter(unmatched))
+        raise MergeError(f"{source}: no fingers of the schematic's {model} {' '.join(pair)} with gate {gate}")
     out = []
     for item in body:
         out.extend(merged if item == ("merged",) else [item])
-    return "\n".join(out) + "\n", (fingers, len(groups))
+    return "\n".join(out) + "\n", (fingers, len(merged))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("magic", type=Path, help="Magic's netlist, as signoff extract writes it")
     parser.add_argument("merged", type=Path, help="netlist to write")
+    parser.add_argument("schematic", type=Path, nargs="+", help="the cell's schematic and the files of its subcircuits")
     parser.add_argument("--cell", default="tisal_core")
     args = parser.parse_args(argv)
 
     try:
-        text = args.magic.read_text()
-        merged, (fingers, devices) = merge(text, args.cell, str(args.magic))
+        devices = schematic_fingers([(str(path), path.read_text()) for path in args.schematic], args.cell)
+        merged, (fingers, devices) = merge(args.magic.read_text(), args.cell, devices, str(args.magic))
     except (OSError, MergeError) as error:
         sys.exit(f"merge: {error}")
 
     head = (f"* {args.cell}, generated by layout/merge.py from {args.magic}: do not edit\n"
-            f"* {fingers} MOS fingers merged into {devices} devices, wiring as Magic wrote it\n")
+            f"* {fingers} MOS fingers merged into {devices} devices, one for each of the schematic, wiring as Magic wrote it\n")
     args.merged.parent.mkdir(parents=True, exist_ok=True)
     args.merged.write_text(head + merged)
     print(f"wrote {args.merged}: {fingers} fingers into {devices} devices")

@@ -4,6 +4,7 @@ import argparse
 import collections
 import hashlib
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,9 @@ def invocations(run):
         log = command.with_suffix("")
         if not log.is_file():
             raise RecordError(f"{command}: no {log.name} beside it")
+        # a fault's rerun is a signoff run of its own, whose tool calls are logged below it
+        if re.search(r"(^|[\s/])signoff (run|sim) ", command.read_text()):
+            continue
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < -1:
             raise RecordError(f"{log}: older than {command.name}")
@@ -63,7 +67,7 @@ def tally(runs):
                 minutes[key][column] += 1
             minutes[key][column + 1] += seconds / 60
             if fault:
-                faults[fault][0] += path.name == "run.log.cmd"
+                faults[fault][0] += bool(bench) and path.name in ("run.log.cmd", "command.log.cmd")
                 faults[fault][1] += seconds / 60
     return minutes, faults
 

@@ -17,10 +17,10 @@ def make_run(root):
     for line in CASE.read_text().splitlines():
         if not line or line.startswith("#"):
             continue
-        name, seconds = line.split()
+        name, seconds, *words = line.split()
         command = root / name
         command.parent.mkdir(parents=True, exist_ok=True)
-        command.write_text("ngspice -b run.sp\n")
+        command.write_text(" ".join(words or ["ngspice -b run.sp"]) + "\n")
         log = command.with_suffix("")
         log.write_text("")
         os.utime(command, (START, START))
@@ -48,7 +48,8 @@ def test_bench_minutes_count_decks_and_post_scripts(run):
     assert table["quiescent"] == ["2", "0.10", "2", "0.10", "0.20"]
     assert table["loop_dm"] == ["0", "0.00", "1", "0.08", "0.08"]
     assert table[cpu.TOOLS] == ["2", "0.15", "2", "0.40", "0.55"]
-    assert table["total"][-1] == "1.82"
+    assert table["model"] == ["1", "0.50", "0", "0.00", "0.50"]
+    assert table["total"][-1] == "2.32"
 
 
 def test_faults_are_listed_with_their_builds(run):

@@ -8,6 +8,15 @@ merge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merge)
 
 CASE = Path(__file__).parent / "cases" / "merge_fingers.spice"
+SCHEMATIC = Path(__file__).parent / "cases" / "merge_schematic.spice"
+
+
+def schematic(text=None):
+    return merge.schematic_fingers([("schematic", text or SCHEMATIC.read_text())], "pair")
+
+
+def merged(text=None, devices=None):
+    return merge.merge(text or CASE.read_text(), "pair", devices if devices is not None else schematic())
 
 
 def devices(text):
@@ -15,23 +24,46 @@ def devices(text):
     for line in text.splitlines():
         if line.startswith("Xm"):
             words = line.split()
-            found[tuple(words[1:6])] = dict(word.split("=") for word in words[6:])
-    return found
+            found.setdefault(tuple(words[1:6]), []).append(dict(word.split("=") for word in words[6:]))
+    return {key: entries[0] if len(entries) == 1 else entries for key, entries in found.items()}
 
 
-def test_fingers_with_the_same_terminals_become_one_instance():
-    text, counts = merge.merge(CASE.read_text(), "pair")
-    assert counts == (6, 4)
+def test_schematic_is_flattened_with_magic_net_names():
+    found = schematic()
+    assert found[merge.finger_key("sg13_lv_pmos", "inp", "vdd", "tail", "out", 10e-6, 0.3e-6)] == [2, 1]
+    assert found[merge.finger_key("sg13_lv_nmos", "vss", "vss", "out", "vss", 3e-6, 2e-6)] == [1]
+    inner = merge.schematic_fingers([("schematic", SCHEMATIC.read_text().replace("xn2 o vss", "xn2 o n"))], "pair")
+    assert merge.finger_key("sg13_lv_nmos", "x1_n", "vss", "out", "vss", 2e-6, 2e-6) in inner
+
+
+def test_fingers_of_one_schematic_device_become_one_instance():
+    text, counts = merged()
+    assert counts == (6, 5)
     pair = devices(text)[("out", "inp", "tail", "vdd", "sg13_lv_pmos")]
-    assert pair["m"] == "3"
-    assert pair["ng"] == "1"
-    assert pair["w"] == "10u"
-    assert pair["l"] == "0.3u"
-    assert pair["pre_layout"] == "0"
+    assert [entry["m"] for entry in pair] == ["2", "1"]
+    for entry in pair:
+        assert entry["ng"] == "1"
+        assert entry["w"] == "10u"
+        assert entry["l"] == "0.3u"
+        assert entry["pre_layout"] == "0"
+
+
+def test_without_a_schematic_device_the_fingers_stay_together():
+    text, counts = merged(devices={})
+    assert counts == (6, 4)
+    assert devices(text)[("out", "inp", "tail", "vdd", "sg13_lv_pmos")]["m"] == "3"
+    assert devices(text)[("tail", "tail", "tail", "vdd", "sg13_lv_pmos")]["m"] == "1"
+
+
+def test_finger_counts_must_agree_with_the_schematic():
+    with pytest.raises(merge.MergeError, match="3 fingers .* against 4 in the schematic"):
+        merged(devices=schematic(SCHEMATIC.read_text().replace("w=20u l=0.3u ng=2", "w=30u l=0.3u ng=3")))
+    with pytest.raises(merge.MergeError, match="no fingers of the schematic"):
+        merged(devices=schematic(SCHEMATIC.read_text().replace("xn2 o vss vss vss", "xn2 o vdd vss vss")))
 
 
 def test_a_finger_drawn_the_other_way_round_swaps_its_junctions():
-    pair = devices(merge.merge(CASE.read_text(), "pair")[0])[("out", "inp", "tail", "vdd", "sg13_lv_pmos")]
+    pair = devices(merged(devices={})[0])[("out", "inp", "tail", "vdd", "sg13_lv_pmos")]
     assert merge.number(pair["ad"]) == pytest.approx((1.9 + 3.4 + 1.9) / 3 * 1e-12, rel=1e-5)
     assert merge.number(pair["as"]) == pytest.approx((1.9 + 1.0 + 1.3) / 3 * 1e-12, rel=1e-5)
     assert merge.number(pair["pd"]) == pytest.approx((10.38 + 20.68 + 10.38) / 3 * 1e-6, rel=1e-5)
@@ -39,16 +71,16 @@ def test_a_finger_drawn_the_other_way_round_swaps_its_junctions():
 
 
 def test_other_widths_and_gates_stay_apart():
-    found = devices(merge.merge(CASE.read_text(), "pair")[0])
+    found = devices(merged()[0])
     assert found[("tail", "tail", "tail", "vdd", "sg13_lv_pmos")]["m"] == "1"
     assert ("out", "vss", "vss", "vss", "sg13_lv_nmos") in found
-    text = merge.merge(CASE.read_text(), "pair")[0]
+    text = merged()[0]
     widths = sorted(line.split()[6] for line in text.splitlines() if "sg13_lv_nmos" in line)
     assert widths == ["w=2u", "w=3u"]
 
 
 def test_wiring_and_other_devices_are_kept_as_written():
-    text = merge.merge(CASE.read_text(), "pair")[0]
+    text = merged()[0]
     kept = [line for line in CASE.read_text().splitlines()[1:] if "sg13_lv" not in line]
     lines = text.splitlines()
     for line in kept:
@@ -70,29 +102,29 @@ def test_anything_unparsed_fails(old, new, complaint):
     text = CASE.read_text()
     assert old in text
     with pytest.raises(merge.MergeError, match=complaint):
-        merge.merge(text.replace(old, new, 1), "pair")
+        merge.merge(text.replace(old, new, 1), "pair", {})
 
 
 def test_written_netlist_says_it_is_generated(tmp_path):
     target = tmp_path / "merged" / "pair.spice"
-    merge.main([str(CASE), str(target), "--cell", "pair"])
+    merge.main([str(CASE), str(target), str(SCHEMATIC), "--cell", "pair"])
     head = target.read_text().splitlines()[:2]
     assert "generated by layout/merge.py" in head[0]
-    assert "6 MOS fingers merged into 4 devices" in head[1]
+    assert "6 MOS fingers merged into 5 devices" in head[1]
 
 
 def test_missing_netlist_stops_the_build(tmp_path):
     with pytest.raises(SystemExit):
-        merge.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice"), "--cell", "pair"])
+        merge.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice"), str(SCHEMATIC), "--cell", "pair"])
     assert not (tmp_path / "out.spice").exists()
 
 
 def test_orientation_follows_most_fingers_then_the_alphabet():
-    flipped = devices(merge.merge(CASE.read_text().replace("X2 out inp tail", "X2 tail inp out"), "pair")[0])
+    flipped = devices(merged(CASE.read_text().replace("X2 out inp tail", "X2 tail inp out"), {})[0])
     pair = flipped[("tail", "inp", "out", "vdd", "sg13_lv_pmos")]
     assert merge.number(pair["ad"]) == pytest.approx((1.9 + 1.0 + 1.3) / 3 * 1e-12, rel=1e-5)
     lines = [line for line in CASE.read_text().splitlines() if not line.startswith("X2 ")]
-    even = devices(merge.merge("\n".join(lines), "pair")[0])
+    even = devices(merged("\n".join(lines), {})[0])
     pair = even[("out", "inp", "tail", "vdd", "sg13_lv_pmos")]
     assert pair["m"] == "2"
     assert merge.number(pair["ad"]) == pytest.approx((1.9 + 3.4) / 2 * 1e-12, rel=1e-5)
