@@ -113,7 +113,7 @@ layout/tisal_core.py reads the core's netlists, makes each device from the kit's
 
 ![tisal_core layout](doc/layout.png)
 
-The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and every bench of `signoff/tisal.toml` simulates the core as extracted. Magic extracts capacitance only and writes one device a finger (1,115 MOS instances). `make layout` merges the fingers of each device into one instance (layout/merge.py, 55 devices, wiring as Magic wrote it), and the extracted key in `signoff/tisal.toml` puts that netlist into the benches. It gives Magic's figures at tt and simulates 5 to 15 times faster (doc/merged_netlist.md). `signoff/tisal_core.toml` simulates Magic's own netlist.
+The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and every bench of `signoff/tisal.toml` simulates the core as extracted. Magic extracts capacitance only and writes one device a finger (1,115 MOS instances). `make layout` merges the fingers of each schematic transistor into one instance (layout/merge.py, 60 devices, wiring as Magic wrote it), and the extracted key in `signoff/tisal.toml` puts that netlist into the benches. It gives Magic's figures at tt and simulates 6 to 20 times faster (doc/merged_netlist.md). `signoff/tisal_core.toml` simulates Magic's own netlist.
 
 ## Benches
 
