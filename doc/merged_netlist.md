@@ -45,7 +45,7 @@ signoff sim signoff/tisal.toml BENCH --corner tt --samples 0
 signoff sim signoff/tisal.toml BENCH --corner tt --samples 0 -D core_netlist=
 ```
 
-Every printed figure came out the same, to the digits printed, except the transimpedance of the startup bench, 65.855 dBOhm on Magic's netlist and 65.854 on the merged one. The times are those of the simulation (deck and post script), from the file times in the run folder. Each signoff sim call spends about 8 s more on Magic's extraction and the netlist check.
+Every printed figure came out the same, to the digits printed, except the transimpedance of the startup bench, 65.855 dBOhm on Magic's netlist and 65.854 on the merged one. The merged netlist gave the same figures again at commit 65c305a, which adds rshunt = 1e15 Ohm to the configuration's simulator options. The times are those of the simulation (deck and post script), from the file times in the run folder. Each signoff sim call spends about 8 s more on Magic's extraction and the netlist check.
 
 | Bench | Figures, both netlists | Magic's netlist (s) | Merged netlist (s) | Ratio |
 |---|---|---|---|---|
