@@ -6,7 +6,7 @@ On the merged netlist of the extracted core, the psrr run of ss_cold sample 1 ga
 
 ## Cause
 
-The singular matrix sat at the internal nets between the segments of the rppd meanders, which the layout joins in Metal1 and which Magic writes as nets of their own. While gmin was stepped, one of them was left with no conductance that ngspice could use. The sample itself is an ordinary one. The merged netlist draws other random numbers than Magic's (its instances differ), so the same draw had never been simulated before.
+ngspice reported the singular matrix at the nets between the segments of rppd meanders (net_54_55_n199_38 and the like), which Magic writes as nets of their own with no device other than the two segments on them. The sample itself is an ordinary one. The merged netlist draws other random numbers than Magic's, since its instances differ, so the same draw had not been simulated before.
 
 ## Fix
 
