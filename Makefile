@@ -85,10 +85,11 @@ plots:
 datasheet:
 	$(PYTHON) design/results.py --datasheet $(RUN_COMMIT)
 
-# CPU minutes by bench, faults included, of the last signoff run of signoff/tisal.toml
+# CPU minutes by bench, faults included, of the last signoff run of signoff/tisal.toml;
+# RUN_COMMIT names the commit of the run
 CPU_RUNS ?= build/signoff/tisal
 cpu-record:
-	$(PYTHON) records/cpu.py $(CPU_RUNS)
+	$(PYTHON) records/cpu.py $(CPU_RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 clean:
 	rm -rf build

@@ -103,9 +103,10 @@ def describe(run, commit):
         report = json.loads(report_path.read_text())
     except ValueError as error:
         raise RecordError(f"{report_path}: {error}") from None
-    found = commit or commit_of(report) or "unknown"
+    # signoff lists the files that the run read, which leaves out the configuration
+    where = f"at commit {commit}" if commit else f"with the benches, circuits and patches of commit {commit_of(report) or 'unknown'}"
     left = f", checks not run: {', '.join(report['not_run'])}" if report.get("not_run") else ""
-    return f"`{shown(run)}`, run {report.get('name', '?')} with verdict {report.get('verdict', '?')}{left}, at commit {found}"
+    return f"`{shown(run)}`, run {report.get('name', '?')} with verdict {report.get('verdict', '?')}{left}, {where}"
 
 
 def render(runs, commit, command):

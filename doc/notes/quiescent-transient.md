@@ -12,13 +12,13 @@ The core is on within 3 us of the supply ramp (the turn-on row's worst is 2.75 u
 
 The bench ramps the supply from 0 V in 100 ns with uic, runs 10 us and averages the current at the vsop and vson returns from 9.5 to 10 us. It reads about 0.1 % below the operating point, on the side of the 1.2 mA floor, and costs about 2 s a run on the merged netlist.
 
-`signoff sim signoff/tisal.toml quiescent --corner CORNER --samples N` at commit dd2410a, merged netlist of the extracted core, with the old deck run from a scratch configuration:
+Merged netlist of the extracted core, with the old deck run from a scratch configuration. The nominal figures come from `signoff sim signoff/tisal.toml quiescent --corner CORNER --samples 0` at commit dd2410a, the worst of 20 samples with the new deck from `signoff run signoff/tisal.toml --only spec,faults` at commit 65c305a, and with the old deck from `signoff sim` at the same commit:
 
 | Corner | Devices | Operating point and 200 ns | 10 us from 0 V |
 |---|---|---|---|
 | tt | nominal | 1.697 mA | 1.695 mA |
 | ss_cold | nominal | 1.647 mA | 1.645 mA |
-| tt | worst of 20 | 1.504 mA (sample 18) | 1.502 mA (sample 18) |
-| ss_cold | worst of 20 | 1.433 mA (sample 18) | 1.431 mA (sample 18) |
+| tt | worst of 20 | 1.4995 mA (sample 17) | 1.4977 mA (sample 17) |
+| ss_cold | worst of 20 | 1.4218 mA (sample 7) | 1.4198 mA (sample 7) |
 
-The sign-off run at 0abcd97 gave 1.524 mA at tt over 20 samples on Magic's netlist. The merged netlist draws the length and width errors once a device rather than once a finger, so its samples spread a little wider (the design note on the merged netlist, doc/merged_netlist.md).
+The sign-off run at 0abcd97 gave 1.524 mA at tt over 20 samples on Magic's netlist. The merged netlist draws the length and width errors once a transistor rather than once a finger, and its instances draw other random numbers, so its samples differ (doc/merged_netlist.md). Over the five corners the iq3 row is met, the least being 1.261 mA at ss_hot sample 7.
