@@ -1,6 +1,6 @@
 # Merged netlist of the drawn core
 
-Magic extracts the drawn core with capacitance only and writes one MOS device a finger: 1,115 instances, with 942 wiring capacitors. Every bench of signoff/tisal.toml simulates instead a netlist with one instance for each transistor of the schematic, 60 in all, and Magic's wiring unchanged. It gives Magic's figures and simulates 6 to 20 times faster.
+Magic extracts the drawn core with capacitance only and writes one MOS device a finger: 1,115 instances, with 942 wiring capacitors. Every bench of signoff/tisal.toml simulates instead a netlist with one instance for each of the 56 transistors of the schematic and one for each group of dummies, 60 in all, and Magic's wiring unchanged. It gives Magic's figures and simulates 6 to 20 times faster.
 
 ## Build
 
