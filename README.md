@@ -128,7 +128,7 @@ The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds
 | tran | zt_dbohm, power_mw, stage 3 quiescent current | .tran, 1 MHz tone of 0.1 mA peak |
 | startup | zt_dbohm | .tran from 0 V with uic, vdd ramped in 10 us, measured 20 to 22 us |
 | turnon | turnon_us | .tran from 0 V with uic, vdd ramped in 100 ns with the 1 MHz tone applied |
-| quiescent | iq3_ma | short .tran, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
+| quiescent | iq3_ma | .tran of 10 us from 0 V with uic, vdd ramped in 100 ns, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
 | model (command) | im3_model_dbc, im3_transistor_dbc, im3_error_db, fit_error_pct | `python3 -m model.bench`: block simulations of the three stages at the TIA's operating point, fits, the Verilog-A model TIA and the transistor TIA through the im3 test |
 
 The FFT, phase-margin, intercept, noise-share and settling code that the benches call is in `measure/`, with its tests in `tests/`. Both configurations set abstol to 0.1 nA, because the extracted core's one device a finger otherwise needs six times the Newton iterations (the design note Run time of the extracted core).
