@@ -5,7 +5,7 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet clean
+.PHONY: all sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet cpu-record clean
 
 all: sizing model results
 
@@ -51,9 +51,23 @@ crossings:
 sweep: layout model
 	$(PYTHON) -m model.sweep --record
 
-# the drawn core, from the stage netlists
+# the drawn core, from the stage netlists, Magic's netlist of it and the
+# merged netlist that signoff/tisal.toml simulates
+#
+# Magic's netlist is extracted with the merged one taken away, since signoff
+# extract would otherwise return it. A layout that does not match its
+# schematic still builds, so that the lvs check can judge it (the cross-quad
+# fault), but it leaves no merged netlist, and every bench of
+# signoff/tisal.toml then fails on the missing file.
+CORE_SCHEMATIC := circuits/tisal_core.sp circuits/tisal_stage1.sp circuits/tisal_stage2.sp circuits/tisal_stage3.sp circuits/tisal_cmfb.sp
 layout:
+	rm -f build/merged/tisal_core.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
+	if signoff extract signoff/tisal.toml -D core_netlist= tisal_core; then \
+	  $(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice $(CORE_SCHEMATIC); \
+	else \
+	  echo "make layout: no netlist of tisal_core was extracted, so build/merged/tisal_core.spice is not written" >&2; \
+	fi
 
 layout-png: layout
 	@mkdir -p build/tmp
@@ -75,6 +89,12 @@ plots:
 # results section of doc/datasheet.md, from the last sign-off run and the schematic runs
 datasheet:
 	$(PYTHON) records/results.py --datasheet $(RUN_COMMIT)
+
+# CPU minutes by bench, faults included, of the last signoff run of signoff/tisal.toml;
+# RUN_COMMIT names the commit of the run
+CPU_RUNS ?= build/signoff/tisal
+cpu-record:
+	$(PYTHON) records/cpu.py $(CPU_RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 clean:
 	rm -rf build

@@ -73,6 +73,7 @@ The records below are made outside CI by the make targets named, and each names 
 | doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
+| doc/cpu_time.md | make cpu-record | CPU minutes by bench, the faults included, from the run folders of the last `signoff run signoff/tisal.toml` |
 
 ## Ports
 
@@ -112,7 +113,7 @@ layout/tisal_core.py reads the core's netlists, makes each device from the kit's
 
 ![tisal_core layout](doc/layout.png)
 
-The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and the layout key in `signoff/tisal.toml` puts Magic's extraction of the core (capacitance only, one device a finger) into every bench there.
+The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and every bench of `signoff/tisal.toml` simulates the core as extracted. Magic extracts capacitance only and writes one device a finger (1,115 MOS instances). `make layout` merges the fingers of each schematic transistor into one instance (layout/merge.py, 60 devices, wiring as Magic wrote it), and the extracted key in `signoff/tisal.toml` puts that netlist into the benches. It gives Magic's figures at tt and simulates 6 to 20 times faster (doc/merged_netlist.md). `signoff/tisal_core.toml` simulates Magic's own netlist.
 
 ## Benches
 
@@ -127,7 +128,7 @@ The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds
 | tran | zt_dbohm, power_mw, stage 3 quiescent current | .tran, 1 MHz tone of 0.1 mA peak |
 | startup | zt_dbohm | .tran from 0 V with uic, vdd ramped in 10 us, measured 20 to 22 us |
 | turnon | turnon_us | .tran from 0 V with uic, vdd ramped in 100 ns with the 1 MHz tone applied |
-| quiescent | iq3_ma | short .tran, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
+| quiescent | iq3_ma | .tran of 10 us from 0 V with uic, vdd ramped in 100 ns, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
 | model (command) | im3_model_dbc, im3_transistor_dbc, im3_error_db, fit_error_pct | `python3 -m model.bench`: block simulations of the three stages at the TIA's operating point, fits, the Verilog-A model TIA and the transistor TIA through the im3 test |
 
 The FFT, phase-margin, intercept, noise-share and settling code that the benches call is in `measure/`, with its tests in `tests/`. Both configurations set abstol to 0.1 nA, because the extracted core's one device a finger otherwise needs six times the Newton iterations (the design note Run time of the extracted core).
@@ -137,7 +138,7 @@ The FFT, phase-margin, intercept, noise-share and settling code that the benches
 | Fault | Patch | Caught by |
 |---|---|---|
 | stage 1 Rc shorted | tests/faults/stage1_rc_short.patch, then `make layout` remakes the drawn core from the patched netlist | pm_dm in signoff/tisal.toml |
-| stage 3 replica mirror output at half width, so the class AB quiescent current falls | tests/faults/stage3_replica_mirror_half.patch, then `make layout` (and `make model` for the second entry) | im3, and im3_model through the model, in signoff/tisal.toml |
+| stage 3 replica mirror output at half width, so the class AB quiescent current falls | tests/faults/stage3_replica_mirror_half.patch, then `make layout` (and `make model` for the second entry) | zin, and im3_model through the model, in signoff/tisal.toml |
 | a diagonal unit of the input cross-quad on the wrong drain | tests/faults/crossquad_drain.patch to the layout script, then `make layout` | lvs in signoff/tisal_core.toml |
 
 The stage 3 PMOS mirrors at half width were tried first and fail no row (IM3 falls by 3.6 to 5.4 dB, to 67.5 dB at ss_cold), so the replica mirror carries the stage 3 fault.
