@@ -75,7 +75,6 @@ layout-png: layout
 
 # pair capacitances of the extracted core and its supply rejection, written to doc/
 symmetry: layout
-	signoff extract signoff/tisal.toml tisal_core
 	$(PYTHON) records/symmetry.py
 
 # every row, extracted beside schematic, after a whole sign-off run

@@ -33,7 +33,7 @@ def fail(message):
 
 def read_capacitance(path):
     if not path.exists():
-        fail(f"{path} is missing; run signoff extract signoff/tisal.toml tisal_core first")
+        fail(f"{path} is missing; run make layout first")
     coupling = defaultdict(float)
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
@@ -120,12 +120,12 @@ def main():
         "The two halves of the drawn core mirror about a vertical axis, the p half left and the n half right, "
         "and every net that is not a pair runs alike beside both members of each pair. The figures below are "
         "the wiring capacitances (the Cw lines) of Magic's extraction of the core, "
-        "`signoff extract signoff/tisal.toml tisal_core`, read from build/extracted/tisal_core.spice. "
+        "`signoff extract signoff/tisal.toml -D core_netlist= tisal_core` in `make layout`, read from build/extracted/tisal_core.spice. "
         f"Each pair's totals must agree within {100 * TOTAL_TOLERANCE:g} %, and each coupling above "
         f"{LISTED:g} fF must agree within {100 * COUPLING_TOLERANCE:g} % or {COUPLING_FLOOR:g} fF. A coupling "
         "to a net of a pair is compared with the partner's coupling to the other member.", "",
         "## Supply rejection", "",
-        "Nominal devices at tt, the core as extracted and the feedback network and the bias as schematics, from "
+        "Nominal devices at tt, the core as extracted (the merged netlist that make layout writes from Magic's) and the feedback network and the bias as schematics, from "
         "`" + " ".join(PSRR[:8]) + "`.", "",
         "| Layout | Commit | 1 MHz, dB | 48 MHz, dB |",
         "|---|---|---|---|",
