@@ -93,7 +93,7 @@ def source_note(found, what=""):
     """Footnote naming the netlists and the folder that a plot was read from"""
     sources = sorted({source for _path, source in found.values()})
     if sources == ["extracted core"]:
-        netlist = "Extracted core (Magic), feedback network and bias as schematics"
+        netlist = "Extracted core (Magic's netlist, fingers merged), feedback network and bias as schematics"
     elif sources == ["schematic"]:
         netlist = "Schematic netlists"
     else:

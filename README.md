@@ -73,6 +73,8 @@ The records below are made outside CI by the make targets named, and each names 
 | doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
+| doc/symmetry.md | make symmetry | each matched pair of nets of the extracted core, totals and couplings side by side, and the nominal supply rejection at tt |
+| doc/merged_netlist.md | none, written from the runs it names | the merged netlist of the core against Magic's, every bench at tt |
 | doc/cpu_time.md | make cpu-record | CPU minutes by bench, the faults included, from the run folders of the last `signoff run signoff/tisal.toml` |
 
 ## Ports
@@ -109,11 +111,21 @@ Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/g
 
 ## Layout
 
-layout/tisal_core.py reads the core's netlists, makes each device from the kit's PCells in KLayout (layout/pcells.py), and places and wires them with gdstk. The two halves mirror about a vertical axis. The input pair is a cross-quad (ABBA over BAAB) with dummies at both ends and its own NWell on the common source, with the tail on both sides. The stage 1 loads and the stage 2 transconductors are interleaved about the axis with dummies, the stage 3 replica fingers sit inside the output rows, and the matched resistor pairs lie side by side with dummy strips. The MIM capacitors form a row along the top. Sources and gates leave on Metal2 to per-net Metal3 tracks below each row, drains to a channel above it, and Metal4 trunks join the tracks of a net. The picture is doc/layout.png.
+layout/tisal_core.py reads the core's netlists, makes each device from the kit's PCells in KLayout (layout/pcells.py), and places and wires them with gdstk. The two halves mirror about a vertical axis: the script draws the p half left of the axis and the n half as its reflection, with every device replaced by its partner, and stops unless each pair of devices differs only by the swap of p and n nets. From the top, the rows are:
+
+- the input pair, its four 900 um units in halves, ABAB over BABA (common centroid, and its own mirror image with p and n swapped), with dummies at both ends, its own NWell on the common source and the tail on both sides
+- the MIM capacitors, with Cc3 and Cc4, Cz7 and Cz8 and the outer integrator plates mirrored and the middle integrator plate on the axis
+- the stage 1 loads, ABAB over BABA with dummies, with the stage 2 transconductors crossed between the two load rows
+- the matched resistors (Rd, Rb1, Rz, Rc, Rs and Rb2), mirrored, each with a dummy strip on either side, and the 1.5 kOhm stage 2 load on the axis
+- the PMOS row: bias mirrors split across the axis, the stage 2 loads, the crossed stage 3 mirrors interdigitated with dummies, and the CMFB pair across the axis about its compensation capacitor
+- the output row, with the replica fingers inside the output devices and the CMFB bypass capacitors at its outer ends
+- a bottom row of the devices that have no partner, centred on the vq capacitor
+
+Sources and gates leave on Metal2 to Metal3 tracks below each row, and drains to tracks above it. A net that is not a pair spans a symmetric range and takes a mirrored pair of Metal4 trunks, and a pair whose tracks meet at the axis takes two tracks between vss guards. The matched ports leave at the edge on their own side, and the other ports drop on Metal4 to pads at the bottom edge. doc/symmetry.md (`make symmetry`, generated from Magic's netlist) gives each pair's extracted capacitance: every pair's totals agree within 2 % and every coupling within 10 % or 0.5 fF, and with nominal devices at tt the extracted core's supply rejection is 126.6 dB at 1 MHz and 83.1 dB at 48 MHz, against 76.9 and 63.5 dB for the earlier core, whose halves did not mirror. The picture is doc/layout.png.
 
 ![tisal_core layout](doc/layout.png)
 
-The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and every bench of `signoff/tisal.toml` simulates the core as extracted. Magic extracts capacitance only and writes one device a finger (1,115 MOS instances). `make layout` merges the fingers of each schematic transistor into one instance (layout/merge.py, 60 devices, wiring as Magic wrote it), and the extracted key in `signoff/tisal.toml` puts that netlist into the benches. It gives Magic's figures at tt and simulates 6 to 20 times faster (doc/merged_netlist.md). `signoff/tisal_core.toml` simulates Magic's own netlist.
+The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds the core to zero DRC errors in the kit's deck, an LVS match and the differential margin, and every bench of `signoff/tisal.toml` simulates the core as extracted. Magic extracts capacitance only and writes one device a finger (1,143 MOS instances). `make layout` merges the fingers of each schematic transistor into one instance (layout/merge.py, 60 devices, wiring as Magic wrote it), and the extracted key in `signoff/tisal.toml` puts that netlist into the benches. It gives Magic's figures at tt and simulates 6 to 20 times faster (doc/merged_netlist.md). `signoff/tisal_core.toml` simulates Magic's own netlist.
 
 ## Benches
 

@@ -2,7 +2,7 @@
 
 ## Failure
 
-A whole run of `.ci/run` took several CPU hours, far beyond what the configuration's rows should cost. The im3 transients, the 105 runs of loop_dm, the 100 runs each of quiescent and psrr, and the stage 3 replica fault, which reran the five im3 transients, took most of it.
+Two clean-clone runs of `.ci/run` took 185 and 244 CPU minutes (28 and 38 minutes on 8 cores), far beyond what the configuration's rows should cost. The im3 transients, the 105 runs of loop_dm, the 100 runs each of quiescent and psrr, and the stage 3 replica fault, which reran the five im3 transients, took most of it.
 
 ## Cause
 
