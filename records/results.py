@@ -407,7 +407,7 @@ def main(argv=None):
              f"at commit {run_commit} "
              "(the core as extracted from the drawn layout, with the feedback network and the bias as "
              "schematics: signoff/tisal.toml simulates Magic's netlist with the fingers of each transistor "
-             "merged into one instance, and signoff/tisal_core.toml Magic's own netlist). The schematic figures come from a run at commit {schematic_commit} of "
+             f"merged into one instance, and signoff/tisal_core.toml Magic's own netlist). The schematic figures come from a run at commit {schematic_commit} of "
              "`signoff sim signoff/tisal.toml BENCH --schematic`, every block a schematic. Rows held over "
              "mismatch give the worst of their 20 samples. The worst corner is the one with the least room "
              "to the limit.", "",
