@@ -89,11 +89,11 @@ plots:
 datasheet:
 	$(PYTHON) records/results.py --datasheet $(RUN_COMMIT)
 
-# CPU minutes by bench, faults included, of the last signoff run of signoff/tisal.toml;
-# RUN_COMMIT names the commit of the run
-CPU_RUNS ?= build/signoff/tisal
+# CPU minutes by bench, faults included, of the last signoff run of both configurations;
+# RUN_COMMIT names the commit of the run, RUN_TIME how the whole run was made and timed
+CPU_RUNS ?= build/signoff/tisal build/signoff/tisal_core
 cpu-record:
-	$(PYTHON) records/cpu.py $(CPU_RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
+	$(PYTHON) records/cpu.py $(CPU_RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) $(if $(RUN_TIME),--whole "$(RUN_TIME)")
 
 clean:
 	rm -rf build

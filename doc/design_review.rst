@@ -136,7 +136,7 @@ Findings made while closing the corners and drawing the core
      - Current tolerance abstol of 0.1 nA in both configurations (the Newton loop had needed six times the iterations of the schematic), the im3 step at 0.1 ns, the input pair in 10 um fingers, and im3 over mismatch at ss_cold alone.
      - The CI run's own time. Note: Run time of the extracted core.
    * - D2
-     - At the crossing of fast transistors with wcs resistors at 1.08 V and 85 C, the stage 3 quiescent current is 1.22 mA a side at nominal devices, 2 % above the 1.2 mA floor that iq3 holds at the five corners, so a mismatch sample there would fall below it. The VGS over R reference is 27 % below its typical value there, with a low threshold and a high resistor together.
+     - At the crossing of fast transistors with wcs resistors at 1.08 V and 85 C, the stage 3 quiescent current was 1.22 mA a side at nominal devices (1.244 mA after the vcm replica was resized, doc/crossings.md at commit 2dcc1f3), 2 to 4 % above the 1.2 mA floor that iq3 holds at the five corners, so a mismatch sample there would fall below it. The VGS over R reference is 27 % below its typical value there, with a low threshold and a high resistor together.
      - minor
      - None yet. The five corners hold iq3 with 0.13 mA of room over 20 samples. Raising the replica current by 10 % would clear the crossing at the cost of about 0.4 mW at tt, and a reference that follows neither the resistor nor the threshold would need a new bias branch.
      - make crossings (doc/crossings.md), the quiescent bench at ff_low_hot.

@@ -109,7 +109,7 @@ def describe(run, commit):
     return f"`{shown(run)}`, run {report.get('name', '?')} with verdict {report.get('verdict', '?')}{left}, {where}"
 
 
-def render(runs, commit, command):
+def render(runs, commit, command, whole=None):
     minutes, faults = tally(runs)
     names = [run for run in sorted(minutes) if run != TOOLS] + [TOOLS] * (TOOLS in minutes)
     lines = [f"# CPU time of the sign-off run",
@@ -118,6 +118,7 @@ def render(runs, commit, command):
              "",
              "Run folders: " + "; ".join(describe(run, commit) for run in runs) + ".",
              "",
+             *([f"Whole run: {whole}", ""] if whole else []),
              "Times are the wall time of each logged tool call, from the file times of its command line and its log "
              "in the run folder. Every ngspice run is single-threaded, so for a bench this is its CPU time. "
              "Fault columns hold the reruns of each fault's row on the patched copy and the clean reruns that "
@@ -143,13 +144,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc/cpu_time.md")
     parser.add_argument("--commit", help="commit of the run, when no report.json names its inputs")
     parser.add_argument("--command", default="make cpu-record", help="command named in the record")
+    parser.add_argument("--whole", help="how the whole run was made and timed, written as given")
     args = parser.parse_args(argv)
 
     try:
         missing = [str(run) for run in args.runs if not run.is_dir()]
         if missing:
             raise RecordError(f"no run folder {', '.join(missing)}")
-        text = render([run.resolve() for run in args.runs], args.commit, args.command)
+        text = render([run.resolve() for run in args.runs], args.commit, args.command, args.whole)
     except RecordError as error:
         sys.exit(f"cpu record: {error}")
     args.out.write_text(text)

@@ -220,8 +220,10 @@ def netlist_of(spec_folder):
     for cells in sorted(Path(spec_folder).glob("*/*/cells.spice")):
         with cells.open() as handle:
             head = "".join(handle.readline() for _ in range(5))
-        if "extracted by Magic" in head or "extracted by the project" in head:
-            return "extracted core, feedback network and bias as schematics"
+        if "extracted by Magic" in head:
+            return "extracted core (Magic's netlist), feedback network and bias as schematics"
+        if "extracted by the project" in head:
+            return "extracted core (Magic's netlist, fingers merged), feedback network and bias as schematics"
         return "schematics"
     return "unknown (no cells.spice in the run folders)"
 

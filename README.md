@@ -23,35 +23,35 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
 
 ## Results
 
-Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` (`make signoff`) at commit 0abcd97, with the core as Magic extracts it from the drawn layout and the feedback network and the bias as schematics. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at the same commit. signoff's own tables label these rows 'met on the schematic', because the feedback network and the bias are schematics; the core in the extracted runs is Magic's netlist (each run folder's cells.spice opens with 'tisal_core, extracted by Magic'). The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
+Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME at commit 3128a3e, with the feedback network and the bias as schematics. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit adeebcc, whose circuits are those of 3128a3e. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |
 |---|---|---|---|---|---|
-| function_tt | 64 to 68 dBOhm | 65.85 | 65.85 (tt) | 65.85 | 65.85 (tt) |
-| function | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
-| zt_1mhz | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
+| function_tt | 64 to 68 dBOhm | 65.86 | 65.86 (tt) | 65.86 | 65.86 (tt) |
+| function | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.86 | 64.93 (ff_cold) |
+| zt_1mhz | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.86 | 64.93 (ff_cold) |
 | bandwidth | at least 10 MHz | 17.94 | 14.65 (ss_hot) | 17.89 | 14.61 (ss_hot) |
-| zin | at most 100 Ohm | 63.15 | 69.37 (ss_hot) | 55.16 | 61.36 (ss_hot) |
-| pm_dm | at least 50 deg | 68.9 | 62.4 (ff_hot) | 73.83 | 66.44 (ff_cold) |
-| pm_cm | at least 50 deg | 72.06 | 56.79 (ff_hot) | 82.93 | 67.18 (ff_hot) |
-| startup | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.93 (ff_cold) |
-| noise | at most 12 pA/rtHz | 9.885 | 11.16 (ss_hot) | 9.885 | 11.16 (ss_hot) |
-| psrr_1m | at least 45 dB | 64.42 | 60.01 (ss_cold sample 5) | 58.74 | 55.61 (ss_hot sample 3) |
-| psrr_48m | at least 30 dB | 44.31 | 40.84 (ss_cold sample 17) | 40.3 | 35.99 (ss_cold sample 7) |
-| im3 | at least 60 dB | 79.06 | 71.1 (ss_cold) | 79.68 | 72.25 (ss_cold) |
-| im3_stretch | at least 70 dB (stretch) | 79.06 | 71.1 (ss_cold) | 79.68 | 72.25 (ss_cold) |
-| power | at most 9 mW | 8.039 | 8.039 (tt) | 8.03 | 8.03 (tt) |
-| model_im3 | at most 3 dB | 0.19 | 1.34 (ff_hot) | 0.98 | 1.11 (ss_hot) |
-| iq3 | at least 1.2 mA | 1.524 | 1.305 (ss_hot sample 4) | 1.536 | 1.326 (ss_hot sample 14) |
-| im3_mismatch | at least 60 dB | not run here | 68.25 (ss_cold sample 19) | not run here | 69.11 (ss_cold sample 15) |
-| im3_model | at least 60 dB | 78.87 | 71.41 (ss_cold) | 78.7 | 71.4 (ss_cold) |
-| pm_s2cm | at least 50 deg | 66.68 | 62.76 (ff_cold) | 73.42 | 69.97 (ff_cold) |
-| turnon | at most 5 us | 1.51 | 2.29 (ss_cold) | 1.3 | 2.29 (ss_cold) |
-| turnon_mismatch | at most 5 us | not run here | 2.75 (ss_cold sample 12) | not run here | 2.3 (ss_cold sample 15) |
-| pm_dm_mismatch | at least 50 deg | 68.72 | 62.12 (ff_hot sample 4) | 73.38 | 64.78 (ff_cold sample 13) |
-| pm_dm_drawn | at least 50 deg | 68.9 | 62.4 (ff_hot) | | |
+| zin | at most 100 Ohm | 62.4 | 68.43 (ss_hot) | 55.07 | 61.08 (ss_hot) |
+| pm_dm | at least 50 deg | 69.4 | 62.88 (ff_cold) | 73.89 | 66.52 (ff_cold) |
+| pm_cm | at least 50 deg | 87.85 | 72.09 (ff_hot) | 88.97 | 72.48 (ff_hot) |
+| startup | 64 to 68 dBOhm | 65.86 | 64.92 (ff_cold) | 65.86 | 64.93 (ff_cold) |
+| noise | at most 12 pA/rtHz | 9.881 | 11.14 (ss_hot) | 9.882 | 11.15 (ss_hot) |
+| psrr_1m | at least 45 dB | 59.37 | 54.5 (ss_hot sample 19) | 58.48 | 55.65 (ss_cold sample 3) |
+| psrr_48m | at least 30 dB | 40.32 | 36.07 (ss_cold sample 19) | 39.99 | 36 (ss_cold sample 7) |
+| im3 | at least 60 dB | 78.92 | 70.96 (ss_cold) | 79.61 | 72.22 (ss_cold) |
+| im3_stretch | at least 70 dB (stretch) | 78.92 | 70.96 (ss_cold) | 79.61 | 72.22 (ss_cold) |
+| power | at most 9 mW | 8.088 | 8.088 (tt) | 8.079 | 8.079 (tt) |
+| model_im3 | at most 3 dB | 0.02 | 1.13 (ff_hot) | 0.85 | 1.15 (ss_hot) |
+| iq3 | at least 1.2 mA | 1.444 | 1.25 (ss_hot sample 3) | 1.56 | 1.354 (ss_hot sample 14) |
+| im3_mismatch | at least 60 dB | not run here | 67.75 (ss_cold sample 3) | not run here | 69.08 (ss_cold sample 15) |
+| im3_model | at least 60 dB | 78.9 | 71.38 (ss_cold) | 78.76 | 71.37 (ss_cold) |
+| pm_s2cm | at least 50 deg | 65.33 | 61.01 (ff_cold) | 73.47 | 70.33 (ff_cold) |
+| turnon | at most 5 us | 1.64 | 2.61 (ss_cold) | 1.3 | 2.29 (ss_cold) |
+| turnon_mismatch | at most 5 us | not run here | 2.64 (ss_cold sample 18) | not run here | 2.3 (ss_cold sample 15) |
+| pm_dm_mismatch | at least 50 deg | 68.67 | 62.15 (ff_hot sample 3) | 73.42 | 64.89 (ff_cold sample 13) |
+| pm_dm_drawn | at least 50 deg | 69.4 | 62.88 (ff_cold) | | |
 
-The core as drawn covers 541.9 um by 344.9 um, 186,930 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty.
+The core as drawn covers 465.4 um by 416.9 um, 194,037 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty. The whole of `.ci/run` took 5.5 minutes on 8 cores and 27.1 CPU minutes (user and system time); doc/cpu_time.md gives the sign-off's share bench by bench.
 
 ## Set-up
 
@@ -70,7 +70,7 @@ The records below are made outside CI by the make targets named, and each names 
 |---|---|---|
 | doc/datasheet.md | make datasheet, make plots | the reference manual: results of every row with least, typical and greatest over the five corners from the schematic, the extracted core and the model, and the plots in doc/plots/ (matplotlib, `python3 -m pip install matplotlib`) |
 | doc/im3_sweep.md | make sweep | IM3 over blocker offsets and across the passband from the model at tt and ss_cold, with transistor spot checks on the extracted core at three offsets |
-| doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 2 % above its floor (design review, row D2). |
+| doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 4 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
 | doc/symmetry.md | make symmetry | each matched pair of nets of the extracted core, totals and couplings side by side, and the nominal supply rejection at tt |
