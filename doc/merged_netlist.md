@@ -62,3 +62,30 @@ Every printed figure came out the same, to the digits printed, except the transi
 | quiescent | 1.695 mA, offset 0 mV | 21.4 | 2.2 | 9.9 |
 | turnon | 1.51 us, 65.84 dBOhm | 33.3 | 3.5 | 9.7 |
 | model | model 78.87 dB, transistors 79.06 dB, error 0.19 dB, fit 0.56 % | 144.1 | 17.8 | 8.1 |
+
+## Agreement on the mirrored core
+
+The comparison was run again on the final layout, with the halves mirrored and the CMFB pair and vcm replica at their present sizes, from a clean clone at commit 6a77302 after `make layout model`. Every bench ran at tt with nominal devices, six runs at a time:
+
+```
+signoff sim signoff/tisal.toml BENCH --corner tt --samples 0
+signoff sim signoff/tisal.toml BENCH --corner tt --samples 0 -D core_netlist=
+```
+
+Every figure that the benches print came out the same on both netlists, except the startup bench's transimpedance (65.855 dBOhm on Magic's netlist, 65.856 on the merged one). The table gives the main figures and the wall time of each signoff sim call, the extraction and the netlist check included, which costs about 8 s a call.
+
+| Bench | Figures, Magic's netlist and merged netlist | Magic's netlist (s) | Merged netlist (s) |
+|---|---|---|---|
+| ac | zt_dbohm 65.856, bw_mhz 17.936 | 15 | 9 |
+| zin | zin_max_ohm 62.396 | 15 | 9 |
+| loop_dm | pm_deg 69.4, ugf_mhz 234.72 | 20 | 10 |
+| loop_cm | pm_deg 87.85, ugf_mhz 45.49 | 21 | 10 |
+| loop_s2cm | pm_deg 65.33, ugf_mhz 3.46 | 22 | 11 |
+| noise | in_pa 9.8814 | 44 | 11 |
+| psrr | psrr_1m_db 126.57, psrr_48m_db 83.111 | 17 | 10 |
+| im3 | im3_dbc 78.92, stage3_peak_ma 0.761 | 122 | 27 |
+| tran | zt_dbohm 65.856, power_mw 8.0884, iq3_ma 1.7204 | 58 | 17 |
+| startup | zt_dbohm 65.855 and 65.856 | 87 | 15 |
+| quiescent | iq3_ma 1.7208 | 35 | 11 |
+| turnon | turnon_us 1.64 | 43 | 13 |
+| model | im3_model_dbc 78.9, im3_error_db 0.02 | 124 | 30 |
