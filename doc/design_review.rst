@@ -209,16 +209,16 @@ The landed core, drawn, extracted and signed off with the model and the datashee
      - One of two clean-clone runs of `.ci/run` ended SIGNOFF ERROR after 38 minutes. The two entries of the stage 3 fault built the layout side by side, and the kit's PCell library, which writes a scratch file of fixed name into Python's temporary folder and deletes it, raised FileNotFoundError in one of them.
      - serious
      - Every KLayout call of the build (the PCells of layout/tisal_core.py, the picture of `make layout-png`) runs with TMPDIR set to a folder of its own under build/tmp.
-     - Two clean-clone runs of `.ci/run` with an empty HOME, recorded below. Note: Layout: side-by-side builds raced on the PCell library's scratch file.
+     - Clean-clone runs of `.ci/run` with an empty HOME and the three faults built side by side: green at commit 3128a3e (330 s) and at a7beaa1 (321 s), both configurations SIGNOFF PASS. Note: Layout: side-by-side builds raced on the PCell library's scratch file.
    * - K2
      - CI took 28 to 38 minutes on 8 cores, 185 and 244 CPU minutes, against a budget of 75. Every bench simulated Magic's netlist of the core, one device a finger (1,115 MOS instances against 56 transistors in the schematic), the quiescent bench spent 18 s a run on an operating point, and the stage 3 fault reran the five im3 transients.
      - serious
      - `make layout` merges the fingers of each schematic transistor into one instance with m (layout/merge.py), and the extracted key of the core's cell puts that netlist into every bench of signoff/tisal.toml; Magic's own netlist stays in signoff/tisal_core.toml. At tt both netlists give the same figures on every bench, 6 to 20 times faster (doc/merged_netlist.md). The quiescent bench is a transient of 10 us from 0 V. The stage 3 fault sits on zin, its cheapest failing row.
-     - doc/cpu_time.md from the timed clean-clone run, recorded below. Notes: CPU time of the sign-off; Quiescent current from a transient; Supply rejection: operating point of a mismatch sample.
+     - The timed clean-clone run of `.ci/run` at commit a7beaa1: 27.6 CPU minutes (user and system) and 321 s on 8 cores, against 75 and 12 minutes; doc/cpu_time.md gives it bench by bench from the run folders. Notes: CPU time of the sign-off; Quiescent current from a transient; Supply rejection: operating point of a mismatch sample.
    * - K3
      - The core's halves did not mirror. Extracted, outp carried 197.7 fF against 154.5 on outn, inp 199.5 against 226.5 on inn, inn 32.8 fF to the tail's gate against 1.4 from inp, and vq and cmo coupled to one output only. The capacitor row ran along the top in one group, and the Rd and Rz pairs had no dummies. The nominal extracted supply rejection at tt, 76.9 and 63.5 dB at 1 and 48 MHz, was set by the wiring, not by device mismatch.
      - serious
-     - The n half is drawn as the reflected p half with its nets swapped, device by device, and the script checks each pair. The input pair and the stage 1 loads are ABAB over BABA, every MIM pair sits at mirrored places, every matched resistor has a dummy strip on each side, and nets that are not pairs take symmetric tracks and mirrored trunks. Every pair's totals agree within 1.7 % and every coupling within tolerance, and the nominal supply rejection at tt is 126.6 and 83.1 dB.
+     - The n half is drawn as the reflected p half with its nets swapped, device by device, and the script checks each pair. The input pair and the stage 1 loads are ABAB over BABA, every MIM pair sits at mirrored places, every matched resistor has a dummy strip on each side, and nets that are not pairs take symmetric tracks and mirrored trunks. Every pair's totals agree within 1.7 % and every coupling within tolerance, and the nominal supply rejection at tt is 126.6 and 83.1 dB. The worst of 20 samples (54.5 dB at 1 MHz at ss_hot, 36.1 dB at 48 MHz at ss_cold, sign-off run at commit 3128a3e) is now set by device mismatch, as on the schematic (55.65 and 36.0 dB).
      - `make symmetry` (doc/symmetry.md); lvs and the crossquad_drain fault in signoff/tisal_core.toml. Note: Layout: halves in mirror image.
    * - K4
      - The vcm replica ran at 0.67 uA/um and the CMFB pair at 0.33 uA/um against the input pair's 0.44 to 0.47, left from the pair's earlier size, so vcm sat 15 to 23 mV below what the tail allowance intends, and the netlist comments no longer held.

@@ -51,7 +51,7 @@ Every row, locked and the project's own, is given at tt and at its worst corner,
 | pm_dm_mismatch | at least 50 deg | 68.67 | 62.15 (ff_hot sample 3) | 73.42 | 64.89 (ff_cold sample 13) |
 | pm_dm_drawn | at least 50 deg | 69.4 | 62.88 (ff_cold) | | |
 
-The core as drawn covers 465.4 um by 416.9 um, 194,037 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty. The whole of `.ci/run` took 5.5 minutes on 8 cores and 27.1 CPU minutes (user and system time); doc/cpu_time.md gives the sign-off's share bench by bench.
+The core as drawn covers 465.4 um by 416.9 um, 194,037 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty. That run of `.ci/run` took 330 s on 8 cores and 27.1 CPU minutes (user and system time). A second clean-clone run at commit a7beaa1, whose circuits, benches and configurations are those of 3128a3e, was green in 321 s and 27.6 CPU minutes, and doc/cpu_time.md gives it bench by bench.
 
 ## Set-up
 

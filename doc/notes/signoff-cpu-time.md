@@ -15,3 +15,5 @@ Every bench simulated Magic's netlist of the core, with one MOS device a finger 
 - stage3_replica_mirror_half sits on zin, which it fails at four corners: five AC runs of about 2 s. It fails im3 and iq3 too, which cost 2.7 and about 8 CPU minutes on the patched copy. stage1_rc_short stays on pm_dm.
 
 `signoff run signoff/tisal.toml --only spec,faults -j 2` at commit 65c305a met every row and caught the three faults of that configuration in 22.95 CPU minutes, 18.67 of them for the rows and 4.28 for the faults, the model bench's rerun of the model fault being the largest at 2.88 (doc/cpu_time.md, `make cpu-record RUN_COMMIT=65c305a`). The im3 runs (4.99), the 105 runs of loop_dm (3.77) and the 100 runs of quiescent (3.50) now lead.
+
+A clean-clone run of `.ci/run` at commit a7beaa1, with the core redrawn and both configurations ending SIGNOFF PASS, took 27.6 CPU minutes of user and system time and 321 s on 8 cores, the sizing, tests and layout builds included (doc/cpu_time.md).
