@@ -892,6 +892,11 @@ class Layout:
                 for yv in via_rows(y0 - 0.1, y1 + 0.1, 0.45):
                     self.cell.add(square(VIA2, x, yv))
         self.nwells()
+        self.probes = {}
+        for channel in self.channels:
+            for net, track in channel["primary"].items():
+                self.probes.setdefault(net, {"layer": list(METAL3), "x": snap((track["x0"] + track["x1"]) / 2),
+                                             "y": snap((track["y0"] + track["y1"]) / 2)})
         for text, (x, y) in self.labels:
             self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
 
@@ -1012,6 +1017,9 @@ def main():
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "tisal_core.gds")
     library.write_gds(path)
+    # one point on a metal3 track of each routed net, so that later scripts can name the nets of the gds
+    with open(os.path.join(folder, "tisal_core.nets.json"), "w") as handle:
+        json.dump(layout.probes, handle, indent=1, sort_keys=True)
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
     print(f"{path}: {len(devices)} devices, {len(layout.placed)} units, "
           f"{x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
