@@ -1017,9 +1017,13 @@ def main():
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "tisal_core.gds")
     library.write_gds(path)
-    # one point on a metal3 track of each routed net, so that later scripts can name the nets of the gds
+    # one point on a metal3 track of each routed net, and the outline of each placed unit, so that
+    # later scripts can name the nets and devices of the gds
+    units = [{"name": p.unit.name, "kind": p.unit.kind,
+              "box": [round(p.x + p.unit.bbox[0], 3), round(p.y + p.unit.bbox[1], 3),
+                      round(p.x + p.unit.bbox[2], 3), round(p.y + p.unit.bbox[3], 3)]} for p in layout.placed]
     with open(os.path.join(folder, "tisal_core.nets.json"), "w") as handle:
-        json.dump(layout.probes, handle, indent=1, sort_keys=True)
+        json.dump({"nets": layout.probes, "units": units}, handle, indent=1, sort_keys=True)
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
     print(f"{path}: {len(devices)} devices, {len(layout.placed)} units, "
           f"{x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
