@@ -29,6 +29,7 @@ METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 METAL3_TEXT = (30, 25)
+TOPMETAL1_TEXT = (126, 25)
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 WIRE_LOADS = {"cparasitic"}
@@ -43,6 +44,17 @@ NET_PAIRS = [("inp", "inn"), ("outp", "outn"), ("o1p", "o1n"), ("o2p", "o2n"), (
              ("x3.gpp", "x3.gpn")]
 LEFT_NETS = {p for p, _ in NET_PAIRS}
 NET_PARTNER = {**dict(NET_PAIRS), **{n: p for p, n in NET_PAIRS}}
+
+# Low-impedance routes. The output devices take a via on every half micron of each source and
+# drain finger and merge the straps of a finger group into one sheet of metal2, and the input pair
+# takes its gate from a metal3 bus under each part, fed at every drain. These nets and the input
+# pair's gates rise through via stacks to topmetal1 pins beside the devices, where the level above
+# joins them on wide metal.
+HEAVY = {"x3.xmnp", "x3.xmnn", "x3.xmpp", "x3.xmpn"}
+GATE_BUS = {"x1.xm1a", "x1.xm1b", "x1.xm2a", "x1.xm2b"}
+PAD_NETS = {"outp", "outn", "vsop", "vson"}
+PAD_PORTS = PAD_NETS | {"inp", "inn"}
+BUS_HEIGHT = 8.4
 
 # finger height above which taps go beside each part
 TALL_FINGER = 15.0
@@ -159,6 +171,25 @@ def via_rows(low, high, pitch=2.0):
     return [snap(low + 0.25 + i * step) for i in range(count)]
 
 
+def finger_vias(start, end, pitch=0.48):
+    """via centres on one finger, from start towards end"""
+    step = pitch if end >= start else -pitch
+    count = int(abs(end - start) / pitch + 1e-6) + 1
+    return [snap(start + i * step) for i in range(count)]
+
+
+def cut_array(shapes, layer, box, size, pitch, margin):
+    """an array of square cuts of the given size, centred in box less the margin"""
+    x0, y0, x1, y1 = box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin
+    nx, ny = int((x1 - x0 - size) // pitch) + 1, int((y1 - y0 - size) // pitch) + 1
+    if x1 - x0 < size or y1 - y0 < size:
+        raise SystemExit(f"no room for a cut of {layer} in {box}")
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    for i in range(nx):
+        for j in range(ny):
+            shapes.append(square(layer, cx + (i - (nx - 1) / 2) * pitch, cy + (j - (ny - 1) / 2) * pitch, size))
+
+
 def boxes(cell, layer):
     found = []
     for polygon in cell.polygons:
@@ -219,6 +250,8 @@ class Unit:
     references: list = field(default_factory=list)
     straps: list = field(default_factory=list)
     rises: list = field(default_factory=list)
+    sheets: list = field(default_factory=list)
+    buses: list = field(default_factory=list)
     family: str = ""
     nwell: tuple = None
     x: float = 0.0
@@ -289,26 +322,56 @@ def mos_unit(pcells, part):
     # sources and drains alternate from the left; sources leave downwards and drains upwards,
     # so their metal2 never runs side by side; dummies leave downwards only
     flipped = device.name in FLIPPED
+    heavy = device.name in HEAVY and not part.dummy
     for index, x in enumerate(strips):
         net = nets["s"] if index % 2 == 0 else nets["d"]
         if part.dummy or (index % 2 == 0) != flipped:
             unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.6)))
             unit.shapes.append(square(VIA1, x, 0.25))
             unit.straps.append((x, 0.395, net))
+            if heavy:
+                # a via every half micron up the finger, clear of the drain sheet above
+                unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, height))
+                unit.shapes.append(rect(METAL2, x - 0.1, 0.105, x + 0.1, height - 0.7))
+                unit.shapes.extend(square(VIA1, x, y) for y in finger_vias(0.25, height - 0.895))
         else:
             unit.shapes.append(rect(METAL1, x - 0.105, max(0, height - 0.6), x + 0.105, height))
             unit.shapes.append(square(VIA1, x, height - 0.25))
             unit.rises.append((x, height - 0.395, net))
+            if heavy:
+                unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, height))
+                unit.shapes.append(rect(METAL2, x - 0.1, 0.7, x + 0.1, height - 0.105))
+                unit.shapes.extend(square(VIA1, x, y) for y in finger_vias(height - 0.25, 0.895))
+    if heavy:
+        for entries, rising in ((unit.straps, False), (unit.rises, True)):
+            for net in {n for _, _, n in entries}:
+                xs = [x for x, _, n in entries if n == net]
+                unit.sheets.append((net, min(xs), max(xs), entries[0][1], rising))
 
     # gate bar under the fingers, gate strap beside the last strip
     gate_x = snap(span + 0.5)
     left = snap(gates[0] - 0.15)
     unit.shapes.append(rect(POLY, left, -0.54, gate_x + 0.2, -0.18))
-    unit.shapes.append(rect(METAL1, left, -0.54, gate_x + 0.2, -0.24))
     for x in gates + [gate_x]:
         unit.shapes.append(square(CONT, x, -0.36, 0.16))
-    unit.shapes.append(square(VIA1, gate_x, -0.39))
-    unit.straps.append((gate_x, -0.24, nets["g"]))
+    if device.name in GATE_BUS and not part.dummy:
+        # a deeper bar, two vias at every drain and at the end, down to a metal3 bus under the part
+        unit.shapes.append(rect(METAL1, left, -1.0, gate_x + 0.2, -0.24))
+        drains = [x for index, x in enumerate(strips) if index % 2 == 1]
+        for x in drains + [gate_x]:
+            unit.shapes.append(square(VIA1, x, -0.39))
+            unit.shapes.append(square(VIA1, x, -0.85))
+            unit.shapes.append(rect(METAL2, x - 0.15, -2.05, x + 0.15, -0.2))
+            unit.shapes.append(square(VIA2, x, -1.45))
+            unit.shapes.append(square(VIA2, x, -1.9))
+        bus = (-0.6, snap(-1.2 - BUS_HEIGHT), snap(span + 0.9), -1.2)
+        unit.shapes.append(rect(METAL3, *bus))
+        unit.buses.append((nets["g"], bus))
+        unit.bbox = (unit.bbox[0], bus[1] - 0.1, unit.bbox[2], unit.bbox[3])
+    else:
+        unit.shapes.append(rect(METAL1, left, -0.54, gate_x + 0.2, -0.24))
+        unit.shapes.append(square(VIA1, gate_x, -0.39))
+        unit.straps.append((gate_x, -0.24, nets["g"]))
 
     # bulk tie along the top, strapped down the left side
     unit.references.append((pcells.cells[tap_key], -0.7, height + 0.6))
@@ -414,6 +477,8 @@ def mirror_unit(unit):
         image.references.append((cell, -x, y, not any(flipped)))
     image.straps = [(-x, y, net) for x, y, net in unit.straps]
     image.rises = [(-x, y, net) for x, y, net in unit.rises]
+    image.sheets = [(net, -high, -low, y, rising) for net, low, high, y, rising in unit.sheets]
+    image.buses = [(net, (-x1, y0, -x0, y1)) for net, (x0, y0, x1, y1) in unit.buses]
     if unit.nwell:
         n0, m0, n1, m1 = unit.nwell
         image.nwell = (-n1, m0, -n0, m1)
@@ -579,6 +644,8 @@ class Layout:
         self.placed = []
         self.rows = []
         self.channels = []
+        self.buses = []
+        self.pins = []
 
     @staticmethod
     def gap(left, right):
@@ -640,14 +707,23 @@ class Layout:
 
         # units hang from the top of the row, so the bulk ties of a row line up
         row = [Placed(unit, unit.x, snap(top - unit.bbox[3])) for unit in ordered]
+        sheets = [(net, snap(p.x + low), snap(p.x + high), snap(p.y + y), rising)
+                  for p in row for net, low, high, y, rising in p.unit.sheets]
         if rises:
             channel = self.channels[-1]
             channel["straps"] = [(x, snap(top + y), net) for x, y, net in channel["straps"]]
+            channel["sheets"] = [sheet[:4] for sheet in sheets if sheet[4]]
         bottom = snap(top - height)
         self.placed.extend(row)
         self.rows.append((row, bottom, top))
+        for p in row:
+            for net, (x0, y0, x1, y1) in p.unit.buses:
+                self.buses.append((net, (snap(p.x + x0), snap(p.y + y0), snap(p.x + x1), snap(p.y + y1)),
+                                   len(self.rows) - 1))
         straps = [(snap(p.x + x), snap(p.y + y), net) for p in row for x, y, net in p.unit.straps]
-        return self.add_channel(straps, bottom)
+        cursor = self.add_channel(straps, bottom)
+        self.channels[-1]["sheets"] = [sheet[:4] for sheet in sheets if not sheet[4]]
+        return cursor
 
     def add_channel(self, straps, top, rising=False):
         """metal3 tracks under a row (over it, for rising straps), laid out in mirror image about the axis"""
@@ -679,7 +755,7 @@ class Layout:
         # member has the same neighbours; a pair kept to its own sides shares one track height.
         # The p trunk is left of the axis, so a p track right of it would cross over to it.
         slots, seen = [], set()
-        for net in sorted(spans, key=lambda n: (-count[n], n)):
+        for net in sorted(spans, key=lambda n: (n not in PAD_NETS, -count[n], n)):
             if net in seen:
                 continue
             partner = NET_PARTNER.get(net)
@@ -720,7 +796,7 @@ class Layout:
             following = order[position + 1] if position + 1 < len(order) else "guard"
             cursor -= width + (0.8 if alone(slot) or alone(following) else 0.4)
         # rising straps are stored relative to the row top until the row is placed
-        self.channels.append({"straps": straps, "tracks": tracks, "primary": primary, "rising": rising})
+        self.channels.append({"straps": straps, "tracks": tracks, "primary": primary, "rising": rising, "sheets": []})
         return snap(cursor - 0.4)
 
     def nwells(self):
@@ -751,6 +827,7 @@ class Layout:
                 if (shape.layer, shape.datatype) == METAL4:
                     (x0, y0), (x1, y1) = shape.bounding_box()
                     reserved.append((placed.x + x0, placed.x + x1, placed.y + y0, placed.y + y1))
+        reserved.extend((x0, x1, y0, y1) for x0, y0, x1, y1 in self.pads())
         where = {}
         for index, channel in enumerate(self.channels):
             for net in channel["primary"]:
@@ -824,7 +901,7 @@ class Layout:
         self.labels = []
         bottom = snap(min(t["y0"] for channel in self.channels for t in channel["tracks"]) - 1.6)
         for port in ports:
-            if port not in where:
+            if port not in where or port in PAD_PORTS:
                 continue
             if port in NET_PARTNER or port in rails:
                 track = self.channels[where[port][0]]["primary"][port]
@@ -862,6 +939,94 @@ class Layout:
                 self.via_array(VIA3, at - width / 2, bottom, at + width / 2, bottom + 0.8)
             self.labels.append((port, (x, bottom + 0.4)))
 
+    def stack(self, low, high):
+        """metal3 up to metal5 over the box low, with metal5 stretched over high"""
+        shapes = [rect(METAL4, *low), rect(METAL5, *high)]
+        cut_array(shapes, VIA3, low, 0.19, 0.96, 0.06)
+        cut_array(shapes, VIA4, low, 0.19, 0.96, 0.06)
+        return shapes
+
+    def pads(self):
+        """via stacks and topmetal1 pins of the low-impedance nets; returns the metal4 it takes"""
+        shapes, metal4, metal5, plates = [], [], [], {}
+
+        # output devices: a stack over each stretch of track that a sheet reaches
+        for channel in self.channels:
+            reach = {}
+            for net, low, high, _ in channel["sheets"]:
+                if net in PAD_NETS:
+                    a, b = reach.get(net, (low, high))
+                    reach[net] = (min(a, low), max(b, high))
+            for net, (low, high) in reach.items():
+                track = channel["primary"][net]
+                box = (snap(low - 0.5), track["y0"], snap(high + 0.5), track["y1"])
+                track["x0"], track["x1"] = min(track["x0"], box[0]), max(track["x1"], box[2])
+                shapes += self.stack(box, box)
+                metal4.append(box)
+                metal5.append((net, box))
+                plates.setdefault(net, []).append(box)
+
+        # the stretches of one net, highest first, joined by a bar of topmetal1 at the end of the
+        # lower stretch that faces the upper one
+        for net, stretches in plates.items():
+            stretches.sort(key=lambda b: -b[1])
+            bars = [[b[0] - 0.45, b[1] - 0.45, b[2] + 0.45, b[3] + 0.45] for b in stretches]
+            for upper, lower in zip(bars, bars[1:]):
+                if (upper[0] + upper[2]) < (lower[0] + lower[2]):
+                    x0, x1 = lower[0], lower[0] + 8.0
+                else:
+                    x0, x1 = lower[2] - 8.0, lower[2]
+                upper[0], upper[2] = min(upper[0], x0), max(upper[2], x1)
+                bars.append([x0, lower[1], x1, upper[3]])
+            for box, bar in zip(stretches, bars):
+                cut_array(shapes, TOPVIA1, box, 0.42, 1.0, 0.1)
+            shapes += [rect(TOPMETAL1, *bar) for bar in bars]
+            pin = bars[len(stretches) - 1]
+            self.pins.append((net, (pin[0] + pin[2]) / 2, (pin[1] + pin[3]) / 2))
+
+        # input pair: each net's topmetal1 band lies over the buses of one row; a bus in the other row
+        # climbs to metal5 over half its width and crosses to the band, the other half left to the
+        # bus of the other net in the same column
+        if self.buses:
+            rows = sorted({row for _, _, row in self.buses})
+            nets = sorted({net for net, _, _ in self.buses}, key=lambda n: n not in LEFT_NETS)
+            if len(rows) != 2 or len(nets) != 2:
+                raise SystemExit(f"gate buses of {nets} in rows {rows}: two nets in two rows expected")
+            home = dict(zip(nets, rows))
+            bands = {}
+            for net in nets:
+                boxes_in_row = [box for _, box, row in self.buses if row == home[net]]
+                bands[net] = (min(b[0] for b in boxes_in_row), min(b[1] for b in boxes_in_row),
+                              max(b[2] for b in boxes_in_row), max(b[3] for b in boxes_in_row))
+            for net, box, row in self.buses:
+                band = bands[net]
+                if row == home[net]:
+                    low = high = box
+                    landing = box
+                else:
+                    middle = (box[0] + box[2]) / 2
+                    low = (box[0], box[1], snap(middle - 0.3), box[3]) if row < home[net] else \
+                        (snap(middle + 0.3), box[1], box[2], box[3])
+                    high = (low[0], min(low[1], band[1]), low[2], max(low[3], band[3]))
+                    landing = (low[0], band[1], low[2], band[3])
+                shapes += self.stack(low, high)
+                cut_array(shapes, TOPVIA1, landing, 0.42, 1.0, 0.45)
+                metal4.append(low)
+                metal5.append((net, high))
+            for net, band in bands.items():
+                shapes.append(rect(TOPMETAL1, *band))
+                side = -12.0 if net in LEFT_NETS else 12.0
+                self.pins.append((net, (band[0] + band[2]) / 2 + side, (band[1] + band[3]) / 2))
+
+        # metal5 of two nets must not meet
+        for index, (net, a) in enumerate(metal5):
+            for other, b in metal5[index + 1:]:
+                if net != other and a[0] < b[2] + 0.3 and b[0] < a[2] + 0.3 and a[1] < b[3] + 0.3 and b[1] < a[3] + 0.3:
+                    raise SystemExit(f"metal5 of {net} at {a} meets metal5 of {other} at {b}")
+        for shape in shapes:
+            self.cell.add(shape)
+        return metal4
+
     def via_array(self, layer, x0, y0, x1, y1, pitch=0.48):
         nx = max(1, int((x1 - x0 - 0.29) // pitch) + 1)
         ny = max(1, int((y1 - y0 - 0.29) // pitch) + 1)
@@ -882,6 +1047,18 @@ class Layout:
         for channel in self.channels:
             for track in channel["tracks"]:
                 self.cell.add(rect(METAL3, track["x0"], track["y0"], track["x1"], track["y1"]))
+
+            # a sheet joins the straps of a finger group, with a via array where it meets its track
+            for net, low, high, y in channel["sheets"]:
+                track = channel["primary"][net]
+                y0, y1 = track["y0"], track["y1"]
+                box = (low - 0.1, y0, high + 0.1, y1)
+                bottom, top = (y, y1) if channel["rising"] else (y0, y)
+                self.cell.add(rect(METAL2, low - 0.1, bottom, high + 0.1, top))
+                shapes = []
+                cut_array(shapes, VIA2, box, 0.19, 0.48, 0.06)
+                for shape in shapes:
+                    self.cell.add(shape)
             for x, y, net in channel["straps"]:
                 track = channel["primary"][net]
                 y0, y1 = track["y0"], track["y1"]
@@ -889,6 +1066,8 @@ class Layout:
                     self.cell.add(rect(METAL2, x - 0.1, y, x + 0.1, y1))
                 else:
                     self.cell.add(rect(METAL2, x - 0.1, y0, x + 0.1, y))
+                if any(n == net and low <= x <= high for n, low, high, _ in channel["sheets"]):
+                    continue
                 for yv in via_rows(y0 - 0.1, y1 + 0.1, 0.45):
                     self.cell.add(square(VIA2, x, yv))
         self.nwells()
@@ -899,6 +1078,9 @@ class Layout:
                                              "y": snap((track["y0"] + track["y1"]) / 2)})
         for text, (x, y) in self.labels:
             self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL3_TEXT[0], texttype=METAL3_TEXT[1]))
+        for text, x, y in self.pins:
+            self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TOPMETAL1_TEXT[0], texttype=TOPMETAL1_TEXT[1]))
+            self.probes.setdefault(text, {"layer": list(TOPMETAL1), "x": snap(x), "y": snap(y)})
 
 
 def assemble(name, ports, devices, floorplan, split, partners):
