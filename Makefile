@@ -5,7 +5,7 @@ BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescen
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet cpu-record clean
+.PHONY: all sizing model results test pytest signoff layout layout-png symmetry oprecord drive crossings sweep results-table plots datasheet cpu-record clean
 
 all: sizing model results
 
@@ -42,6 +42,10 @@ build/model/tisal_ota.osdi: model/tisal_ota.va
 # operating point of every transistor at the five corners, written to doc/
 oprecord:
 	$(PYTHON) records/oprecord.py
+
+# impedance at every net of the core and the DC current of every device at tt, written to build/routes/
+drive:
+	$(PYTHON) records/drive.py
 
 # every bench at the crossings of process, supply, temperature and passives
 crossings:
