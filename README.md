@@ -64,7 +64,7 @@ make test
 
 `make` runs every bench once at tt and prints its figures, and `make test` draws the core, runs the measurement tests and the whole sign-off on both configurations, as `.ci/run` does. `make layout` writes the core's GDS to build/gds/ and `make layout-png` its picture, doc/layout.png. `make sizing` sweeps the gm/ID tables and prints every block's sizes.
 
-The records below are made outside CI by the make targets named, and each names its commit. Their writers are in records/, where records/records.toml adds the operating-point deck, the crossings and the sweep to the benches of signoff/tisal.toml.
+The records below are made outside CI by the make targets named, and each names its commit. Their writers are in records/, where records/records.toml adds the operating-point deck, the drive deck, the crossings and the sweep to the benches of signoff/tisal.toml.
 
 | Record | Target | Contents |
 |---|---|---|
@@ -72,6 +72,7 @@ The records below are made outside CI by the make targets named, and each names 
 | doc/im3_sweep.md | make sweep | IM3 over blocker offsets and across the passband from the model at tt and ss_cold, with transistor spot checks on the extracted core at three offsets |
 | doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 4 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
+| build/routes/drive.json | make drive | the impedance at 1 MHz seen at every net of the core, with the TIA closed in the ac bench, its operating-point voltage, and the DC current of every device, at tt on the schematic. It is built, never committed, and feeds the resistance budget of the routes. |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
 | doc/symmetry.md | make symmetry | each matched pair of nets of the extracted core, totals and couplings side by side, and the nominal supply rejection at tt |
 | doc/merged_netlist.md | none, written from the runs it names | the merged netlist of the core against Magic's, every bench at tt |
