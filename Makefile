@@ -1,22 +1,38 @@
-PYTHON ?= python3
+# Python runs from build/venv, made from requirements.txt. Its bin folder
+# leads PATH in every recipe, so that the python3 of signoff's bench commands
+# (post-processors and the model bench) is the venv's too.
+VENV := build/venv
+VENV_STAMP := $(VENV)/requirements.stamp
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon model
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet cpu-record clean
+.PHONY: all venv sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet cpu-record clean
 
-all: sizing model results
+all: venv sizing model results
+
+# the venv, made again whenever requirements.txt changes; once the old venv is
+# removed, python3 is the first one on PATH after it
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # gm/ID tables and the sizing scripts
-sizing:
+sizing: $(VENV_STAMP)
 	@mkdir -p build
 	$(PYTHON) design/size.py > build/sizing.log
 	@echo "sizes written to build/sizing.log"
 
 # every bench once at the typical corner, nominal devices, on the extracted core
-results: layout model
+results: layout model $(VENV_STAMP)
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/tisal.toml $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
@@ -25,10 +41,10 @@ results: layout model
 
 test: sizing pytest signoff
 
-pytest:
+pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: layout model $(VENV_STAMP)
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -40,15 +56,15 @@ build/model/tisal_ota.osdi: model/tisal_ota.va
 	openvaf $< -o $@
 
 # operating point of every transistor at the five corners, written to doc/
-oprecord:
+oprecord: $(VENV_STAMP)
 	$(PYTHON) records/oprecord.py
 
 # every bench at the crossings of process, supply, temperature and passives
-crossings:
+crossings: $(VENV_STAMP)
 	$(PYTHON) records/crossings.py
 
 # IM3 over blocker offsets from the model, with transistor spot checks, written to doc/
-sweep: layout model
+sweep: layout model $(VENV_STAMP)
 	$(PYTHON) -m model.sweep --record
 
 # the drawn core, from the stage netlists, Magic's netlist of it and the
@@ -60,7 +76,7 @@ sweep: layout model
 # fault), but it leaves no merged netlist, and every bench of
 # signoff/tisal.toml then fails on the missing file.
 CORE_SCHEMATIC := circuits/tisal_core.sp circuits/tisal_stage1.sp circuits/tisal_stage2.sp circuits/tisal_stage3.sp circuits/tisal_cmfb.sp
-layout:
+layout: $(VENV_STAMP)
 	rm -f build/merged/tisal_core.spice
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
 	if signoff extract signoff/tisal.toml -D core_netlist= tisal_core; then \
@@ -74,25 +90,25 @@ layout-png: layout
 	scratch=$$(mktemp -d -p build/tmp) && TMPDIR=$$scratch $(KLAYOUT) -rd gds_file=build/gds/tisal_core.gds -rd png_file=doc/layout.png -r layout/picture.py
 
 # pair capacitances of the extracted core and its supply rejection, written to doc/
-symmetry: layout
+symmetry: layout $(VENV_STAMP)
 	$(PYTHON) records/symmetry.py
 
 # every row, extracted beside schematic, after a whole sign-off run
-results-table:
+results-table: $(VENV_STAMP)
 	$(PYTHON) records/results.py $(RUN_COMMIT)
 
-# datasheet plots from the last sign-off run; needs matplotlib
-plots:
+# datasheet plots from the last sign-off run
+plots: $(VENV_STAMP)
 	$(PYTHON) records/plots.py
 
 # results section of doc/datasheet.md, from the last sign-off run and the schematic runs
-datasheet:
+datasheet: $(VENV_STAMP)
 	$(PYTHON) records/results.py --datasheet $(RUN_COMMIT)
 
 # CPU minutes by bench, faults included, of the last signoff run of both configurations;
 # RUN_COMMIT names the commit of the run, RUN_TIME how the whole run was made and timed
 CPU_RUNS ?= build/signoff/tisal build/signoff/tisal_core
-cpu-record:
+cpu-record: $(VENV_STAMP)
 	$(PYTHON) records/cpu.py $(CPU_RUNS) $(if $(RUN_COMMIT),--commit $(RUN_COMMIT)) $(if $(RUN_TIME),--whole "$(RUN_TIME)")
 
 clean:

@@ -359,7 +359,7 @@ def main(argv=None):
     parser.add_argument("--only", choices=PLOTS, action="append", help="make only these plots")
     args = parser.parse_args(argv)
     if plt is None:
-        raise SystemExit("plots.py needs matplotlib: python3 -m pip install matplotlib")
+        raise SystemExit("plots.py needs matplotlib: run it with make plots, whose Python (build/venv) has it")
     corners = list(config.corners(CONFIG))
     makers = {"transimpedance": lambda: plot_transimpedance(args.runs, corners, args.out),
               "input_impedance": lambda: plot_input_impedance(args.runs, corners, args.out),

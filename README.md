@@ -58,17 +58,17 @@ The core as drawn covers 465.4 um by 416.9 um, 194,037 um2 (the figure tisal_cor
 The machine must have ngspice 45 with the OSDI models of the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF for the Verilog-A model, KLayout with the kit's PCells, Magic and netgen (the sign-off command calls them for DRC, LVS and extraction), and the sign-off command `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ```
-python3 -m pip install pytest numpy gdstk matplotlib
+make
 make test
 ```
 
-`make` runs every bench once at tt and prints its figures, and `make test` draws the core, runs the measurement tests and the whole sign-off on both configurations, as `.ci/run` does. `make layout` writes the core's GDS to build/gds/ and `make layout-png` its picture, doc/layout.png. `make sizing` sweeps the gm/ID tables and prints every block's sizes.
+`make` makes a virtual environment in build/venv (`python3 -m venv --system-site-packages`) with the pinned packages of requirements.txt, again whenever that file changes, then runs every bench once at tt and prints its figures. Every target runs Python from build/venv, whose bin folder leads PATH in the recipes, so the `python3` that `signoff` calls for post-processing and the model bench is the venv's. On Debian and Ubuntu `python3 -m venv` needs python3-venv, which `.ci/run` installs where it is missing. `make test` draws the core, runs the tests in tests/ and the whole sign-off on both configurations, as `.ci/run` does, and `make pytest` runs the tests alone. `make layout` writes the core's GDS to build/gds/ and `make layout-png` its picture, doc/layout.png. `make sizing` sweeps the gm/ID tables and writes every block's sizes to build/sizing.log.
 
 The records below are made outside CI by the make targets named, and each names its commit. Their writers are in records/, where records/records.toml adds the operating-point deck, the crossings and the sweep to the benches of signoff/tisal.toml.
 
 | Record | Target | Contents |
 |---|---|---|
-| doc/datasheet.md | make datasheet, make plots | the reference manual: results of every row with least, typical and greatest over the five corners from the schematic, the extracted core and the model, and the plots in doc/plots/ (matplotlib, `python3 -m pip install matplotlib`) |
+| doc/datasheet.md | make datasheet, make plots | the reference manual: results of every row with least, typical and greatest over the five corners from the schematic, the extracted core and the model, and the plots in doc/plots/ (matplotlib) |
 | doc/im3_sweep.md | make sweep | IM3 over blocker offsets and across the passband from the model at tt and ss_cold, with transistor spot checks on the extracted core at three offsets |
 | doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 4 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
