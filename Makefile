@@ -9,6 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon model
 PDK_ROOT ?= /opt/pdk
+# ngspice's start-up files in design/ and signoff read it from the environment
+export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all venv sizing model results test pytest signoff layout layout-png symmetry oprecord crossings sweep results-table plots datasheet cpu-record clean
