@@ -107,7 +107,7 @@ The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm 
 | tisal_cmfb | circuits/tisal_cmfb.sp | rppd sense pair with bypass caps, PMOS-input amplifier at half the input pair's density, driving the PMOS side of stage 3 |
 | tisal_bias | circuits/tisal_bias.sp | cascoded beta multiplier with rppd and start-up, every NMOS unit at vds = vgs, VGS over R reference for the stage 3 replica, vcm generator |
 
-Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/gmid.py`) and the sizing scripts in `design/sizing/`, and were then set by sweeps of the closed loop, as the notes in `doc/notes/` record. The sizing scripts give the first-cut sizes, and the netlists are the source of every size since. Design failures met on the way and their fixes are in `doc/notes/`, and the reviews of the plan and of the first cut are in `doc/design_review.rst`.
+Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/gmid.py`) and the sizing scripts in `design/sizing/`, and were then set by sweeps of the closed loop, as the notes in `doc/notes/` record. The netlists are the source of every size: the sizing scripts compute the sizes that follow from the tables and the design's currents and read those that the closed-loop sweeps set (marked as drawn in build/sizing.log), and tests/test_sizing.py holds every size they give to the netlists. Design failures met on the way and their fixes are in `doc/notes/`, and the reviews of the plan and of the first cut are in `doc/design_review.rst`.
 
 ## Layout
 
