@@ -68,6 +68,13 @@ layout:
 	else \
 	  echo "make layout: no netlist of tisal_core was extracted, so build/merged/tisal_core.spice is not written" >&2; \
 	fi
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --include build/routes/tisal_routes.sp
+
+# route resistance of the drawn core and its supply drops at the device currents of
+# build/routes/drive.json, written to doc/, naming RUN_COMMIT as the commit of the GDS
+.PHONY: routes
+routes: layout
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --record doc/routes.md $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
 
 layout-png: layout
 	@mkdir -p build/tmp
