@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import json
-import math
 import os
 import sys
 import time
@@ -35,7 +34,7 @@ CONTACTS = {"diffusion": "alldiffcont", "poly": "pc"}
 CUT_BETWEEN = {frozenset((lower, upper)): via for via, (_, _, lower, upper) in VIAS.items()}
 
 ACTIV, GATPOLY, CONT, POLYRES, MIM = 1, 5, 6, 128, 36
-TEXT_TYPES = {25: "text", 2: "pin"}
+TEXT_TYPES = (25, 2)
 RAILS = ("vdd", "vss")
 
 # listed routes: net, terminal role, devices, budget of the whole path in ohms
@@ -100,8 +99,7 @@ def read_tech(path):
         raise RouteError(f"{path}: no typical value for {', '.join(missing)}")
     return {"sheet": {metal: found[("resist", plane)] for metal, (_, plane) in METALS.items()},
             "cut": {via: found[("contact", name)] for via, (_, name, *_) in VIAS.items()},
-            "contact": {kind: found[("contact", name)] for kind, name in CONTACTS.items()},
-            "path": path}
+            "contact": {kind: found[("contact", name)] for kind, name in CONTACTS.items()}}
 
 
 # geometry
@@ -200,9 +198,6 @@ class Plane:
             found[hit] = index
         return found
 
-    def covers(self, points):
-        return self.locate(points) >= 0
-
     def inner_points(self, polygons):
         """one point inside each of the given shapes"""
         points = []
@@ -295,11 +290,6 @@ class Mesh(Plane):
         found[hit] = self.cell(box, i, j)
         return found
 
-    def centre(self, node):
-        box = np.searchsorted(self.base, node, "right") - 1
-        i, j = divmod(node - self.base[box], self.ny[box])
-        return (self.boxes[box, 0] + (i + 0.5) * self.dx[box], self.boxes[box, 1] + (j + 0.5) * self.dy[box])
-
 
 def centres(polygons):
     boxes = np.array([polygon.bounding_box() for polygon in polygons], dtype=float).reshape(-1, 2, 2)
@@ -324,6 +314,7 @@ def read_netlist(paths, top):
         positional = [t for t in tokens if "=" not in t]
         if positional[-1] in subcircuits:
             blocks[positional[0].lower()] = positional[-1]
+    blocks[""] = top
     return ports, {device.name: device for device in devices}, blocks
 
 
@@ -453,13 +444,12 @@ class Extraction:
             terminals.append(("bottom", self.node("Metal5", point, "MIM bottom plate"), point))
             terminals.append(("top", self.node("TopMetal1", point, "MIM top plate"), point))
 
-        named = [(kind, node, point) for kind, node, point in terminals if self.component[node] in self.net_of]
-        if not named:
-            raise RouteError("no device terminal on any named net")
-        kinds = np.array([kind for kind, _, _ in named])
-        nodes = np.array([node for _, node, _ in named])
-        points = np.array([point for _, _, point in named])
-        owner = np.full(len(named), -1)
+        if not terminals:
+            raise RouteError("no contact cut and no MIM in the GDS")
+        kinds = np.array([kind for kind, _, _ in terminals])
+        nodes = np.array([node for _, node, _ in terminals])
+        points = np.array([point for _, _, point in terminals])
+        owner = np.full(len(terminals), -1)
         for index, (name, unit_kind, (x0, y0, x1, y1)) in enumerate(units):
             inside = ((points[:, 0] >= x0 - EPS) & (points[:, 0] <= x1 + EPS) &
                       (points[:, 1] >= y0 - EPS) & (points[:, 1] <= y1 + EPS))
@@ -470,20 +460,26 @@ class Extraction:
             x, y = points[np.argmax(owner < 0)]
             raise RouteError(f"{int((owner < 0).sum())} terminals lie in no unit, the first at ({x:g}, {y:g})")
 
-        # a unit's terminals, named after its device and checked against the netlist
-        grouped = defaultdict(list)
+        # a wire that joins units must be a named net; wires inside one unit (a resistor's meander) need not
+        grouped, unnamed = defaultdict(list), defaultdict(set)
         for kind, node, point, index in zip(kinds, nodes, points, owner):
-            grouped[index].append((str(kind), int(node), point))
+            if self.component[node] in self.net_of:
+                grouped[index].append((str(kind), int(node), point))
+            else:
+                unnamed[self.component[node]].add(units[index][0])
+        for component, names in unnamed.items():
+            if len(names) > 1:
+                raise RouteError(f"a net joining {', '.join(sorted(names)[:4])} has neither probe nor label")
         for index, found in sorted(grouped.items()):
             name, unit_kind, _ = units[index]
             nets = {self.net_of[self.component[node]] for _, node, _ in found}
             for kind, node, point in found:
                 net = self.net_of[self.component[node]]
-                device, role = self.role(name, unit_kind, kind, net, nets, devices)
+                device, role = self.role(name, unit_kind, kind, net, nets, len(found), devices)
                 self.terminals[net].append({"device": device, "role": role, "node": node,
                                             "x": float(point[0]), "y": float(point[1])})
 
-    def role(self, unit, unit_kind, kind, net, unit_nets, devices):
+    def role(self, unit, unit_kind, kind, net, unit_nets, unit_count, devices):
         if unit_kind == "tap":
             if kind != "tap":
                 raise RouteError(f"tap unit {unit} holds a {kind} terminal on {net}")
@@ -493,8 +489,8 @@ class Extraction:
             dummy = part == "dummy"
         else:
             device_name = unit
-            # dummy strips of a resistor carry the resistor's own name, with both ends on one net
-            dummy = unit_kind == "res" and len(unit_nets) == 1
+            # dummy strips of a resistor carry the resistor's own name, and both their ends sit on one net
+            dummy = unit_kind == "res" and len(unit_nets) == 1 and unit_count > 1
         device = devices.get(device_name)
         if device is None:
             raise RouteError(f"unit {unit} names no device of the netlist")
@@ -660,7 +656,7 @@ def describe(terminal):
     return f"{terminal['device']} {terminal['role']}"
 
 
-def analyse(extraction, ports, devices, drive=None):
+def analyse(extraction, ports, devices, blocks, drive=None):
     figures = {"routes": [], "nets": [], "supply": {}, "drop": {}, "mirrors": [], "over": []}
     networks = {}
     for net in sorted(extraction.nets):
@@ -708,14 +704,14 @@ def analyse(extraction, ports, devices, drive=None):
         rows = {}
         for terminal, ohms in zip(carrying, values):
             row = rows.setdefault(terminal["device"], {"device": terminal["device"], "roles": set(), "cuts": 0,
-                                                        "ohms": 0.0, "block": block_of(terminal["device"])})
+                                                        "ohms": 0.0, "block": block_of(terminal["device"], blocks)})
             row["roles"].add(terminal["role"])
             row["cuts"] += 1
             row["ohms"] = max(row["ohms"], float(ohms))
         figures["supply"][rail] = sorted(rows.values(), key=lambda row: (row["block"], row["device"]))
 
     if drive is not None:
-        dc_drop(extraction, devices, drive, networks, figures)
+        dc_drop(extraction, devices, blocks, drive, networks, figures)
     return figures
 
 
@@ -725,12 +721,8 @@ def role_net(device, role):
     return dict(zip(("drain", "gate", "source", "bulk"), device.nodes))[role]
 
 
-BLOCKS = {}
-
-
-def block_of(device):
-    head = device.split(".", 1)[0] if "." in device else ""
-    return BLOCKS.get(head, TOP)
+def block_of(device, blocks):
+    return blocks[device.split(".", 1)[0] if "." in device else ""]
 
 
 def read_drive(path, devices):
@@ -758,7 +750,7 @@ def entering(device, role, net, amperes):
     return 0.0
 
 
-def dc_drop(extraction, devices, drive, networks, figures):
+def dc_drop(extraction, devices, blocks, drive, networks, figures):
     currents = drive["currents"]
     for rail in RAILS:
         network = networks[rail]
@@ -780,7 +772,7 @@ def dc_drop(extraction, devices, drive, networks, figures):
         rows = {}
         for name, terminals in held.items():
             drops = [sense * voltage[t["node"]] for t in carrying[name] or terminals]
-            rows[name] = {"device": name, "block": block_of(name), "amperes": shares[name],
+            rows[name] = {"device": name, "block": block_of(name, blocks), "amperes": shares[name],
                           "drop": float(np.mean(drops)), "worst": float(max(drops, key=abs))}
         figures["drop"][rail] = sorted(rows.values(), key=lambda row: (row["block"], row["device"]))
 
@@ -892,7 +884,7 @@ def write_record(path, figures, tech, gds, commit, seconds):
              f"device's mean drop less the reference's, and an offset over {MIRROR_LIMIT * 1e3:g} mV is flagged.", ""]
     rows = [[row["rail"], row["gate"], row["reference"] if row["diode"] else f"{row['reference']} (no diode)",
              row["device"], f"{row['offset'] * 1e3:+.3f}", "yes" if row["flag"] else "no"] for row in figures["mirrors"]]
-    text += table(["Supply", "Gate", "Reference", "Device", "Offset, mV", "Flagged"], rows)
+    text += table(["Supply", "Gate", "Reference", "Device", "Offset, mV", "Flagged"], rows) if rows else ["None.", ""]
 
     text += ["## Nets against their driving impedance", "",
              f"Of the {figures['checked']} nets whose driving impedance at tt is known, those whose route resistance "
@@ -902,7 +894,7 @@ def write_record(path, figures, tech, gds, commit, seconds):
                       [[row["net"], ohms(row["ohms"]), ohms(row["z"]), f"{row['ohms'] / row['z']:.3f}"]
                        for row in figures["over"]])
     else:
-        text += ["None exceeds it.", ""]
+        text += ["None.", ""]
 
     text += ["## Every net", "", "Every terminal counts here, bulk ties and dummies included.", ""]
     text += table(["Net", "Cuts", "Resistance, Ohm", "From", "To"],
@@ -940,14 +932,13 @@ def main(argv=None):
         netlist = args.netlist or sorted(os.path.join(ROOT, "circuits", name)
                                          for name in os.listdir(os.path.join(ROOT, "circuits")) if name.endswith(".sp"))
         ports, devices, blocks = read_netlist(netlist, args.top)
-        BLOCKS.update(blocks)
         drive = read_drive(args.drive, devices) if args.record else None
         probes, units = read_nets(args.nets)
         cell = read_gds(args.gds, args.top)
         extraction = Extraction(cell, tech)
         extraction.name_nets(probes)
         extraction.find_terminals(units, devices)
-        figures = analyse(extraction, ports, devices, drive)
+        figures = analyse(extraction, ports, devices, blocks, drive)
     except RouteError as error:
         sys.exit(f"routes: {error}")
     seconds = time.time() - started
