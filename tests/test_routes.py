@@ -278,5 +278,6 @@ def test_resistor_and_capacitor_terminals(tmp_path):
     extraction = extract(cell, tmp_path, routes.read_tech(str(KIT_TECH)))
     extraction.name_nets({"a": (30, 0, -5, -0.2), "b": (30, 0, 5, 2.2)})
     extraction.find_terminals([("xr1", "res", (-0.3, -0.6, 1.3, 2.6)), ("xc1", "cap", (9, -1, 16, 6))], devices)
-    found = {net: sorted((t["device"], t["role"]) for t in terminals) for net, terminals in extraction.terminals.items()}
+    found = {net: sorted((t["device"], t["role"]) for t in terminals)
+             for net, terminals in extraction.terminals.items()}
     assert found == {"a": [("xr1", "end")], "b": [("xc1", "plate"), ("xr1", "end")], "c": [("xc1", "plate")]}
