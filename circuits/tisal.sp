@@ -1,10 +1,22 @@
 * the top level with its loop breaks and output-stage returns brought out,
 * for the loop, im3 and quiescent benches
+
+* route resistances computed from the core's gds, written by make layout
+.include build/routes/tisal_routes.sp
+
 .subckt tisal_open inp inn cinp cinn coutp coutn outp outn cmo cmi cm2o cm2i vsop vson vdd vss
 
-xcore cinp cinn coutp coutn cmo cmi cm2o cm2i vsop vson vcm ibn ibp vdd vss tisal_core
+xcore rinp rinn routp routn cmo cmi cm2o cm2i rvsop rvson vcm ibn ibp vdd vss tisal_core
 xnet inp inn outp outn vss tisal_feedback
 xbias ibn ibp vcm vdd vss tisal_bias
+
+* drawn routes of the core, each from its pin to the farthest device it serves
+rrip cinp rinp {rt_inp}
+rrin cinn rinn {rt_inn}
+rrop coutp routp {rt_outp}
+rron coutn routn {rt_outn}
+rrsp vsop rvsop {rt_vsop}
+rrsn vson rvson {rt_vson}
 
 * routes from the core to the feedback plates and the bias block
 xwop outp vss cparasitic c=60f

@@ -636,6 +636,56 @@ class Network:
         return 1.0 / current
 
 
+def between(network, groups):
+    """resistance between every two groups of nodes, each group joined into one node"""
+    local = [np.unique(network.local(group)) for group in groups]
+    size = len(network.nodes)
+    column = np.full(size, -1)
+    for index, nodes in enumerate(local):
+        if (column[nodes] >= 0).any():
+            raise RouteError("two terminal groups share a node")
+        column[nodes] = index
+    rest = column < 0
+    column[rest] = len(local) + np.arange(int(rest.sum()))
+    joining = sparse.csr_matrix((np.ones(size), (np.arange(size), column)), shape=(size, int(column.max()) + 1))
+    laplacian = sparse.diags(np.asarray(network.adjacency.sum(axis=1)).ravel()) - network.adjacency
+    joined = (joining.T @ laplacian @ joining).tocsc()
+    reduced = joined[1:, 1:].tocsc()
+    factor = linalg.splu(reduced, permc_spec="MMD_AT_PLUS_A")
+    count = len(local)
+    rhs = np.zeros((reduced.shape[0], count - 1))
+    rhs[np.arange(count - 1), np.arange(count - 1)] = 1.0
+    green = np.zeros((count, count))
+    green[1:, 1:] = factor.solve(rhs)[:count - 1]
+    diagonal = np.diag(green)
+    return diagonal[:, None] + diagonal[None, :] - 2 * green
+
+
+def star(keys, matrix):
+    """a resistor from the net to each device terminal: from the pin where there is one, else the least-squares
+    fit of the resistances between every two terminals"""
+    count = len(keys)
+    if keys[0][0] == "pin":
+        values = matrix[0, 1:]
+        keys = keys[1:]
+    elif count == 2:
+        values = np.full(2, matrix[0, 1] / 2)
+    else:
+        sums = matrix.sum(axis=1)
+        total = sums.sum() / (2 * count - 2)
+        values = np.clip((sums - total) / (count - 2), 0.0, None)
+    return {f"{device} {role}": float(value) for (device, role), value in zip(keys, values)}
+
+
+def device_groups(terminals):
+    """contacts of each device terminal, bulk ties and dummies left out"""
+    groups = defaultdict(list)
+    for terminal in terminals:
+        if terminal["device"] and terminal["role"] not in ("dummy", "bulk", "tap"):
+            groups[(terminal["device"], terminal["role"])].append(terminal["node"])
+    return groups
+
+
 def spread(network, terminals, pins):
     """largest resistance of a net: from its pins to the farthest terminal, or between two terminals"""
     nodes = [t["node"] for t in terminals]
@@ -686,16 +736,38 @@ def analyse(extraction, ports, devices, blocks, drive=None):
         far = int(np.argmax(values))
         tied = networks[net].tied(extraction.pins[net], [t["node"] for t in terminals])
         shares = networks[net].shares(extraction.pins[net], terminals[far]["node"], extraction.layers)
+
+        # the device's own contacts joined, as the transistor and the merged netlist join them
+        names = sorted(wanted)
+        matrix = between(networks[net], [extraction.pins[net]] +
+                         [[t["node"] for t in terminals if t["device"] == name] for name in names])
+        each = dict(zip(names, matrix[0, 1:]))
+        device = max(each, key=each.get)
         figures["routes"].append({"net": net, "role": role, "devices": sorted(wanted), "terminals": len(terminals),
+                                  "device_ohms": float(each[device]), "device": device,
                                   "ohms": float(values[far]), "tied": float(tied), "far": describe(terminals[far]),
                                   "budget": budget, "shares": shares})
 
-    # every net
+    # every net: the farthest contact, and the farthest two device terminals with their contacts joined
     for net in sorted(extraction.nets):
         terminals = extraction.terminals[net]
         ohms, start, far = spread(networks[net], terminals, extraction.pins.get(net))
-        figures["nets"].append({"net": net, "terminals": len(terminals), "ohms": float(ohms),
-                                "from": describe(start), "to": describe(far), "port": net in ports})
+        row = {"net": net, "terminals": len(terminals), "ohms": float(ohms), "from": describe(start),
+               "to": describe(far), "port": net in ports, "device_ohms": 0.0, "between": "one terminal"}
+        groups = device_groups(terminals)
+        keys = sorted(groups)
+        if net in RAILS:
+            keys = []
+        elif extraction.pins.get(net):
+            keys = [("pin", "")] + keys
+            groups[("pin", "")] = list(extraction.pins[net])
+        if len(keys) > 1:
+            matrix = between(networks[net], [groups[key] for key in keys])
+            first, second = np.unravel_index(int(np.argmax(matrix)), matrix.shape)
+            row["device_ohms"] = float(matrix[first, second])
+            row["between"] = " and ".join(" ".join(keys[index]).strip() for index in sorted((first, second)))
+            row["star"] = star(keys, matrix)
+        figures["nets"].append(row)
 
     # supplies, per device
     for rail in RAILS:
@@ -797,13 +869,18 @@ def dc_drop(extraction, devices, blocks, drive, networks, figures):
                                            "device": device.name, "offset": offset,
                                            "flag": abs(offset) > MIRROR_LIMIT})
 
-    route = {row["net"]: row["ohms"] for row in figures["nets"]}
+    # the supplies and the output-stage returns are held by the bench's sources, so their impedance is zero
+    # and their drops are judged above
+    route = {row["net"]: row["device_ohms"] for row in figures["nets"]}
+    figures["held"] = []
     for net, impedance in sorted(drive["impedances"].items()):
         if net not in route:
             raise RouteError(f"{drive['path']}: net {net} is not a routed net of the GDS")
-        if route[net] > Z_SHARE * impedance:
+        if impedance == 0:
+            figures["held"].append(net)
+        elif route[net] > Z_SHARE * impedance:
             figures["over"].append({"net": net, "ohms": route[net], "z": impedance})
-    figures["checked"] = len(drive["impedances"])
+    figures["checked"] = len(drive["impedances"]) - len(figures["held"])
 
 
 # outputs
@@ -811,9 +888,9 @@ def dc_drop(extraction, devices, blocks, drive, networks, figures):
 def write_include(path, figures, gds):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     lines = [f"* generated by layout/routes.py from the GDS {gds}, do not edit",
-             "* resistance of the core's part of each route, pin to farthest terminal, in ohms"]
+             "* resistance of the core's part of each route, pin to the farthest device it serves, in ohms"]
     for row in figures["routes"]:
-        lines.append(f".param rt_{row['net']}={row['ohms']:.4g}")
+        lines.append(f".param rt_{row['net']}={row['device_ohms']:.4g}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -828,7 +905,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def write_record(path, figures, tech, source, gds, commit, seconds):
+def write_record(path, figures, tech, source, gds, commit, seconds, drive_source):
     digest = hashlib.sha256(open(source, "rb").read()).hexdigest()[:12]
     made = f" at commit {commit}" if commit else ""
     text = ["# Route resistance of the drawn core", "",
@@ -839,8 +916,13 @@ def write_record(path, figures, tech, source, gds, commit, seconds):
             "the layer, and each via cut is a resistor of its own value between the cells it lands on. A route ends "
             "at the metal1 over a contact cut. The cut itself is counted with the device, because a gate finger's "
             "contact is in parallel with every other finger's. A capacitor plate is taken at the middle of its MIM "
-            "shape. The figure of a route is the effective resistance from the net's label (the pin) to its "
-            "farthest terminal, or between its two farthest terminals where the net has no label. The budget of a "
+            "shape. The figure of a listed route is the resistance from the net's label (the pin) to the contacts "
+            "of one device taken together, because the transistor, and the merged netlist that the benches "
+            "simulate, join its fingers into one terminal. The largest over the devices that the route serves is "
+            "held to the budget and simulated in series at the core's pin. The resistance to the farthest single "
+            "contact is given beside it. It adds the finger's own metal1 strip and strap vias, which carry only "
+            "that finger's share of the current. The figure of any other net is the resistance from its pin to its "
+            "farthest contact, or between its two farthest contacts where the net has no label. The budget of a "
             "route covers the whole path, so the core's part must leave room for the strap of the top level.", "",
             "Sheet and cut resistances are the typical values of the kit's Magic extraction deck "
             "(ihp-sg13g2-extract.tech).", ""]
@@ -854,15 +936,17 @@ def write_record(path, figures, tech, source, gds, commit, seconds):
     text += table(["Layer", "Sheet, mOhm/sq", "Cut", "Cut, Ohm"], rows)
 
     text += ["## Listed routes", "",
-             "Tied is the resistance to the same terminals tied together, the least that the route can add to the "
-             "devices as a whole.", ""]
+             "Core is the figure held to the budget, to the farthest device with its contacts joined. All joined is "
+             "the resistance to every listed contact tied together, the least that the route can add.", ""]
     rows = []
     for row in figures["routes"]:
-        within = "yes" if row["ohms"] < row["budget"] else "no"
-        rows.append([row["net"], f"{row['role']} of {', '.join(row['devices'])}", row["terminals"], ohms(row["ohms"]),
-                     ohms(row["tied"]), row["far"], f"{row['budget']:g}", within])
-    text += table(["Route", "Terminals", "Cuts", "Core, Ohm", "Tied, Ohm", "Farthest", "Budget, Ohm", "Within"], rows)
-    text += ["The farthest terminal's figure splits by layer as follows (Ohm).", ""]
+        within = "yes" if row["device_ohms"] < row["budget"] else "no"
+        rows.append([row["net"], f"{row['role']} of {', '.join(row['devices'])}", row["terminals"],
+                     ohms(row["device_ohms"]), row["device"], ohms(row["tied"]), ohms(row["ohms"]), row["far"],
+                     f"{row['budget']:g}", within])
+    text += table(["Route", "Terminals", "Cuts", "Core, Ohm", "Farthest device", "All joined, Ohm",
+                   "Farthest contact, Ohm", "Contact", "Budget, Ohm", "Within"], rows)
+    text += ["The farthest contact's figure splits by layer as follows (Ohm).", ""]
     used = [name for name in layer_order() if any(row["shares"].get(name, 0) > 0.005 for row in figures["routes"])]
     text += table(["Route"] + used, [[row["net"]] + [ohms(row["shares"].get(name, 0.0)) for name in used]
                                      for row in figures["routes"]])
@@ -893,17 +977,25 @@ def write_record(path, figures, tech, source, gds, commit, seconds):
 
     text += ["## Nets against their driving impedance", "",
              f"Of the {figures['checked']} nets whose driving impedance at tt is known, those whose route resistance "
-             f"exceeds {Z_SHARE:g} of it are listed.", ""]
+             f"exceeds {Z_SHARE:g} of it are listed. The impedance is read at 1 MHz with the TIA closed in the ac "
+             f"bench ({drive_source}). The nets held by the bench's sources ({', '.join(figures['held'])}) are left "
+             "out, and their drops are given above.", ""]
+    listed = {row["net"] for row in figures["routes"]}
     if figures["over"]:
-        text += table(["Net", "Route, Ohm", "Impedance, Ohm", "Ratio"],
-                      [[row["net"], ohms(row["ohms"]), ohms(row["z"]), f"{row['ohms'] / row['z']:.3f}"]
-                       for row in figures["over"]])
+        text += table(["Net", "Route, Ohm", "Impedance, Ohm", "Ratio", "Budgeted route"],
+                      [[row["net"], ohms(row["ohms"]), ohms(row["z"]), f"{row['ohms'] / row['z']:.3f}",
+                        "yes" if row["net"] in listed else "no"] for row in figures["over"]])
     else:
         text += ["None.", ""]
 
-    text += ["## Every net", "", "Every terminal counts here, bulk ties and dummies included.", ""]
-    rows = [[row["net"], row["terminals"], ohms(row["ohms"]), row["from"], row["to"]] for row in figures["nets"]]
-    text += table(["Net", "Cuts", "Resistance, Ohm", "From", "To"], rows)
+    text += ["## Every net", "",
+             "Devices is the largest resistance between two device terminals of the net, or between its pin and one, "
+             "with each terminal's contacts joined. It is the figure compared with the driving impedance above. "
+             "Contacts is the largest from the pin, or between two single contacts, with bulk ties and dummies "
+             "included. The supplies are given by device above.", ""]
+    rows = [[row["net"], row["terminals"], ohms(row["device_ohms"]), row["between"], ohms(row["ohms"]), row["from"],
+             row["to"]] for row in figures["nets"]]
+    text += table(["Net", "Cuts", "Devices, Ohm", "Between", "Contacts, Ohm", "From", "To"], rows)
     text += [f"Extraction and solution took {seconds:.0f} s."]
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     with open(path, "w") as handle:
@@ -927,17 +1019,18 @@ def main(argv=None):
     parser.add_argument("--drive", default=DRIVE)
     parser.add_argument("--include")
     parser.add_argument("--record")
+    parser.add_argument("--star")
     parser.add_argument("--commit")
     args = parser.parse_args(argv)
-    if not args.include and not args.record:
-        parser.error("give --include or --record")
+    if not (args.include or args.record or args.star):
+        parser.error("give --include, --record or --star")
     started = time.time()
     try:
         tech = read_tech(args.tech)
         netlist = args.netlist or sorted(os.path.join(ROOT, "circuits", name)
                                          for name in os.listdir(os.path.join(ROOT, "circuits")) if name.endswith(".sp"))
         ports, devices, blocks = read_netlist(netlist, args.top)
-        drive = read_drive(args.drive, devices) if args.record else None
+        drive = read_drive(args.drive, devices) if args.record or args.star else None
         probes, units = read_nets(args.nets)
         cell = read_gds(args.gds, args.top)
         extraction = Extraction(cell, tech)
@@ -950,10 +1043,20 @@ def main(argv=None):
     gds = os.path.relpath(args.gds, ROOT) if os.path.abspath(args.gds).startswith(ROOT + os.sep) else args.gds
     if args.include:
         write_include(args.include, figures, gds)
-        print(f"wrote {args.include}: " + ", ".join(f"{row['net']} {row['ohms']:.3g} Ohm" for row in figures["routes"]))
+        print(f"wrote {args.include}: " + ", ".join(f"{row['net']} {row['device_ohms']:.3g} Ohm"
+                                                     for row in figures["routes"]))
+    if args.star:
+        os.makedirs(os.path.dirname(args.star) or ".", exist_ok=True)
+        with open(args.star, "w") as handle:
+            json.dump({"generated_by": "layout/routes.py", "gds": gds,
+                       "nets": {row["net"]: row["star"] for row in figures["nets"] if "star" in row},
+                       "drops": {rail: {row["device"]: row["drop"] for row in figures["drop"][rail]}
+                                 for rail in RAILS}}, handle, indent=1, sort_keys=True)
+        print(f"wrote {args.star}")
     if args.record:
-        write_record(args.record, figures, tech, args.gds, gds, args.commit, seconds)
-        over = sum(row["ohms"] >= row["budget"] for row in figures["routes"])
+        write_record(args.record, figures, tech, args.gds, gds, args.commit, seconds,
+                     os.path.relpath(args.drive, ROOT))
+        over = sum(row["device_ohms"] >= row["budget"] for row in figures["routes"])
         flagged = sum(row["flag"] for row in figures["mirrors"])
         print(f"wrote {args.record}: {over} of {len(figures['routes'])} routes over budget, "
               f"{flagged} mirror offsets over {MIRROR_LIMIT * 1e3:g} mV, {len(figures['over'])} nets over "
