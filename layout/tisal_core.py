@@ -55,6 +55,8 @@ GATE_BUS = {"x1.xm1a", "x1.xm1b", "x1.xm2a", "x1.xm2b"}
 PAD_NETS = {"outp", "outn", "vsop", "vson"}
 PAD_PORTS = PAD_NETS | {"inp", "inn"}
 BUS_HEIGHT = 8.4
+TRACK = 1.0
+TRUNK = 1.2
 
 # finger height above which taps go beside each part
 TALL_FINGER = 15.0
@@ -786,7 +788,7 @@ class Layout:
         tracks, primary = [], {}
         for position, slot in enumerate(order):
             nets = ("vss",) if slot == "guard" else slot
-            width = WIDE.get(nets[0], 0.3) if slot != "guard" else 0.3
+            width = WIDE.get(nets[0], TRACK) if slot != "guard" else 0.3
             for net in nets:
                 span = list(spans[net]) if slot != "guard" else [-0.3, 0.3]
                 track = {"net": net, "y0": snap(cursor - width), "y1": snap(cursor), "x0": span[0], "x1": span[1]}
@@ -863,7 +865,7 @@ class Layout:
             if net in rails or len(where[net]) < 2 or (partner and net not in LEFT_NETS):
                 continue
             y0, y1 = span(net, partner or net)
-            width = max(0.4, WIDE.get(net, 0.4))
+            width = max(TRUNK, WIDE.get(net, TRUNK))
             local = partner is None and not any(other in NET_PARTNER for i in where[net]
                                                 for other in self.channels[i]["primary"])
             xs = sorted(x for i in where[net] for x, _, n in self.channels[i]["straps"] if n == net)
