@@ -327,19 +327,24 @@ def mos_unit(pcells, part):
     heavy = device.name in HEAVY and not part.dummy
     for index, x in enumerate(strips):
         net = nets["s"] if index % 2 == 0 else nets["d"]
+        double = height >= 2.0 and not part.dummy and not heavy
         if part.dummy or (index % 2 == 0) != flipped:
-            unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.6)))
+            unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, min(height, 0.9 if double else 0.6)))
             unit.shapes.append(square(VIA1, x, 0.25))
-            unit.straps.append((x, 0.395, net))
+            if double:
+                unit.shapes.append(square(VIA1, x, 0.66))
+            unit.straps.append((x, 0.81 if double else 0.395, net))
             if heavy:
                 # a via every half micron up the finger, clear of the drain sheet above
                 unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, height))
                 unit.shapes.append(rect(METAL2, x - 0.1, 0.105, x + 0.1, height - 0.7))
                 unit.shapes.extend(square(VIA1, x, y) for y in finger_vias(0.25, height - 0.895))
         else:
-            unit.shapes.append(rect(METAL1, x - 0.105, max(0, height - 0.6), x + 0.105, height))
+            unit.shapes.append(rect(METAL1, x - 0.105, max(0, height - (0.9 if double else 0.6)), x + 0.105, height))
             unit.shapes.append(square(VIA1, x, height - 0.25))
-            unit.rises.append((x, height - 0.395, net))
+            if double:
+                unit.shapes.append(square(VIA1, x, height - 0.66))
+            unit.rises.append((x, height - (0.81 if double else 0.395), net))
             if heavy:
                 unit.shapes.append(rect(METAL1, x - 0.105, 0, x + 0.105, height))
                 unit.shapes.append(rect(METAL2, x - 0.1, 0.7, x + 0.1, height - 0.105))
@@ -348,7 +353,7 @@ def mos_unit(pcells, part):
         for entries, rising in ((unit.straps, False), (unit.rises, True)):
             for net in {n for _, _, n in entries}:
                 xs = [x for x, _, n in entries if n == net]
-                unit.sheets.append((net, min(xs), max(xs), entries[0][1], rising))
+                unit.sheets.append((net, min(xs), max(xs), entries[0][1], rising, True))
 
     # gate bar under the fingers, gate strap beside the last strip
     gate_x = snap(span + 0.5)
@@ -427,24 +432,46 @@ def resistor_unit(pcells, device, nets, dummy=False):
             pad = top if index % 2 == 0 else bottom
             unit.shapes.append(rect(METAL1, index * pitch + 0.02, pad[1], (index + 1) * pitch + width - 0.02, pad[3]))
     low_y = snap((bottom[1] + bottom[3]) / 2)
-    unit.shapes.append(square(VIA1, width / 2, low_y))
-    unit.straps.append((snap(width / 2), low_y + 0.145, nets[0]))
-
+    high_y = snap((top[1] + top[3]) / 2)
     last = (segments - 1) * pitch
+    head(unit, bottom, 0, low_y, nets[0], False, dummy)
     if segments % 2 == 0:
-        unit.shapes.append(square(VIA1, last + width / 2, low_y))
-        unit.straps.append((snap(last + width / 2), low_y + 0.145, nets[1]))
+        head(unit, bottom, last, low_y, nets[1], False, dummy)
     else:
-        high_y = snap((top[1] + top[3]) / 2)
-        unit.shapes.append(square(VIA1, last + width / 2, high_y))
-        unit.rises.append((snap(last + width / 2), high_y - 0.145, nets[1]))
+        head(unit, top, last, high_y, nets[1], True, dummy)
     return unit
 
 
+def head(unit, pad, offset, y, net, rising, single=False):
+    """a resistor's contact pad: a via every 0.6 um across it, their straps joined by a sheet"""
+    low, high = offset + pad[0] + 0.25, offset + pad[2] - 0.25
+    count = 1 if single or high - low < 0.6 else int((high - low) / 0.6 + 1e-6) + 1
+    middle = (low + high) / 2
+    xs = [snap(middle + (i - (count - 1) / 2) * 0.6) for i in range(count)]
+    for x in xs:
+        unit.shapes.append(square(VIA1, x, y))
+        if rising:
+            unit.rises.append((x, y - 0.145, net))
+        else:
+            unit.straps.append((x, y + 0.145, net))
+    if count > 1:
+        unit.sheets.append((net, xs[0], xs[-1], y + (-0.145 if rising else 0.145), rising, False))
+
+
 def stack(shapes, x, y):
+    """metal5 down to metal2 at (x, y), three by three cuts a level"""
     for via, metal in [(VIA4, METAL4), (VIA3, METAL3), (VIA2, METAL2)]:
-        shapes.append(square(via, x, y))
-        shapes.append(square(metal, x, y, 0.39))
+        shapes.append(square(metal, x, y, 1.2))
+        for i in (-1, 0, 1):
+            for j in (-1, 0, 1):
+                shapes.append(square(via, x + 0.41 * i, y + 0.41 * j))
+
+
+def plate_straps(unit, x, y, net):
+    """two straps from a capacitor terminal's stack, joined by a sheet"""
+    for dx in (-0.3, 0.3):
+        unit.straps.append((snap(x + dx), y, net))
+    unit.sheets.append((net, snap(x - 0.3), snap(x + 0.3), y, False, False))
 
 
 def capacitor_unit(pcells, device):
@@ -458,15 +485,16 @@ def capacitor_unit(pcells, device):
 
     # bottom plate on metal5, tab at the lower left
     unit.shapes.append(rect(METAL5, -0.6, -2.0, 1.0, -0.6))
-    stack(unit.shapes, 0.2, -1.5)
-    unit.straps.append((0.2, -1.305, device.nodes[1]))
+    stack(unit.shapes, 0.2, -1.3)
+    plate_straps(unit, 0.2, -1.9, device.nodes[1])
 
     # top plate on topmetal1, down to a metal5 island below the bottom plate
     unit.shapes.append(rect(TOPMETAL1, width - 2.2, -4.2, width - 0.4, 2.0))
-    unit.shapes.append(rect(METAL5, width - 1.8, -3.9, width - 0.8, -1.8))
+    unit.shapes.append(rect(METAL5, width - 1.9, -4.1, width - 0.7, -1.8))
     unit.shapes.append(square(TOPVIA1, width - 1.3, -2.4, 0.42))
+    unit.shapes.append(square(TOPVIA1, width - 1.3, -3.3, 0.42))
     stack(unit.shapes, width - 1.3, -3.4)
-    unit.straps.append((snap(width - 1.3), -3.205, device.nodes[0]))
+    plate_straps(unit, snap(width - 1.3), -4.0, device.nodes[0])
     return unit
 
 
@@ -479,7 +507,7 @@ def mirror_unit(unit):
         image.references.append((cell, -x, y, not any(flipped)))
     image.straps = [(-x, y, net) for x, y, net in unit.straps]
     image.rises = [(-x, y, net) for x, y, net in unit.rises]
-    image.sheets = [(net, -high, -low, y, rising) for net, low, high, y, rising in unit.sheets]
+    image.sheets = [(net, -high, -low, y, rising, pad) for net, low, high, y, rising, pad in unit.sheets]
     image.buses = [(net, (-x1, y0, -x0, y1)) for net, (x0, y0, x1, y1) in unit.buses]
     if unit.nwell:
         n0, m0, n1, m1 = unit.nwell
@@ -709,12 +737,12 @@ class Layout:
 
         # units hang from the top of the row, so the bulk ties of a row line up
         row = [Placed(unit, unit.x, snap(top - unit.bbox[3])) for unit in ordered]
-        sheets = [(net, snap(p.x + low), snap(p.x + high), snap(p.y + y), rising)
-                  for p in row for net, low, high, y, rising in p.unit.sheets]
+        sheets = [(net, snap(p.x + low), snap(p.x + high), snap(p.y + y), rising, pad)
+                  for p in row for net, low, high, y, rising, pad in p.unit.sheets]
         if rises:
             channel = self.channels[-1]
             channel["straps"] = [(x, snap(top + y), net) for x, y, net in channel["straps"]]
-            channel["sheets"] = [sheet[:4] for sheet in sheets if sheet[4]]
+            channel["sheets"] = [sheet[:4] + sheet[5:] for sheet in sheets if sheet[4]]
         bottom = snap(top - height)
         self.placed.extend(row)
         self.rows.append((row, bottom, top))
@@ -724,7 +752,7 @@ class Layout:
                                    len(self.rows) - 1))
         straps = [(snap(p.x + x), snap(p.y + y), net) for p in row for x, y, net in p.unit.straps]
         cursor = self.add_channel(straps, bottom)
-        self.channels[-1]["sheets"] = [sheet[:4] for sheet in sheets if not sheet[4]]
+        self.channels[-1]["sheets"] = [sheet[:4] + sheet[5:] for sheet in sheets if not sheet[4]]
         return cursor
 
     def add_channel(self, straps, top, rising=False):
@@ -955,8 +983,8 @@ class Layout:
         # output devices: a stack over each stretch of track that a sheet reaches
         for channel in self.channels:
             reach = {}
-            for net, low, high, _ in channel["sheets"]:
-                if net in PAD_NETS:
+            for net, low, high, _, pad in channel["sheets"]:
+                if pad and net in PAD_NETS:
                     a, b = reach.get(net, (low, high))
                     reach[net] = (min(a, low), max(b, high))
             for net, (low, high) in reach.items():
@@ -1051,12 +1079,12 @@ class Layout:
                 self.cell.add(rect(METAL3, track["x0"], track["y0"], track["x1"], track["y1"]))
 
             # a sheet joins the straps of a finger group, with a via array where it meets its track
-            for net, low, high, y in channel["sheets"]:
+            for net, low, high, y, _ in channel["sheets"]:
                 track = channel["primary"][net]
                 y0, y1 = track["y0"], track["y1"]
-                box = (low - 0.1, y0, high + 0.1, y1)
+                box = (low - 0.15, y0, high + 0.15, y1)
                 bottom, top = (y, y1) if channel["rising"] else (y0, y)
-                self.cell.add(rect(METAL2, low - 0.1, bottom, high + 0.1, top))
+                self.cell.add(rect(METAL2, low - 0.15, bottom, high + 0.15, top))
                 shapes = []
                 cut_array(shapes, VIA2, box, 0.19, 0.48, 0.06)
                 for shape in shapes:
@@ -1065,10 +1093,10 @@ class Layout:
                 track = channel["primary"][net]
                 y0, y1 = track["y0"], track["y1"]
                 if channel["rising"]:
-                    self.cell.add(rect(METAL2, x - 0.1, y, x + 0.1, y1))
+                    self.cell.add(rect(METAL2, x - 0.15, y, x + 0.15, y1))
                 else:
-                    self.cell.add(rect(METAL2, x - 0.1, y0, x + 0.1, y))
-                if any(n == net and low <= x <= high for n, low, high, _ in channel["sheets"]):
+                    self.cell.add(rect(METAL2, x - 0.15, y0, x + 0.15, y))
+                if any(n == net and low <= x <= high for n, low, high, *_ in channel["sheets"]):
                     continue
                 for yv in via_rows(y0 - 0.1, y1 + 0.1, 0.45):
                     self.cell.add(square(VIA2, x, yv))
