@@ -33,8 +33,8 @@ def test_core_nets_reach_their_deck_nodes():
     subcircuits = drive.read_subcircuits(sorted((drive.ROOT / "circuits").glob("*.sp")))
     node, prefix = drive.core_nodes(subcircuits)
     assert prefix == "xdut.xopen.xcore."
-    assert node("inp") == "inp" and node("outn") == "outn"
+    assert node("inp") == "xdut.xopen.rinp" and node("outn") == "xdut.xopen.routn"
     assert node("cmo") == node("cmi") == "xdut.cm"
-    assert node("vsop") == node("vss") == "0"
+    assert node("vsop") == "xdut.xopen.rvsop" and node("vss") == "0"
     assert node("vcm") == "xdut.xopen.vcm"
     assert node("x1.cs") == "xdut.xopen.xcore.x1.cs"
