@@ -13,7 +13,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all venv sizing model results test pytest signoff layout layout-png symmetry oprecord drive crossings sweep results-table plots datasheet cpu-record clean
+.PHONY: all venv sizing model results test pytest signoff layout layout-png routes wiring symmetry oprecord drive crossings sweep results-table plots datasheet cpu-record clean
 
 all: venv sizing model results
 
@@ -93,10 +93,15 @@ layout: $(VENV_STAMP)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --include build/routes/tisal_routes.sp
 
 # route resistance of the drawn core and its supply drops at the device currents of
-# build/routes/drive.json, written to doc/, naming RUN_COMMIT as the commit of the GDS
-.PHONY: routes
+# build/routes/drive.json, written to doc/routes.md with the star fit of every net in
+# build/routes/star.json; RUN_COMMIT names the commit of the GDS
 routes: layout
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --record doc/routes.md $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
+	$(PYTHON) records/drive.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --record doc/routes.md --star build/routes/star.json $(if $(RUN_COMMIT),--commit $(RUN_COMMIT))
+
+# the wiring of the drawn core back-annotated into the schematic, every bench at its worst corner
+wiring: routes
+	$(PYTHON) records/wiring.py
 
 layout-png: layout
 	@mkdir -p build/tmp
