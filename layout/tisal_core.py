@@ -28,6 +28,7 @@ VIA4 = (66, 0)
 METAL5 = (67, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
+MIM = (36, 0)
 METAL3_TEXT = (30, 25)
 TOPMETAL1_TEXT = (126, 25)
 
@@ -57,6 +58,13 @@ PAD_PORTS = PAD_NETS | {"inp", "inn"}
 BUS_HEIGHT = 8.4
 TRACK = 1.0
 TRUNK = 1.2
+
+# supply grid: the vdd and vss tracks climb to topmetal1 stripes, joined by vertical stripes at both
+# edges, vdd inside vss as on metal4
+SUPPLIES = ("vdd", "vss")
+EDGE_STRIPE = 10.0
+STACK, STACK_PITCH = 2.0, 6.0
+TM1_SPACE = 1.64
 
 # finger height above which taps go beside each part
 TALL_FINGER = 15.0
@@ -190,6 +198,13 @@ def cut_array(shapes, layer, box, size, pitch, margin):
     for i in range(nx):
         for j in range(ny):
             shapes.append(square(layer, cx + (i - (nx - 1) / 2) * pitch, cy + (j - (ny - 1) / 2) * pitch, size))
+
+
+def subtract(spans, cuts):
+    """the parts of the intervals in spans that no interval in cuts covers"""
+    for low, high in cuts:
+        spans = [piece for a, b in spans for piece in ((a, min(b, low)), (max(a, high), b)) if piece[1] > piece[0]]
+    return spans
 
 
 def boxes(cell, layer):
@@ -1029,6 +1044,117 @@ class Layout:
             self.cell.add(shape)
         return metal4
 
+    def grid(self):
+        """topmetal1 stripes over the supply tracks with via stacks wherever metal4 and metal5 are free,
+        joined by vertical stripes at both edges, with the supply pins on them"""
+        def taken(layer, clearance):
+            found = []
+            for polygon in self.cell.get_polygons(layer=layer[0], datatype=layer[1]):
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                found.append((x0 - clearance, y0 - clearance, x1 + clearance, y1 + clearance))
+            # blocked on either side, so that the grid stays symmetric about the axis
+            return found + [(-x1, y0, -x0, y1) for x0, y0, x1, y1 in found]
+
+        # free spans end on a 10 nm grid, so that every cut array is centred on the 5 nm grid
+        def free(blocked, low, high, y0, y1):
+            spans = subtract([(low, high)], [(b[0], b[2]) for b in blocked if b[1] < y1 and b[3] > y0])
+            return [(math.ceil(a * 100 - 1e-6) / 100, math.floor(b * 100 + 1e-6) / 100) for a, b in spans]
+
+        tm1 = taken(TOPMETAL1, TM1_SPACE) + taken(MIM, 0.6)
+        metal5 = taken(METAL5, 0.6)
+        metal4 = taken(METAL4, 0.6)
+        shapes = []
+
+        # vertical stripes beside the units
+        edge = max(max(abs(p.x + p.unit.bbox[0]), abs(p.x + p.unit.bbox[2])) for p in self.placed)
+        inner = snap(edge + 1.7)
+        columns = {"vdd": (inner, snap(inner + EDGE_STRIPE))}
+        columns["vss"] = (snap(columns["vdd"][1] + TM1_SPACE), snap(columns["vdd"][1] + TM1_SPACE + EDGE_STRIPE))
+
+        # one stripe over each wide supply track, as tall as its channel and the topmetal1 around allow;
+        # two stripes in one channel share it, and stripes of neighbouring channels keep their space
+        stripes = []
+        for channel in self.channels:
+            top, bottom = max(t["y1"] for t in channel["tracks"]), min(t["y0"] for t in channel["tracks"])
+            found = sorted(((net, track["y0"], track["y1"]) for net, track in channel["primary"].items()
+                            if net in SUPPLIES), key=lambda s: s[1])
+            for index, (net, y0, y1) in enumerate(found):
+                low = bottom if index == 0 else snap((found[index - 1][2] + y0 + TM1_SPACE) / 2)
+                high = top if index == len(found) - 1 else snap((y1 + found[index + 1][1] - TM1_SPACE) / 2)
+                stripes.append([net, max(y0, low), min(y1, high), low, high])
+        stripes.sort(key=lambda s: s[3])
+        for lower, upper in zip(stripes, stripes[1:]):
+            if upper[3] - lower[4] < TM1_SPACE:
+                middle = (lower[4] + upper[3]) / 2
+                lower[4], upper[3] = max(lower[2], snap(middle - TM1_SPACE / 2)), min(upper[1], snap(middle + TM1_SPACE / 2))
+        for stripe in stripes:
+            net, y0, y1, low, high = stripe
+            end = columns[net][1] if net == "vdd" else inner - TM1_SPACE
+            for b in tm1:
+                if b[0] < end and b[2] > -end and not (b[1] < y1 and b[3] > y0):
+                    if b[1] >= y1:
+                        high = min(high, b[1])
+                    elif b[3] <= y0:
+                        low = max(low, b[3])
+            low, high = math.ceil(low * 100 - 1e-6) / 100, math.floor(high * 100 + 1e-6) / 100
+            if high - low >= 30.0:
+                raise SystemExit(f"{net} stripe from {low} to {high} would need slits")
+            stripe[3:] = [low, high, end]
+
+        reach = inner - 0.6
+        for net, y0, y1, low, high, end in stripes:
+            ends = columns[net][1]
+            plates = [(a, b) for a, b in free(tm1, -ends, ends, y0, y1) if b - a >= 3.0]
+            shapes.extend(rect(TOPMETAL1, a, y0, b, y1) for a, b in plates)
+            shapes.extend(rect(TOPMETAL1, a, low, b, high) for a, b in free(tm1, -end, end, low, high) if b - a >= 3.0)
+            for a, b in free(metal5, -reach, reach, y0, y1):
+                if b - a < 1.0:
+                    continue
+                shapes.append(rect(METAL5, a, y0, b, y1))
+                for left, right in plates:
+                    if min(b, right) - max(a, left) >= 1.3:
+                        cut_array(shapes, TOPVIA1, (max(a, left), y0, min(b, right), y1), 0.42, 0.84, 0.42)
+
+                # stacks on the left half, mirrored
+                for p, q in free(metal4, a, min(b, -0.3), y0, y1):
+                    x = p
+                    while x + 0.8 <= q:
+                        for box in ((x, y0, min(x + STACK, q), y1), (-min(x + STACK, q), y0, -x, y1)):
+                            shapes.append(rect(METAL4, *box))
+                            cut_array(shapes, VIA3, box, 0.19, 0.48, 0.06)
+                            cut_array(shapes, VIA4, box, 0.19, 0.48, 0.06)
+                        x += STACK_PITCH
+
+        # the vdd column parts where a vss stripe crosses to its own column, and the parts meet again on
+        # metal5 under the crossing
+        low = min(s[3] for s in stripes if s[0] == "vdd")
+        high = max(s[4] for s in stripes if s[0] == "vdd")
+        crossings = sorted((snap(y0 - TM1_SPACE), snap(y1 + TM1_SPACE)) for net, y0, y1, *_ in stripes
+                           if net == "vss" and low < y0 and y1 < high)
+        pieces = subtract([(low, high)], crossings)
+        if any(b - a < TM1_SPACE for a, b in pieces):
+            raise SystemExit(f"vdd column pieces {pieces}: too short for topmetal1")
+        spans = {"vdd": pieces, "vss": [(min(s[1] for s in stripes if s[0] == "vss"),
+                                         max(s[2] for s in stripes if s[0] == "vss"))]}
+        for side in (-1, 1):
+            for net, (a, b) in columns.items():
+                x0, x1 = sorted((side * a, side * b))
+                shapes.extend(rect(TOPMETAL1, x0, y0, x1, y1) for y0, y1 in spans[net])
+                middle = (x0 + x1) / 2
+                self.pins.append((net, middle, spans[net][0][0] + 1.0))
+                self.pins.append((net, middle, spans[net][-1][1] - 1.0))
+            x0, x1 = sorted((side * columns["vdd"][0], side * columns["vdd"][1]))
+            for (start, below), (above, stop) in zip(pieces, pieces[1:]):
+                bottom, top = max(snap(below - 2.1), start), min(snap(above + 2.1), stop)
+                shapes.append(rect(METAL5, x0, bottom, x1, top))
+                cut_array(shapes, TOPVIA1, (x0, bottom, x1, below), 0.42, 0.84, 0.42)
+                cut_array(shapes, TOPVIA1, (x0, above, x1, top), 0.42, 0.84, 0.42)
+
+        for shape in shapes:
+            self.cell.add(shape)
+        # the level above feeds the supplies on the grid, so the metal3 supply labels go
+        self.labels = [label for label in self.labels if label[0] not in SUPPLIES]
+
     def via_array(self, layer, x0, y0, x1, y1, pitch=0.48):
         nx = max(1, int((x1 - x0 - 0.29) // pitch) + 1)
         ny = max(1, int((y1 - y0 - 0.29) // pitch) + 1)
@@ -1073,6 +1199,7 @@ class Layout:
                 for yv in via_rows(y0 - 0.1, y1 + 0.1, 0.45):
                     self.cell.add(square(VIA2, x, yv))
         self.nwells()
+        self.grid()
         self.probes = {}
         for channel in self.channels:
             for net, track in channel["primary"].items():
