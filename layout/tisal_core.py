@@ -441,18 +441,26 @@ def resistor_unit(pcells, device, nets, dummy=False):
         if index + 1 < segments:
             pad = top if index % 2 == 0 else bottom
             unit.shapes.append(rect(METAL1, index * pitch + 0.02, pad[1], (index + 1) * pitch + width - 0.02, pad[3]))
+    # a supply end takes a via on every 0.8 um of its head, since one cut would add some 10 ohm
+    def heads(start, net):
+        count = int((width - 0.4) // 0.8) + 1 if net in SUPPLIES and not dummy else 1
+        return [snap(start + width / 2 + (i - (count - 1) / 2) * 0.8) for i in range(count)]
+
     low_y = snap((bottom[1] + bottom[3]) / 2)
-    unit.shapes.append(square(VIA1, width / 2, low_y))
-    unit.straps.append((snap(width / 2), low_y + 0.145, nets[0]))
+    for x in heads(0, nets[0]):
+        unit.shapes.append(square(VIA1, x, low_y))
+        unit.straps.append((x, low_y + 0.145, nets[0]))
 
     last = (segments - 1) * pitch
     if segments % 2 == 0:
-        unit.shapes.append(square(VIA1, last + width / 2, low_y))
-        unit.straps.append((snap(last + width / 2), low_y + 0.145, nets[1]))
+        for x in heads(last, nets[1]):
+            unit.shapes.append(square(VIA1, x, low_y))
+            unit.straps.append((x, low_y + 0.145, nets[1]))
     else:
         high_y = snap((top[1] + top[3]) / 2)
-        unit.shapes.append(square(VIA1, last + width / 2, high_y))
-        unit.rises.append((snap(last + width / 2), high_y - 0.145, nets[1]))
+        for x in heads(last, nets[1]):
+            unit.shapes.append(square(VIA1, x, high_y))
+            unit.rises.append((x, high_y - 0.145, nets[1]))
     return unit
 
 
@@ -1140,9 +1148,8 @@ class Layout:
             for net, (a, b) in columns.items():
                 x0, x1 = sorted((side * a, side * b))
                 shapes.extend(rect(TOPMETAL1, x0, y0, x1, y1) for y0, y1 in spans[net])
-                middle = (x0 + x1) / 2
-                self.pins.append((net, middle, spans[net][0][0] + 1.0))
-                self.pins.append((net, middle, spans[net][-1][1] - 1.0))
+                # a pin where each stripe meets its column, as the level above straps the columns
+                self.pins.extend((net, (x0 + x1) / 2, (s[1] + s[2]) / 2) for s in stripes if s[0] == net)
             x0, x1 = sorted((side * columns["vdd"][0], side * columns["vdd"][1]))
             for (start, below), (above, stop) in zip(pieces, pieces[1:]):
                 bottom, top = max(snap(below - 2.1), start), min(snap(above + 2.1), stop)
