@@ -1068,7 +1068,11 @@ class Layout:
             spans = subtract([(low, high)], [(b[0], b[2]) for b in blocked if b[1] < y1 and b[3] > y0])
             return [(math.ceil(a * 100 - 1e-6) / 100, math.floor(b * 100 + 1e-6) / 100) for a, b in spans]
 
-        tm1 = taken(TOPMETAL1, TM1_SPACE) + taken(MIM, 0.6)
+        # stripes stay off the metal5 of other nets, which the input pair's gates cross on
+        tm1 = taken(TOPMETAL1, TM1_SPACE) + taken(MIM, 0.6) + taken(METAL5, 1.0)
+        # the part of a stripe beyond its track keeps well clear of other topmetal1, so that the input
+        # pins see alike supply coupling
+        wide = taken(TOPMETAL1, 6.0) + taken(MIM, 0.6) + taken(METAL5, 1.0)
         metal5 = taken(METAL5, 0.6)
         metal4 = taken(METAL4, 0.6)
         shapes = []
@@ -1098,7 +1102,7 @@ class Layout:
         for stripe in stripes:
             net, y0, y1, low, high = stripe
             end = columns[net][1] if net == "vdd" else inner - TM1_SPACE
-            for b in tm1:
+            for b in wide:
                 if b[0] < end and b[2] > -end and not (b[1] < y1 and b[3] > y0):
                     if b[1] >= y1:
                         high = min(high, b[1])
@@ -1114,7 +1118,7 @@ class Layout:
             ends = columns[net][1]
             plates = [(a, b) for a, b in free(tm1, -ends, ends, y0, y1) if b - a >= 3.0]
             shapes.extend(rect(TOPMETAL1, a, y0, b, y1) for a, b in plates)
-            shapes.extend(rect(TOPMETAL1, a, low, b, high) for a, b in free(tm1, -end, end, low, high) if b - a >= 3.0)
+            shapes.extend(rect(TOPMETAL1, a, low, b, high) for a, b in free(wide, -end, end, low, high) if b - a >= 3.0)
             for a, b in free(metal5, -reach, reach, y0, y1):
                 if b - a < 1.0:
                     continue
