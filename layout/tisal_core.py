@@ -1068,10 +1068,8 @@ class Layout:
             spans = subtract([(low, high)], [(b[0], b[2]) for b in blocked if b[1] < y1 and b[3] > y0])
             return [(math.ceil(a * 100 - 1e-6) / 100, math.floor(b * 100 + 1e-6) / 100) for a, b in spans]
 
-        # stripes stay off the metal5 of other nets, which the input pair's gates cross on
-        tm1 = taken(TOPMETAL1, TM1_SPACE) + taken(MIM, 0.6) + taken(METAL5, 1.0)
-        # the part of a stripe beyond its track keeps well clear of other topmetal1, so that the input
-        # pins see alike supply coupling
+        # stripes keep well clear of other topmetal1, so that the two input pins see alike supply coupling,
+        # and stay off the metal5 of other nets, which the input pair's gates cross on
         wide = taken(TOPMETAL1, 6.0) + taken(MIM, 0.6) + taken(METAL5, 1.0)
         metal5 = taken(METAL5, 0.6)
         metal4 = taken(METAL4, 0.6)
@@ -1116,7 +1114,7 @@ class Layout:
         reach = inner - 0.6
         for net, y0, y1, low, high, end in stripes:
             ends = columns[net][1]
-            plates = [(a, b) for a, b in free(tm1, -ends, ends, y0, y1) if b - a >= 3.0]
+            plates = [(a, b) for a, b in free(wide, -ends, ends, y0, y1) if b - a >= 3.0]
             shapes.extend(rect(TOPMETAL1, a, y0, b, y1) for a, b in plates)
             shapes.extend(rect(TOPMETAL1, a, low, b, high) for a, b in free(wide, -end, end, low, high) if b - a >= 3.0)
             for a, b in free(metal5, -reach, reach, y0, y1):
