@@ -691,6 +691,7 @@ class Layout:
         self.channels = []
         self.buses = []
         self.pins = []
+        self.turns = {}
 
     @staticmethod
     def gap(left, right):
@@ -814,7 +815,12 @@ class Layout:
             if high < -0.2:
                 slots.append([(p, n)])
             else:
-                slots.append(["guard", (p,), (n,), "guard"])
+                # the order alternates from one channel to the next, so that neither member keeps the
+                # nearer place to the tracks below
+                turn = self.turns.get(p, 0)
+                self.turns[p] = turn + 1
+                upper, lower = ((p,), (n,)) if turn % 2 == 0 else ((n,), (p,))
+                slots.append(["guard", upper, lower, "guard"])
         if rising:
             slots.reverse()
         order = []

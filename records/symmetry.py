@@ -24,7 +24,18 @@ BEFORE = {"commit": "64567b2", "psrr_1m_db": 76.852, "psrr_48m_db": 63.484}
 
 # reasons for a pair or coupling outside tolerance, keyed by (p net, other net on the p side);
 # None as the other net stands for the totals
-REASONS = {}
+REASONS = {
+    ("inp", "o1n"): "the input pins are topmetal1 bands over one row each, and each input climbs from its parts "
+                    "in the other row over the drains of the other side, so the input pair's cross coupling "
+                    "cannot mirror exactly; the difference is near 0.5 fF against some 355 fF on each input "
+                    "(design note Wiring resistance of the drawn core)",
+    ("o1p", "inn"): "the same cross coupling, seen from the stage 1 outputs",
+}
+
+
+# Magic names a net without a label after a corner of its first shape, so the mirror images of an
+# unnamed net (a resistor's meander joint) carry unrelated names; their couplings are summed
+UNNAMED = "unnamed nets"
 
 
 def fail(message):
@@ -46,7 +57,7 @@ def read_capacitance(path):
                 value = float(fields[3])
             except ValueError:
                 fail(f"{path}:{number}: unparsed value in {line!r}")
-            first, second = fields[1], fields[2]
+            first, second = (UNNAMED if re.fullmatch(r"net_[n\d_]+", name) else name for name in fields[1:3])
             coupling[first, second] += value * 1e15
             coupling[second, first] += value * 1e15
             continue
