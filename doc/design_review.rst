@@ -225,3 +225,33 @@ The landed core, drawn, extracted and signed off with the model and the datashee
      - minor
      - The replica is 21.75 um (within 2 mV of the pair's source-gate voltage at the five corners) and the CMFB pair 180 um a side, half the pair's density as its block states.
      - doc/operating_points.md at the five corners; psrr, im3 and pm_cm rows. Note: vcm replica and CMFB pair density.
+
+Review of the repaired core
+---------------------------
+
+The repaired core was read again by a reviewer of the macro plan, who set up the project on a stock machine and measured the drawn routes from the GDS. Rows P1, P2 and P5 are fixed here. P3 (the core's devices fill about a fifth of its area) and P4 (the layout script has grown into a placer and a channel router) stand for the drawn leaves and the macro: each leaf gets a short script of its own, and the area is budgeted block by block when the leaves are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With Debian's python3 first on PATH, `python3 -m pip install` in `.ci/run` and in the README's set-up stopped with "externally-managed-environment", so CI never started on a stock Debian or Ubuntu machine.
+     - serious
+     - make builds build/venv with `python3 -m venv --system-site-packages` from the pinned requirements.txt and runs every target, and the `python3` that signoff calls, from it. The set-up is `make` and `make test`, and `.ci/run` installs python3-venv where the trial venv cannot be made.
+     - `.ci/run` on a clean clone with an empty HOME and /usr/bin first on PATH (Debian's Python 3.13), at commit 079e326.
+   * - P2
+     - design/sizing/bias.py sized the vcm replica at 22.5 um while circuits/tisal_bias.sp draws 21.75 um, and 28 more sizes of the sizing scripts disagreed with the netlists.
+     - minor
+     - The sizing scripts compute what follows from their inputs and read the sizes that later sweeps set from the netlists (design/netlists.py), so no size is typed twice.
+     - tests/test_sizing.py, which sweeps the gm/ID tables and holds every size and value that the scripts give to the netlists.
+   * - P5
+     - Magic extracts capacitance only, so every bench simulated the drawn wiring as zero ohms. From the landed GDS the inp route was 110.6 Ohm to the pair's gates, outp 12.2 Ohm and vsop 8.4 Ohm, the supplies dropped up to 47 mV, and the stage 1 tail sat 27.8 mV from its diode. Put back into the schematic, that wiring took pm_dm to 23.7 deg at ff_cold, the power to 9.46 mW and iq3 at ss_hot to 1.139 mA.
+     - serious
+     - TopMetal1 pins beside the devices they serve, gate buses under the input pair, via arrays on every output finger, 1 um tracks, cut arrays at every capacitor and resistor terminal, and a TopMetal1 supply grid. layout/routes.py computes each route from the GDS with the sheet and cut resistances of the kit's Magic deck, `make layout` writes the listed routes into an include that every bench simulates at the core's pins, and `make wiring` puts the wiring of every net back into the schematic. The routes are 0.42, 0.98 and 0.46 Ohm, the worst supply drop 4.4 mV and every mirror offset under 1 mV.
+     - Every row of signoff/tisal.toml at its corners with the routes in the benches, and the fault inp_route_narrow (pm_dm); doc/routes.md; doc/wiring.md. Note: Wiring resistance of the drawn core.

@@ -137,6 +137,26 @@ def test_parallel_vias_divide_the_cut_value(tmp_path):
         assert ohms == pytest.approx(10.0 / count, rel=1e-3)
 
 
+def test_joined_terminals_and_star(tmp_path):
+    cell = gdstk.Cell("line")
+    box(cell, 30, 0, 0, 100, 1)
+    extraction = extract(cell, tmp_path)
+    ends = [extraction.node("Metal3", (x, 0.5), "terminal") for x in (0.5, 50.0, 99.5)]
+    network = routes.Network(extraction, extraction.component[ends[0]])
+    matrix = routes.between(network, [[node] for node in ends])
+    assert matrix[0, 2] == pytest.approx(0.1 * 99, rel=0.02)
+    assert matrix[0, 1] + matrix[1, 2] == pytest.approx(matrix[0, 2], rel=1e-3)
+
+    # the middle terminal sits on the path, so the fitted star puts the whole line on the two ends
+    star = routes.star([("a", "end"), ("b", "tap"), ("c", "end")], matrix)
+    assert star["b tap"] == pytest.approx(0.0, abs=0.05)
+    assert star["a end"] + star["c end"] == pytest.approx(matrix[0, 2], rel=0.01)
+
+    # from a pin, the star is the resistance to each terminal
+    star = routes.star([("pin", ""), ("b", "tap"), ("c", "end")], matrix)
+    assert star == pytest.approx({"b tap": matrix[0, 1], "c end": matrix[0, 2]})
+
+
 def test_l_bend_counts_both_arms(tmp_path):
     cell = gdstk.Cell("bend")
     box(cell, 10, 0, 0, 100, 1)

@@ -74,6 +74,8 @@ The records below are made outside CI by the make targets named, and each names 
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | build/routes/drive.json | make drive | the impedance at 1 MHz seen at every net of the core, with the TIA closed in the ac bench, its operating-point voltage, and the DC current of every device, at tt on the schematic. It is built, never committed, and feeds the resistance budget of the routes. |
 | doc/results.md | make results-table | the table above, written from the last sign-off run and a schematic run |
+| doc/routes.md | make routes | the resistance of every route of the drawn core from its GDS, the listed routes against their budgets, the supply drops at the device currents of tt and every mirror's offset |
+| doc/wiring.md | make wiring | the wiring of every net of the drawn core and its supply drops put back into the schematic, every bench at its worst corner with and without it |
 | doc/symmetry.md | make symmetry | each matched pair of nets of the extracted core, totals and couplings side by side, and the nominal supply rejection at tt |
 | doc/merged_netlist.md | none, written from the runs it names | the merged netlist of the core against Magic's, every bench at tt |
 | doc/cpu_time.md | make cpu-record | CPU minutes by bench, the faults included, from the run folders of the last `signoff run signoff/tisal.toml` |
@@ -87,7 +89,7 @@ The records below are made outside CI by the make targets named, and each names 
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
-The drawn core has more pins, all joined in tisal: cmo and cmi (the output common-mode loop), cm2o and cm2i (the stage 2 common-mode loop), and vsop and vson (the sources of the stage 3 NMOS output devices, returned to vss apart from the rest of the core). They let the benches break each loop and read the class AB quiescent current on the extracted netlist.
+The drawn core has more pins, all joined in tisal: cmo and cmi (the output common-mode loop), cm2o and cm2i (the stage 2 common-mode loop), and vsop and vson (the sources of the stage 3 NMOS output devices, returned to vss apart from the rest of the core). They let the benches break each loop and read the class AB quiescent current on the extracted netlist. The pins of inp, inn, outp, outn, vsop, vson, vdd and vss are on TopMetal1 beside the devices they serve (Layout).
 
 ## Conventions
 
@@ -99,7 +101,7 @@ The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm 
 
 | Block | File | Contents |
 |---|---|---|
-| tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks and the output-stage returns, with the route loads to the network and the bias |
+| tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks and the output-stage returns, with the route loads to the network and the bias and the resistance of the core's listed routes, computed from its GDS |
 | tisal_feedback | circuits/tisal_feedback.sp | Rf (1 kOhm) and Cf (9 pF in two plates) per side, Rin (40 Ohm) in series with Cin (20 pF in three plates) from each input to vss |
 | tisal_core | circuits/tisal_core.sp | the three stages, the CMFB and the bias mirrors, drawn by layout/tisal_core.py |
 | tisal_stage1 | circuits/tisal_stage1.sp | PMOS pair (four units of 900 um by 0.3 um, two a side, 1.6 mA tail) with its NWell on the common source, degenerated NMOS loads, resistive local common mode, Rc (90 Ohm) with Cc (9 pF) |
@@ -122,7 +124,13 @@ layout/tisal_core.py reads the core's netlists, makes each device from the kit's
 - the output row, with the replica fingers inside the output devices and the CMFB bypass capacitors at its outer ends
 - a bottom row of the devices that have no partner, centred on the vq capacitor
 
-Sources and gates leave on Metal2 to Metal3 tracks below each row, and drains to tracks above it. A net that is not a pair spans a symmetric range and takes a mirrored pair of Metal4 trunks, and a pair whose tracks meet at the axis takes two tracks between vss guards. The matched ports leave at the edge on their own side, and the other ports drop on Metal4 to pads at the bottom edge. doc/symmetry.md (`make symmetry`, generated from Magic's netlist) gives each pair's extracted capacitance: every pair's totals agree within 2 % and every coupling within 10 % or 0.5 fF, and with nominal devices at tt the extracted core's supply rejection is 126.6 dB at 1 MHz and 83.1 dB at 48 MHz, against 76.9 and 63.5 dB for the earlier core, whose halves did not mirror. The picture is doc/layout.png.
+Sources and gates leave on 0.3 um Metal2 straps to 1 um Metal3 tracks below each row, and drains to tracks above it, with two Via1 cuts on every finger of 2 um or more. A net that is not a pair spans a symmetric range and takes a mirrored pair of 1.2 um Metal4 trunks, and a pair whose tracks meet at the axis takes two tracks between vss guards, the two members changing places from one channel to the next. Capacitor terminals drop through three by three cuts a level, and resistor heads take a Via1 every 0.6 um.
+
+The low-impedance nets have pins on TopMetal1 beside the devices they serve, where the level above reaches them on wide metal. Each part of the input pair takes its gate from a Metal3 bus under it, fed at every drain, and the buses climb to a TopMetal1 band over one row of the pair for inp and over the other for inn. The output devices carry a Via1 on every 0.48 um of each finger and Metal2 sheets over via arrays, and outp, outn, vsop and vson rise to TopMetal1 bars beside them. A TopMetal1 grid lies over every vdd and vss track, joined by columns at both edges, and its pins lie on the grid. The other ports drop on Metal4 to pads at the bottom edge.
+
+layout/routes.py computes the resistance of every route from the built GDS, with the sheet and cut resistances of the kit's Magic extraction deck, from each pin to the contacts of each device it serves. `make layout` writes the routes of inp, inn, outp, outn, vsop and vson into build/routes/tisal_routes.sp, which circuits/tisal.sp includes, so every bench simulates them in series at the core's pins. doc/routes.md (`make routes`) gives them against their budgets (3, 3 and 1 Ohm for the whole path, the top level's strap included), every other net's figure against its driving impedance at tt, the supply drops at the device currents of tt and each mirror's offset. doc/wiring.md (`make wiring`) puts the wiring of every net and the supply drops back into the schematic and runs the benches with and without it.
+
+doc/symmetry.md (`make symmetry`, generated from Magic's netlist) gives each pair's extracted capacitance: every pair's totals agree within 2 % and every coupling within 10 % or 0.5 fF, except the input pair's cross coupling to the stage 1 outputs, whose reason is recorded there. With nominal devices at tt the extracted core's supply rejection is 108.5 dB at 1 MHz and 82.4 dB at 48 MHz, against 76.9 and 63.5 dB for the first drawn core, whose halves did not mirror. The picture is doc/layout.png.
 
 ![tisal_core layout](doc/layout.png)
 
@@ -153,6 +161,7 @@ The FFT, phase-margin, intercept, noise-share and settling code that the benches
 | stage 1 Rc shorted | tests/faults/stage1_rc_short.patch, then `make layout` remakes the drawn core from the patched netlist | pm_dm in signoff/tisal.toml |
 | stage 3 replica mirror output at half width, so the class AB quiescent current falls | tests/faults/stage3_replica_mirror_half.patch, then `make layout` (and `make model` for the second entry) | zin, and im3_model through the model, in signoff/tisal.toml |
 | a diagonal unit of the input cross-quad on the wrong drain | tests/faults/crossquad_drain.patch to the layout script, then `make layout` | lvs in signoff/tisal_core.toml |
+| the input routes as drawn before their budget: one gate strap a part and 0.3 um tracks to pins at the edge of the core, 94 Ohm | tests/faults/inp_route_narrow.patch to the layout script, then `make layout`, which computes the route into the include | pm_dm in signoff/tisal.toml |
 
 The stage 3 PMOS mirrors at half width were tried first and fail no row (IM3 falls by 3.6 to 5.4 dB, to 67.5 dB at ss_cold), so the replica mirror carries the stage 3 fault.
 
