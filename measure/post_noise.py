@@ -5,7 +5,8 @@ from pathlib import Path
 
 from .table import MeasureError, print_figures, read_assignments, run_post
 
-GROUPS = (("ota", ".xcore."), ("bias", ".xbias."), ("network", ".xnet."),
+# the route resistors of the drawn core (rrip and the like in tisal_open) count with the ota
+GROUPS = (("ota", ".xcore."), ("ota", ".xopen.rr"), ("bias", ".xbias."), ("network", ".xnet."),
           ("source", "rsrc"), ("load", ".xload."))
 
 

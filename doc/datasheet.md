@@ -30,7 +30,7 @@ The amplifier is a three-stage OTA with no Miller capacitor. Its loop is kept st
  inn and outn carry the same network as inp and outp.
 ```
 
-The core (tisal_core) is drawn, 465.4 um by 416.9 um, with its two halves mirrored about a vertical axis (doc/symmetry.md gives the capacitance of every matched pair of its nets). The benches simulate Magic's extraction of it with the fingers of each transistor merged into one instance, which gives the figures of Magic's own netlist (doc/merged_netlist.md). The feedback network (tisal_feedback) and the bias (tisal_bias) are schematics at the top level (tisal), joined to the core through estimated route capacitances of 60 fF on each signal net and 100 fF on vcm, ibn and ibp.
+The core (tisal_core) is drawn, 495.5 um by 483.1 um, with its two halves mirrored about a vertical axis (doc/symmetry.md gives the capacitance of every matched pair of its nets). The benches simulate Magic's extraction of it with the fingers of each transistor merged into one instance, which gives the figures of Magic's own netlist (doc/merged_netlist.md). Magic extracts capacitance only, so the resistance of the routes of inp, inn, outp, outn, vsop and vson, computed from the GDS (0.42, 0.98 and 0.46 Ohm from each pin to the farthest device it serves, doc/routes.md), is simulated in series at the core's pins. The pins of these nets and of the supplies are on TopMetal1 beside the devices, for the level above to reach on wide metal. The feedback network (tisal_feedback) and the bias (tisal_bias) are schematics at the top level (tisal), joined to the core through estimated route capacitances of 60 fF on each signal net and 100 fF on vcm, ibn and ibp.
 
 ## Ports
 
