@@ -985,6 +985,9 @@ def write_record(path, figures, tech, source, gds, commit, seconds, drive_source
         text += table(["Net", "Route, Ohm", "Impedance, Ohm", "Ratio", "Budgeted route"],
                       [[row["net"], ohms(row["ohms"]), ohms(row["z"]), f"{row['ohms'] / row['z']:.3f}",
                         "yes" if row["net"] in listed else "no"] for row in figures["over"]])
+        text += ["The budgeted routes are held to their budgets above. The wiring of every other net, these "
+                 "included, is put back into the schematic by `make wiring` (doc/wiring.md), which runs each bench "
+                 "at its worst corner with and without it.", ""]
     else:
         text += ["None.", ""]
 
