@@ -80,17 +80,20 @@ sweep: layout model $(VENV_STAMP)
 # extract would otherwise return it. A layout that does not match its
 # schematic still builds, so that the lvs check can judge it (the cross-quad
 # fault), but it leaves no merged netlist, and every bench of
-# signoff/tisal.toml then fails on the missing file.
+# signoff/tisal.toml then fails on the missing file. A GDS whose nets are
+# joined or whose routes cannot be computed leaves no route include, which
+# every bench of both configurations then fails on in the same way.
 CORE_SCHEMATIC := circuits/tisal_core.sp circuits/tisal_stage1.sp circuits/tisal_stage2.sp circuits/tisal_stage3.sp circuits/tisal_cmfb.sp
 layout: $(VENV_STAMP)
-	rm -f build/merged/tisal_core.spice
+	rm -f build/merged/tisal_core.spice build/routes/tisal_routes.sp
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/tisal_core.py
 	if signoff extract signoff/tisal.toml -D core_netlist= tisal_core; then \
 	  $(PYTHON) layout/merge.py build/extracted/tisal_core.spice build/merged/tisal_core.spice $(CORE_SCHEMATIC); \
 	else \
 	  echo "make layout: no netlist of tisal_core was extracted, so build/merged/tisal_core.spice is not written" >&2; \
 	fi
-	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --include build/routes/tisal_routes.sp
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/routes.py --include build/routes/tisal_routes.sp || \
+	  echo "make layout: the routes of tisal_core were not computed, so build/routes/tisal_routes.sp is not written" >&2
 
 # route resistance of the drawn core and its supply drops at the device currents of
 # build/routes/drive.json, written to doc/routes.md with the star fit of every net in
