@@ -244,7 +244,7 @@ The repaired core was read again by a reviewer of the macro plan, who set up the
      - With Debian's python3 first on PATH, `python3 -m pip install` in `.ci/run` and in the README's set-up stopped with "externally-managed-environment", so CI never started on a stock Debian or Ubuntu machine.
      - serious
      - make builds build/venv with `python3 -m venv --system-site-packages` from the pinned requirements.txt and runs every target, and the `python3` that signoff calls, from it. The set-up is `make` and `make test`, and `.ci/run` installs python3-venv where the trial venv cannot be made.
-     - `.ci/run` on a clean clone with an empty HOME and /usr/bin first on PATH (Debian's Python 3.13), at commit 079e326.
+     - `.ci/run` on a clean clone with an empty HOME and /usr/bin first on PATH (Debian's Python 3.13), at commit 8a2f3b7: green in 411 s and 33.5 CPU minutes, both configurations SIGNOFF PASS.
    * - P2
      - design/sizing/bias.py sized the vcm replica at 22.5 um while circuits/tisal_bias.sp draws 21.75 um, and 28 more sizes of the sizing scripts disagreed with the netlists.
      - minor

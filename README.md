@@ -23,35 +23,37 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
 
 ## Results
 
-Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME at commit 3128a3e, with the feedback network and the bias as schematics. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit adeebcc, whose circuits are those of 3128a3e. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
+Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME and Debian's python3 first on PATH at commit 8a2f3b7, with the feedback network and the bias as schematics and the resistance of the core's listed routes, computed from its GDS, in series at its pins. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 8a2f3b7, with the same route resistances. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |
 |---|---|---|---|---|---|
-| function_tt | 64 to 68 dBOhm | 65.86 | 65.86 (tt) | 65.86 | 65.86 (tt) |
-| function | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.86 | 64.93 (ff_cold) |
+| function_tt | 64 to 68 dBOhm | 65.86 | 65.86 (tt) | 65.85 | 65.85 (tt) |
+| function | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.85 | 64.92 (ff_cold) |
 | zt_1mhz | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.86 | 64.93 (ff_cold) |
-| bandwidth | at least 10 MHz | 17.94 | 14.65 (ss_hot) | 17.89 | 14.61 (ss_hot) |
-| zin | at most 100 Ohm | 62.4 | 68.43 (ss_hot) | 55.07 | 61.08 (ss_hot) |
-| pm_dm | at least 50 deg | 69.4 | 62.88 (ff_cold) | 73.89 | 66.52 (ff_cold) |
-| pm_cm | at least 50 deg | 87.85 | 72.09 (ff_hot) | 88.97 | 72.48 (ff_hot) |
-| startup | 64 to 68 dBOhm | 65.86 | 64.92 (ff_cold) | 65.86 | 64.93 (ff_cold) |
-| noise | at most 12 pA/rtHz | 9.881 | 11.14 (ss_hot) | 9.882 | 11.15 (ss_hot) |
-| psrr_1m | at least 45 dB | 59.37 | 54.5 (ss_hot sample 19) | 58.48 | 55.65 (ss_cold sample 3) |
-| psrr_48m | at least 30 dB | 40.32 | 36.07 (ss_cold sample 19) | 39.99 | 36 (ss_cold sample 7) |
-| im3 | at least 60 dB | 78.92 | 70.96 (ss_cold) | 79.61 | 72.22 (ss_cold) |
-| im3_stretch | at least 70 dB (stretch) | 78.92 | 70.96 (ss_cold) | 79.61 | 72.22 (ss_cold) |
-| power | at most 9 mW | 8.088 | 8.088 (tt) | 8.079 | 8.079 (tt) |
-| model_im3 | at most 3 dB | 0.02 | 1.13 (ff_hot) | 0.85 | 1.15 (ss_hot) |
-| iq3 | at least 1.2 mA | 1.444 | 1.25 (ss_hot sample 3) | 1.56 | 1.354 (ss_hot sample 14) |
-| im3_mismatch | at least 60 dB | not run here | 67.75 (ss_cold sample 3) | not run here | 69.08 (ss_cold sample 15) |
-| im3_model | at least 60 dB | 78.9 | 71.38 (ss_cold) | 78.76 | 71.37 (ss_cold) |
-| pm_s2cm | at least 50 deg | 65.33 | 61.01 (ff_cold) | 73.47 | 70.33 (ff_cold) |
-| turnon | at most 5 us | 1.64 | 2.61 (ss_cold) | 1.3 | 2.29 (ss_cold) |
-| turnon_mismatch | at most 5 us | not run here | 2.64 (ss_cold sample 18) | not run here | 2.3 (ss_cold sample 15) |
-| pm_dm_mismatch | at least 50 deg | 68.67 | 62.15 (ff_hot sample 3) | 73.42 | 64.89 (ff_cold sample 13) |
-| pm_dm_drawn | at least 50 deg | 69.4 | 62.88 (ff_cold) | | |
+| bandwidth | at least 10 MHz | 17.96 | 14.66 (ss_hot) | 17.9 | 14.62 (ss_hot) |
+| zin | at most 100 Ohm | 66.77 | 72.49 (ss_hot) | 55.92 | 61.88 (ss_hot) |
+| pm_dm | at least 50 deg | 66.25 | 59.72 (ff_hot) | 73.58 | 66.27 (ff_cold) |
+| pm_cm | at least 50 deg | 85.67 | 70.04 (ff_hot) | 86.89 | 70.73 (ff_hot) |
+| startup | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.92 (ff_cold) |
+| noise | at most 12 pA/rtHz | 9.889 | 11.15 (ss_hot) | 9.889 | 11.15 (ss_hot) |
+| psrr_1m | at least 45 dB | 55.28 | 52.54 (ss_cold sample 15) | 58.41 | 55.5 (ss_cold sample 3) |
+| psrr_48m | at least 30 dB | 40.78 | 36.77 (ss_cold sample 19) | 39.16 | 35.45 (ss_cold sample 7) |
+| im3 | at least 60 dB | 78.52 | 70.3 (ss_cold) | 79.39 | 71.91 (ss_cold) |
+| im3_stretch | at least 70 dB (stretch) | 78.52 | 70.3 (ss_cold) | 79.39 | 71.91 (ss_cold) |
+| power | at most 9 mW | 8.035 | 8.035 (tt) | 8.026 | 8.026 (tt) |
+| model_im3 | at most 3 dB | 0.42 | 1.62 (ff_hot) | 0.55 | 0.9 (ss_hot) |
+| iq3 | at least 1.2 mA | 1.425 | 1.236 (ss_hot sample 3) | 1.54 | 1.339 (ss_hot sample 14) |
+| im3_mismatch | at least 60 dB | not run here | 67.03 (ss_cold sample 3) | not run here | 68.77 (ss_cold sample 15) |
+| im3_model | at least 60 dB | 78.94 | 71.41 (ss_cold) | 78.83 | 71.4 (ss_cold) |
+| pm_s2cm | at least 50 deg | 62.11 | 56.35 (ff_cold) | 73.61 | 70.45 (ff_cold) |
+| turnon | at most 5 us | 1.7 | 2.67 (ss_cold) | 1.3 | 2.29 (ss_cold) |
+| turnon_mismatch | at most 5 us | not run here | 3.05 (ss_cold sample 12) | not run here | 2.3 (ss_cold sample 15) |
+| pm_dm_mismatch | at least 50 deg | 65.78 | 59.2 (ff_hot sample 13) | 73.3 | 64.9 (ff_cold sample 13) |
+| pm_dm_drawn | at least 50 deg | 66.25 | 59.72 (ff_hot) | | |
 
-The core as drawn covers 465.4 um by 416.9 um, 194,037 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty. That run of `.ci/run` took 330 s on 8 cores and 27.1 CPU minutes (user and system time). A second clean-clone run at commit a7beaa1, whose circuits, benches and configurations are those of 3128a3e, was green in 321 s and 27.6 CPU minutes, and doc/cpu_time.md gives it bench by bench.
+The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, with 0.3 dB to spare at ss_cold, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) is empty. That run of `.ci/run` took 411 s on 8 cores and 33.5 CPU minutes (user and system time), and doc/cpu_time.md gives it bench by bench.
+
+The extraction holds the wiring's capacitance but not its resistance, so the benches carry the routes of inp, inn, outp, outn, vsop and vson at the core's pins, and the rest of the wiring is judged in doc/wiring.md, where it is put back into the schematic: at ff_cold it takes pm_dm from 66.3 to 60.4 deg, and it moves no other row by more than a few percent (Layout, and the design note Wiring resistance of the drawn core).
 
 ## Set-up
 
