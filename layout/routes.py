@@ -620,21 +620,6 @@ class Network:
             split[lower if lower == upper else CUT_BETWEEN[frozenset((lower, upper))]] += watts
         return dict(split)
 
-    def tied(self, ground, targets):
-        """resistance from the grounded nodes to the targets tied together"""
-        fixed = np.zeros(len(self.nodes), bool)
-        ground, targets = self.local(ground), self.local(targets)
-        fixed[ground] = fixed[targets] = True
-        laplacian = (sparse.diags(np.asarray(self.adjacency.sum(axis=1)).ravel()) - self.adjacency).tocsr()
-        voltage = np.zeros(len(self.nodes))
-        voltage[targets] = 1.0
-        free = ~fixed
-        if free.any():
-            rhs = -laplacian[free][:, fixed] @ voltage[fixed]
-            voltage[free] = linalg.spsolve(laplacian[free][:, free].tocsc(), rhs)
-        current = -(laplacian[ground] @ voltage).sum()
-        return 1.0 / current
-
 
 def between(network, groups):
     """resistance between every two groups of nodes, each group joined into one node"""
@@ -734,7 +719,7 @@ def analyse(extraction, ports, devices, blocks, drive=None):
             raise RouteError(f"route {net}: no {role} terminal of {', '.join(sorted(missing))} in the GDS")
         values = networks[net].resistance(extraction.pins[net], [t["node"] for t in terminals])
         far = int(np.argmax(values))
-        tied = networks[net].tied(extraction.pins[net], [t["node"] for t in terminals])
+        tied = between(networks[net], [extraction.pins[net], [t["node"] for t in terminals]])[0, 1]
         shares = networks[net].shares(extraction.pins[net], terminals[far]["node"], extraction.layers)
 
         # the device's own contacts joined, as the transistor and the merged netlist join them

@@ -952,7 +952,7 @@ class Layout:
         self.labels = []
         bottom = snap(min(t["y0"] for channel in self.channels for t in channel["tracks"]) - 1.6)
         for port in ports:
-            if port not in where or port in PAD_PORTS:
+            if port not in where or port in PAD_PORTS or port in SUPPLIES:
                 continue
             if port in NET_PARTNER or port in rails:
                 track = self.channels[where[port][0]]["primary"][port]
@@ -1187,8 +1187,6 @@ class Layout:
 
         for shape in shapes:
             self.cell.add(shape)
-        # the level above feeds the supplies on the grid, so the metal3 supply labels go
-        self.labels = [label for label in self.labels if label[0] not in SUPPLIES]
 
     def via_array(self, layer, x0, y0, x1, y1, pitch=0.48):
         nx = max(1, int((x1 - x0 - 0.29) // pitch) + 1)

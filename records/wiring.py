@@ -16,6 +16,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+from tisal_core import read_subcircuits  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 STAR = ROOT / "build/routes/star.json"
 SCRATCH = ROOT / "build/wiring"
@@ -36,27 +39,17 @@ RUNS = [("loop_dm", "tt"), ("loop_dm", "ff_cold"), ("loop_dm", "ff_hot"), ("loop
 PINNED = {"inp", "inn", "outp", "outn", "vsop", "vson"}
 
 
-def instances(cell_lines):
-    """instance name of each subcircuit of the core, from tisal_core"""
-    found = {"tisal_core": ""}
-    for words in cell_lines["tisal_core"]:
-        if words[0].lower().startswith("x") and words[-1] in CORE:
-            found[words[-1]] = words[0].lower() + "."
-    return found
-
-
-def read(path):
-    cells, current = {}, None
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1]
-            cells[current] = []
-        elif words and words[0].lower() == ".ends":
-            current = None
-        elif current and words and not words[0].startswith("*"):
-            cells[current].append(words)
-    return cells
+def hierarchy():
+    """each subcircuit of the core: its instance prefix, and its ports mapped to the core's nets"""
+    subcircuits = read_subcircuits(sorted(str(path) for path in (ROOT / "circuits").glob("*.sp")))
+    ports, instances = subcircuits["tisal_core"]
+    prefix, nets = {"tisal_core": ""}, {"tisal_core": {port: port for port in ports}}
+    for tokens in instances:
+        positional = [token for token in tokens if "=" not in token]
+        if positional[-1] in CORE:
+            prefix[positional[-1]] = positional[0].lower() + "."
+            nets[positional[-1]] = dict(zip(subcircuits[positional[-1]][0], positional[1:-1]))
+    return prefix, nets
 
 
 def annotate(text, cell, prefix, ports, star, drops, counter):
@@ -107,7 +100,7 @@ def annotate(text, cell, prefix, ports, star, drops, counter):
     return "\n".join(out)
 
 
-def prepare(folder, annotated, star, drops):
+def prepare(folder, annotated, star, drops, prefix=None, nets=None):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -122,7 +115,7 @@ def prepare(folder, annotated, star, drops):
         text = path.read_text()
         cell = path.stem
         if annotated and cell in CORE:
-            text = annotate(text, cell, PREFIX[cell], PORTS[cell], star, drops, counter) + "\n"
+            text = annotate(text, cell, prefix[cell], nets[cell], star, drops, counter) + "\n"
         (circuits / path.name).write_text(text)
     return counter[0]
 
@@ -140,29 +133,15 @@ def run(folder, bench, corner):
 
 
 def main():
-    global PREFIX, PORTS
     if not STAR.is_file():
         raise SystemExit(f"wiring: {STAR} is missing; make routes writes it")
     data = json.loads(STAR.read_text())
     star, drops = data["nets"], data["drops"]
 
-    cells = {}
-    cells_ports = {}
-    for cell in CORE:
-        text = (ROOT / "circuits" / f"{cell}.sp").read_text()
-        cells.update(read(ROOT / "circuits" / f"{cell}.sp"))
-        header = next(line.split() for line in text.splitlines() if line.startswith(".subckt"))
-        cells_ports[header[1]] = header[2:]
-    PREFIX = instances(cells)
-    PORTS = {"tisal_core": {p: p for p in cells_ports["tisal_core"]}}
-    for words in cells["tisal_core"]:
-        if words[0].lower().startswith("x") and words[-1] in CORE:
-            nets = [w for w in words[1:-1] if "=" not in w]
-            PORTS[words[-1]] = dict(zip(cells_ports[words[-1]], nets))
-
+    prefix, nets = hierarchy()
     plain, wired = SCRATCH / "plain", SCRATCH / "wired"
     prepare(plain, False, star, drops)
-    count = prepare(wired, True, star, drops)
+    count = prepare(wired, True, star, drops, prefix, nets)
     jobs = [(folder, bench, corner) for bench, corner in RUNS for folder in (plain, wired)]
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
