@@ -2,9 +2,12 @@ tisal im3: 5 MHz product of two 0.3 mA tones at 40 and 75 MHz
 .include circuits/tisal.sp
 .include benches/parts.sp
 
+.param nb = 0
+
 vsup vdd 0 {vdd}
-xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 vdd 0 tisal_open
+xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 nb vdd 0 tisal_open
 xload outp outn 0 next_stage
+xnb nb 0 mode_pin level={nb * vdd}
 
 * stage 3 output current through sense sources
 vsop coutp outp 0

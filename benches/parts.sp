@@ -5,3 +5,9 @@ cnn outn vss 2p
 rnd outp outn 10k
 .ends next_stage
 
+
+* a mode pin driven from the 1.2 V domain through 1 kohm
+.subckt mode_pin pin vss level=0
+vlevel drive vss dc {level}
+rdrive drive pin 1k
+.ends mode_pin

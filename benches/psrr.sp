@@ -2,9 +2,12 @@ tisal psrr: supply ripple to the differential output
 .include circuits/tisal.sp
 .include benches/parts.sp
 
+.param nb = 0
+
 vsup vdd 0 dc {vdd} ac 1
-xdut inp inn outp outn vdd 0 tisal
+xdut inp inn outp outn nb vdd 0 tisal
 xload outp outn 0 next_stage
+xnb nb 0 mode_pin level={nb * vdd}
 iin inn inp dc 0 ac 0
 rsrc inp inn 400
 

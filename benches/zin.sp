@@ -2,9 +2,12 @@ tisal zin: differential input impedance from 20 to 200 MHz
 .include circuits/tisal.sp
 .include benches/parts.sp
 
+.param nb = 0
+
 vsup vdd 0 {vdd}
-xdut inp inn outp outn vdd 0 tisal
+xdut inp inn outp outn nb vdd 0 tisal
 xload outp outn 0 next_stage
+xnb nb 0 mode_pin level={nb * vdd}
 
 * the sense sources carry only the current that enters the tia
 iin sn sp dc 0 ac 1

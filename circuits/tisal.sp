@@ -4,10 +4,10 @@
 * route resistances computed from the core's gds, written by make layout
 .include build/routes/tisal_routes.sp
 
-.subckt tisal_open inp inn cinp cinn coutp coutn outp outn cmo cmi cm2o cm2i vsop vson vdd vss
+.subckt tisal_open inp inn cinp cinn coutp coutn outp outn cmo cmi cm2o cm2i vsop vson nb vdd vss
 
 xcore rinp rinn routp routn cmo cmi cm2o cm2i rvsop rvson vcm ibn ibp vdd vss tisal_core
-xnet inp inn outp outn vss tisal_feedback
+xnet inp inn outp outn nb vdd vss tisal_feedback
 xbias ibn ibp vcm vdd vss tisal_bias
 
 * drawn routes of the core, each from its pin to the farthest device it serves
@@ -29,6 +29,6 @@ xwbp ibp vss cparasitic c=100f
 
 .ends tisal_open
 
-.subckt tisal inp inn outp outn vdd vss
-xopen inp inn inp inn outp outn outp outn cm cm cm2 cm2 vss vss vdd vss tisal_open
+.subckt tisal inp inn outp outn nb vdd vss
+xopen inp inn inp inn outp outn outp outn cm cm cm2 cm2 vss vss nb vdd vss tisal_open
 .ends tisal

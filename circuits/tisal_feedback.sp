@@ -1,4 +1,4 @@
-.subckt tisal_feedback inp inn outp outn vss
+.subckt tisal_feedback inp inn outp outn nb vdd vss
 
 * rf, 1.0 kohm a side: 15.1 um / 4 um at 260 ohm/sq plus heads
 * wide body keeps the voltage coefficient low, it carries the full output swing
@@ -12,9 +12,12 @@ xcfp2 outp inp cap_cmim w=54.73u l=54.73u
 xcfn1 outn inn cap_cmim w=54.73u l=54.73u
 xcfn2 outn inn cap_cmim w=54.73u l=54.73u
 
-* rin, 40 ohm: zero with cin near 200 MHz, below the loop crossover
-xrinp inp vgp vss rppd w=10u l=1.27u b=0
-xrinn inn vgn vss rppd w=10u l=1.27u b=0
+* rin, 50 ohm: zero with cin near 160 MHz, below the loop crossover. Its
+* real part leads the feedback factor there: against 40 ohm it adds 2.3 deg
+* of differential margin at ff_hot and 2 deg with nb high; at 60 ohm the
+* crossover at ff_cold reaches 330 MHz and the margin there falls.
+xrinp inp vgp vss rppd w=10u l=1.65u b=0
+xrinn inn vgn vss rppd w=10u l=1.65u b=0
 
 * cin, 20 pF a side as three 6.7 pF plates within mim.g
 xcinp1 vgp vss cap_cmim w=66.63u l=66.63u
@@ -23,5 +26,44 @@ xcinp3 vgp vss cap_cmim w=66.63u l=66.63u
 xcinn1 vgn vss cap_cmim w=66.63u l=66.63u
 xcinn2 vgn vss cap_cmim w=66.63u l=66.63u
 xcinn3 vgn vss cap_cmim w=66.63u l=66.63u
+
+* narrow band: cx joins cf through rx and the switch when nb is high
+* cx, 40 pF a side as five 8 pF plates of 5,333 um2: rf (cf + cx) puts the
+* pole near 3.2 MHz, -3 dB from 2.76 MHz (ss_hot) to 3.81 MHz (ff_cold)
+xcxp1 outp xp cap_cmim w=73.03u l=73.03u
+xcxp2 outp xp cap_cmim w=73.03u l=73.03u
+xcxp3 outp xp cap_cmim w=73.03u l=73.03u
+xcxp4 outp xp cap_cmim w=73.03u l=73.03u
+xcxp5 outp xp cap_cmim w=73.03u l=73.03u
+xcxn1 outn xn cap_cmim w=73.03u l=73.03u
+xcxn2 outn xn cap_cmim w=73.03u l=73.03u
+xcxn3 outn xn cap_cmim w=73.03u l=73.03u
+xcxn4 outn xn cap_cmim w=73.03u l=73.03u
+xcxn5 outn xn cap_cmim w=73.03u l=73.03u
+
+* rx, 190 ohm: with the switch about 220 ohm, zero near 18 MHz. Below
+* 200 ohm the branch takes loop margin at the fast corners, above it the
+* zero's real admittance pulls the -3 dB point towards the band.
+xrxp xp sp vss rppd w=4u l=4.1u b=0
+xrxn xn sn vss rppd w=4u l=4.1u b=0
+
+* switch at the virtual-ground end, where its terminals stay near the input
+* common mode. 0.5 um long: at 0.13 um the threshold leaves about 40 mV of
+* overdrive at ss_cold and the on-resistance follows the blockers. 160 um
+* gives 33 ohm and 0.21 V of overdrive at ss_cold, 38 ohm at ss_hot, and
+* 0.37 pF of gate capacitance on each virtual ground.
+xswp sp nbg inp vss sg13_lv_nmos w=160u l=0.5u ng=16
+xswn sn nbg inn vss sg13_lv_nmos w=160u l=0.5u ng=16
+
+* holds the cx node at the input's dc level while the switch is off
+* 100 um / 0.5 um of rhigh: 204 kohm at bcs
+xrhp sp inp vss rhigh w=0.5u l=100u b=0
+xrhn sn inn vss rhigh w=0.5u l=100u b=0
+
+* nb buffer: the second inverter drives both switch gates, about 1 pF
+xmb1n nbb nb vss vss sg13_lv_nmos w=1u l=0.13u
+xmb1p nbb nb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmb2n nbg nbb vss vss sg13_lv_nmos w=4u l=0.13u
+xmb2p nbg nbb vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 .ends tisal_feedback
