@@ -41,11 +41,12 @@ xcxn3 outn xn cap_cmim w=73.03u l=73.03u
 xcxn4 outn xn cap_cmim w=73.03u l=73.03u
 xcxn5 outn xn cap_cmim w=73.03u l=73.03u
 
-* rx, 190 ohm: with the switch about 220 ohm, zero near 18 MHz. Below
-* 200 ohm the branch takes loop margin at the fast corners, above it the
-* zero's real admittance pulls the -3 dB point towards the band.
-xrxp xp sp vss rppd w=4u l=4.1u b=0
-xrxn xn sn vss rppd w=4u l=4.1u b=0
+* rx, 245 ohm: with the switch about 280 ohm, zero near 14 MHz. The branch
+* is nearly a resistor at the loop crossover and takes 5 to 7 deg of margin
+* at the fast corners, less as rx grows; a larger rx raises the rejection
+* floor, 2 (rf || rx) above the zero, and pulls the -3 dB point down.
+xrxp xp sp vss rppd w=4u l=3.5u b=0
+xrxn xn sn vss rppd w=4u l=3.5u b=0
 
 * switch at the virtual-ground end, where its terminals stay near the input
 * common mode. 0.5 um long: at 0.13 um the threshold leaves about 40 mV of
