@@ -7,7 +7,7 @@ from .table import MeasureError, print_figures, read_assignments, run_post
 
 # the route resistors of the drawn core (rrip and the like in tisal_open) count with the ota
 GROUPS = (("ota", ".xcore."), ("ota", ".xopen.rr"), ("bias", ".xbias."), ("network", ".xnet."),
-          ("source", "rsrc"), ("load", ".xload."))
+          ("source", "rsrc"), ("load", ".xload."), ("mode", ".xnb."))
 
 
 def shares(values):

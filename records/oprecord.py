@@ -24,6 +24,12 @@ EXEMPT = {
     "xdut.xopen.xcore.x2.xmsd": "stage 2 start-up sense, in triode holding the vb2 pull-down off while running",
     "xdut.xopen.xcore.x2.xmsu": "stage 2 start-up pull-up, a long weak device",
     "xdut.xopen.xcore.x2.xmsp": "stage 2 start-up pull-down on vb2, off while running",
+    "xdut.xopen.xnet.xswp": "narrow-band switch, off with nb low and in triode when on",
+    "xdut.xopen.xnet.xswn": "narrow-band switch, off with nb low and in triode when on",
+    "xdut.xopen.xnet.xmb1n": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xmb1p": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xmb2n": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xmb2p": "nb buffer, a logic inverter",
 }
 
 
@@ -64,7 +70,7 @@ def transistors(subcircuits, cell, prefix):
 def write_deck(devices):
     lines = ["tisal op: operating point of every transistor, written by records/oprecord.py",
              ".include circuits/tisal.sp", ".include benches/parts.sp", "",
-             "vsup vdd 0 {vdd}", "xdut inp inn outp outn vdd 0 tisal",
+             "vsup vdd 0 {vdd}", "xdut inp inn outp outn 0 vdd 0 tisal",
              "xload outp outn 0 next_stage", "iin inn inp dc 0", "rsrc inp inn 400", "",
              ".control", "op"]
     for index, (path, model, *_rest) in enumerate(devices):
