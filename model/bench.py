@@ -9,14 +9,16 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.post_im3 import TONE_AMPS, TONES_HZ, WINDOW_S, product_rejection
+from measure.post_im3 import TONE_AMPS, TONES_FILE, product_rejection, read_two_tone
 from measure.table import MeasureError, column, print_figures, read_columns
 
 from . import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "tisal_ota.osdi"
-PRODUCT_HZ = 2 * TONES_HZ[0] - TONES_HZ[1]
+
+# parameters of the im3 deck that a row may set, passed on as SIGNOFF_<NAME>
+TONE_PARAMETERS = ("f1", "f2", "window")
 
 # operating-point nodes of the transistor TIA (the core sits at xdut.xcore)
 NODES = {
@@ -45,6 +47,8 @@ class Corner:
             if not path.is_file():
                 raise ModelError(f"{path}: no such file")
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.parameters = run_parameters(environment)
+        self.nb = self.parameters["nb"]
 
     def includes(self, *extra):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -52,13 +56,37 @@ class Corner:
         return "\n".join(lines)
 
 
-def simulate(corner, name, text):
-    """Run one deck in the corner's folder; any ngspice error stops the bench."""
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
+def run_parameters(environment):
+    """nb (low unless SIGNOFF_NB is set) and any tone parameter that the sign-off sets for this run."""
+    parameters = {}
+    for name in ("nb",) + TONE_PARAMETERS:
+        text = environment.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            parameters[name] = float(text)
+        except ValueError:
+            raise ModelError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from None
+    parameters.setdefault("nb", 0.0)
+    if not 0 <= parameters["nb"] <= 1:
+        raise ModelError(f"SIGNOFF_NB is {parameters['nb']:g}; nb is a logic level, 0 or 1")
+    return parameters
+
+
+def mode_pin(nb):
+    """The nb pin driven as the decks of benches/ drive it, at nb times vdd."""
+    return f"xnb nb 0 mode_pin level={{{nb:g} * vdd}}"
+
+
+def simulate(corner, name, text, folder=None):
+    """Run one deck in the corner's folder or one below it; any ngspice error stops the bench."""
+    folder = folder or corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
     deck.write_text(text)
     with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     failed = [line for line in output.splitlines()
@@ -71,8 +99,10 @@ def simulate(corner, name, text):
 
 # transistor tia
 
-TIA_HOOKUP = """vsup vdd 0 {vdd}
-xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 vdd 0 tisal_open
+def tia_hookup(nb):
+    return f"""vsup vdd 0 {{vdd}}
+xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 nb vdd 0 tisal_open
+{mode_pin(nb)}
 xload outp outn 0 next_stage
 vsop coutp outp 0
 vson coutn outn 0
@@ -84,7 +114,7 @@ def operating_point(corner):
     prints = "\n".join(f"print {probe}" for probe in NODES.values())
     text = f"""tisal model: operating point of the transistor tia
 {corner.includes("circuits/tisal.sp", "benches/parts.sp")}
-{TIA_HOOKUP}
+{tia_hookup(corner.nb)}
 .options method=gear
 .control
 op
@@ -106,47 +136,64 @@ op
     return values
 
 
-def transistor_two_tone(corner, tones=TONES_HZ, product=PRODUCT_HZ, name="im3"):
-    """The im3 bench's own deck on the transistors, moved to other tones, with the stage nodes written too."""
-    source = (ROOT / "benches" / "im3.sp").read_text()
-    moves = {"sin(0 0.3m 40meg)": f"sin(0 0.3m {tones[0]:.6g})", "sin(0 0.3m 75meg)": f"sin(0 0.3m {tones[1]:.6g})",
-             "ac lin 1 5meg 5meg": f"ac lin 1 {product:.6g} {product:.6g}",
-             "wrdata im3_ac.dat": f"wrdata {name}_ac.dat", "wrdata im3_tran.dat": f"wrdata {name}_tran.dat"}
-    for old, new in moves.items():
-        if source.count(old) != 1:
-            raise ModelError(f"benches/im3.sp no longer holds '{old}' once, which the model bench follows")
-        source = source.replace(old, new)
+# stage nodes of the transistor tia, written after the im3 deck's own control block
+STAGE_NODES = """.control
+let o1d = v(xdut.xcore.o1p) - v(xdut.xcore.o1n)
+let o2d = v(xdut.xcore.o2p) - v(xdut.xcore.o2n)
+let ind = v(inp) - v(inn)
+let outd = v(outp) - v(outn)
+let o1c = (v(xdut.xcore.o1p) + v(xdut.xcore.o1n)) / 2
+let o2c = (v(xdut.xcore.o2p) + v(xdut.xcore.o2n)) / 2
+let outc = (v(outp) + v(outn)) / 2
+wrdata im3_nodes.dat o1d o2d ind outd o1c o2c outc
+.endc"""
+
+
+def two_tone_deck(corner, given):
+    """benches/im3.sp on the corner's netlists, the stage nodes written too, at the given parameters."""
+    source = (ROOT / "benches" / "im3.sp").read_text().splitlines()
+    if source.count(".end") != 1 or source[-1] != ".end":
+        raise ModelError("benches/im3.sp does not end in one .end line, ahead of which the parameters go")
     lines, hooked = [], False
-    for line in source.splitlines():
+    for line in source[:-1]:
         if line.startswith(".include"):
             if not hooked:
                 lines.append(corner.includes("circuits/tisal.sp", "benches/parts.sp"))
                 hooked = True
             continue
         lines.append(line)
-        if line.startswith(f"wrdata {name}_tran.dat"):
-            lines += ["let o1d = v(xdut.xcore.o1p) - v(xdut.xcore.o1n)",
-                      "let o2d = v(xdut.xcore.o2p) - v(xdut.xcore.o2n)",
-                      "let ind = v(inp) - v(inn)",
-                      "let outd = v(outp) - v(outn)",
-                      "let o1c = (v(xdut.xcore.o1p) + v(xdut.xcore.o1n)) / 2",
-                      "let o2c = (v(xdut.xcore.o2p) + v(xdut.xcore.o2n)) / 2",
-                      "let outc = (v(outp) + v(outn)) / 2",
-                      f"wrdata {name}_nodes.dat o1d o2d ind outd o1c o2c outc"]
-    simulate(corner, f"tia_{name}", "\n".join(lines) + "\n")
-    im3 = two_tone(corner.folder, f"{name}_ac.dat", f"{name}_tran.dat", product)
-    return im3, node_swings(corner.folder / f"{name}_nodes.dat")
+
+    # as in the sign-off's own decks, the last .param of a name wins
+    settings = " ".join(f"{key}={value:.10g}" for key, value in given.items())
+    return "\n".join(lines + [STAGE_NODES, f".param {settings}", ".end"]) + "\n"
 
 
-def two_tone(folder, ac_name, tran_name, product_hz=PRODUCT_HZ):
-    return product_rejection(folder / ac_name, folder / tran_name, product_hz)[0]
+def transistor_two_tone(corner, parameters=None, name="im3"):
+    """The im3 bench's deck on the transistors, in a folder of its own, at the corner's parameters and any given.
+
+    Returns the tones and window that the deck used, its IM3 and the swings of the stage nodes.
+    """
+    given = dict(corner.parameters, **(parameters or {}))
+    folder = corner.folder / name
+    simulate(corner, f"tia_{name}", two_tone_deck(corner, given), folder)
+    test = read_two_tone(folder / TONES_FILE)
+    used = {"f1": test.f1, "f2": test.f2, "window": test.length}
+    for key in TONE_PARAMETERS:
+        if key in given and abs(used[key] - given[key]) > 1e-6 * abs(given[key]):
+            raise ModelError(f"{folder / TONES_FILE}: the deck ran at {key} = {used[key]:g}, not at {given[key]:g}")
+    im3 = two_tone(folder, "im3_ac.dat", "im3_tran.dat", test)
+    return test, im3, node_swings(folder / "im3_nodes.dat", test)
 
 
-def node_swings(path):
+def two_tone(folder, ac_name, tran_name, test):
+    return product_rejection(folder / ac_name, folder / tran_name, test).im3_dbc
+
+
+def node_swings(path, test):
     """Peak half-differential swing of each stage node over the FFT window."""
     data = read_columns(path)
     time = np.array(column(data, "time", path))
-    inside = (time >= WINDOW_S[0]) & (time <= WINDOW_S[1])
+    inside = (time >= test.window[0]) & (time <= test.window[1])
     swings = {}
     for name in ("ind", "o1d", "o2d", "outd"):
         wave = np.array(column(data, name, path))[inside]
@@ -200,7 +247,7 @@ def output_common_mode(op):
             "x4 outp outn vcm cmi ib4 vdd 0 tisal_cmfb")
 
 
-def next_stages(stage, op):
+def next_stages(stage, op, nb):
     """The TIA from the given stage on, with its common-mode loops, down to the feedback network and the load."""
     lines = []
     if stage <= 2:
@@ -209,7 +256,7 @@ def next_stages(stage, op):
         lines.append(f"vib3 ib3 0 dc {op['ibp']}\nx3 o2p o2n outp outn cmi vq ib3 0 0 vdd 0 tisal_stage3\n"
                      + output_common_mode(op))
     lines.append(f"vvg vg 0 dc {(op['inp'] + op['inn']) / 2}\n"
-                 "xfb vg vg outp outn 0 tisal_feedback\nxload outp outn 0 next_stage")
+                 f"xfb vg vg outp outn nb vdd 0 tisal_feedback\n{mode_pin(nb)}\nxload outp outn 0 next_stage")
     return "\n".join(lines)
 
 
@@ -251,7 +298,7 @@ wrdata s{stage}_impedance{mode}.dat impedance""")
 vsup vdd 0 {{vdd}}
 {input_drive(stage, op)}
 {instance}
-{next_stages(stage + 1, op)}
+{next_stages(stage + 1, op, corner.nb)}
 izp 0 {out_p} dc 0 ac 0
 izn 0 {out_n} dc 0 ac 0
 .options method=gear
@@ -461,34 +508,36 @@ pre_osdi {OSDI}
 .endc
 {corner.includes("benches/parts.sp")}
 {model_cards(op, cards)}
+vsup vdd 0 {{vdd}}
 n1 inp inn o1p o1n stage1
 n2 o1p o1n o2p o2n stage2
 n3 o2p o2n outp outn stage3
-xfb inp inn outp outn 0 tisal_feedback
+xfb inp inn outp outn nb vdd 0 tisal_feedback
+{mode_pin(corner.nb)}
 xload outp outn 0 next_stage"""
 
 
-def model_deck(corner, op, cards, tones=TONES_HZ, product=PRODUCT_HZ, name="model", window=WINDOW_S):
+def model_deck(corner, op, cards, test, name="model"):
+    """The model TIA through the two-tone test of the im3 deck, at its tones and window."""
     step = 0.1e-9
-    start = window[0] - 20e-9
     return f"""tisal model: two-tone test of the verilog-a model
 {model_tia(corner, op, cards)}
 
 iac inn inp dc 0 ac 1
-itone1 inn inp dc 0 sin(0 {TONE_AMPS} {tones[0]})
-itone2 inn inp dc 0 sin(0 {TONE_AMPS} {tones[1]})
+itone1 inn inp dc 0 sin(0 {TONE_AMPS} {test.f1:.10g})
+itone2 inn inp dc 0 sin(0 {TONE_AMPS} {test.f2:.10g})
 rsrc inp inn 400
 
 .options method=gear
 .control
-ac lin 1 {product} {product}
-let zt5 = v(outp) - v(outn)
-let zt5_re = real(zt5)
-let zt5_im = imag(zt5)
+ac lin 1 {test.product:.10g} {test.product:.10g}
+let zt = v(outp) - v(outn)
+let zt_re = real(zt)
+let zt_im = imag(zt)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}_ac.dat zt5_re zt5_im
-tran {step} {window[1]} {start} {step}
+wrdata {name}_ac.dat zt_re zt_im
+tran {step} {test.window[1]:.10g} {test.window[0] - 20e-9:.10g} {step}
 let vout = v(outp) - v(outn)
 let o1d = v(o1p) - v(o1n)
 let o2d = v(o2p) - v(o2n)
@@ -600,10 +649,10 @@ def main():
     if not OSDI.is_file():
         raise ModelError(f"{OSDI}: no such file; make model compiles it")
     op = operating_point(corner)
-    transistor, swings = transistor_two_tone(corner)
+    test, transistor, swings = transistor_two_tone(corner)
     cards, realised = characterise(corner, op, swings)
-    simulate(corner, "model_tia", model_deck(corner, op, cards))
-    model = two_tone(corner.folder, "model_ac.dat", "model_tran.dat")
+    simulate(corner, "model_tia", model_deck(corner, op, cards, test))
+    model = two_tone(corner.folder, "model_ac.dat", "model_tran.dat", test)
     print_figures({"im3_model_dbc": (model, 2), "im3_transistor_dbc": (transistor, 2),
                    "im3_error_db": (abs(model - transistor), 2), "fit_error_pct": (100 * realised, 2)})
 

@@ -1,17 +1,21 @@
 """IM3 over blocker offsets: python3 -m model.sweep at one corner, or --record for doc/.
 
-At one corner (run by `signoff sim records/records.toml sweep --corner C`)
-the model is fitted as the model bench fits it, for every tone pair over
-the swings that the pair gives, and run at that pair; the transistors
-with the extracted core are run at the spot-check offsets. --record runs
-that at tt and ss_cold and writes doc/im3_sweep.csv and doc/im3_sweep.md.
+At one corner and one setting of nb (run by `signoff sim records/records.toml
+sweep --corner C --at nb=N`) the model is fitted as the model bench fits it,
+for every tone pair over the swings that the pair gives, and run at that
+pair; the transistors with the extracted core are run at the spot-check
+offsets. --record runs that at tt and ss_cold with nb low and high and
+writes doc/im3_sweep.csv and doc/im3_sweep.md.
 """
 
 import csv
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -19,20 +23,36 @@ from measure.table import MeasureError, column, print_figures, read_columns
 
 from . import bench, fit
 
+
+class Setting(NamedTuple):
+    product_mhz: float
+    window_s: float
+    passband_mhz: tuple
+
+
 # tone pairs in MHz: the blocker nearer the band at f1, the product at 2 f1 - f2
 OFFSETS_MHZ = (20, 30, 40, 50, 60, 75, 100, 125, 150, 200)
-PRODUCTS_MHZ = (2.5, 7.5, 10, 12.5, 15)
 SPOT_CHECKS_MHZ = (20, 40, 150)
+PASSBAND_BLOCKER_MHZ = 100
+
+# for each level of nb: the product of the offset sweep, the FFT window, which holds a
+# whole number of periods of every tone and product, and the products across the passband
+SETTINGS = {0: Setting(5, 400e-9, (2.5, 7.5, 10, 12.5, 15)),
+            1: Setting(1, 1e-6, (2, 3))}
+MODES = {0: "nb low", 1: "nb high"}
+
 CORNERS = ("tt", "ss_cold")
 CONFIG = "records/records.toml"
 RECORD_CSV = Path("doc/im3_sweep.csv")
 RECORD_TEXT = Path("doc/im3_sweep.md")
-FIELDS = ("corner", "source", "netlist", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db")
+FIELDS = ("corner", "nb", "source", "netlist", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db")
+# sweep runs at a time under --record, each one ngspice thread
+PARALLEL = 2
 
 
-def tone_pairs():
-    pairs = [(f1, 2 * f1 - 5) for f1 in OFFSETS_MHZ]
-    pairs += [(100, 200 - product) for product in PRODUCTS_MHZ]
+def tone_pairs(setting):
+    pairs = [(f1, 2 * f1 - setting.product_mhz) for f1 in OFFSETS_MHZ]
+    pairs += [(PASSBAND_BLOCKER_MHZ, 2 * PASSBAND_BLOCKER_MHZ - product) for product in setting.passband_mhz]
     return pairs
 
 
@@ -72,41 +92,45 @@ def main():
     if not bench.OSDI.is_file():
         raise bench.ModelError(f"{bench.OSDI}: no such file; make model compiles it")
     name = os.environ.get("SIGNOFF_CORNER", "corner")
+    if corner.nb not in SETTINGS:
+        raise bench.ModelError(f"nb = {corner.nb:g} has no tone plan; the sweep runs at nb = 0 or 1")
+    setting = SETTINGS[corner.nb]
+    level = f"{corner.nb:g}"
     op = bench.operating_point(corner)
     rows = []
 
-    # transistors at the spot checks; the test point gives the first fit ranges
-    swings = None
+    # transistors at the spot checks; the test point gives the first fit ranges and the window
+    swings = test_point = None
     for f1 in SPOT_CHECKS_MHZ:
-        f2 = 2 * f1 - 5
+        f2 = 2 * f1 - setting.product_mhz
         try:
-            im3, nodes = bench.transistor_two_tone(corner, (f1 * 1e6, f2 * 1e6), 5e6, f"spot{f1}")
+            test, im3, nodes = bench.transistor_two_tone(
+                corner, {"f1": f1 * 1e6, "f2": f2 * 1e6, "window": setting.window_s}, f"spot{f1}")
             value = f"{im3:.2f}"
             if f1 == 40:
-                swings = nodes
+                swings, test_point = nodes, test
         except (bench.ModelError, MeasureError) as failure:
-            print(f"sweep: transistors at {f1} and {f2} MHz: {failure}", file=sys.stderr)
+            print(f"sweep: transistors at {f1} and {f2:g} MHz: {failure}", file=sys.stderr)
             value = "failed"
-        rows.append((name, "transistor", "extracted", f1, f2, 5, value))
+        rows.append((name, level, "transistor", "extracted", f1, f"{f2:g}", f"{setting.product_mhz:g}", value))
     if swings is None:
         raise bench.ModelError("no transistor run at the test point, so the fit ranges are unknown")
 
     # the model, refitted for every pair over ranges that hold its own swings
-    pairs = tone_pairs()
     cards, _ = bench.characterise(corner, op, swings)
     responses = node_responses(corner, op, cards)
-    for f1, f2 in pairs:
+    for f1, f2 in tone_pairs(setting):
         product = 2 * f1 - f2
         label = f"sweep_{f1:g}_{f2:g}".replace(".", "p")
         try:
+            test = replace(test_point, f1=f1 * 1e6, f2=f2 * 1e6)
             fitted, _ = bench.characterise(corner, op, pair_swings(responses, (f1, f2)))
-            bench.simulate(corner, label, bench.model_deck(corner, op, fitted, (f1 * 1e6, f2 * 1e6),
-                                                           product * 1e6, label))
-            value = f"{bench.two_tone(corner.folder, f'{label}_ac.dat', f'{label}_tran.dat', product * 1e6):.2f}"
+            bench.simulate(corner, label, bench.model_deck(corner, op, fitted, test, label))
+            value = f"{bench.two_tone(corner.folder, f'{label}_ac.dat', f'{label}_tran.dat', test):.2f}"
         except (bench.ModelError, MeasureError, fit.FitError) as failure:
             print(f"sweep: model at {f1:g} and {f2:g} MHz: {failure}", file=sys.stderr)
             value = "failed"
-        rows.append((name, "model", "model", f1, f2, product, value))
+        rows.append((name, level, "model", "model", f"{f1:g}", f"{f2:g}", f"{product:g}", value))
 
     with (corner.folder / "sweep.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
@@ -120,26 +144,30 @@ def main():
         sys.exit(1)
 
 
+def sweep_run(corner, nb):
+    """One signoff sim of the sweep; returns its table's rows and notes on what went wrong."""
+    out = Path("build/sweep") / f"{corner}_nb{nb}"
+    command = ["signoff", "sim", CONFIG, "sweep", "--corner", corner, "--samples", "0",
+               "--at", f"nb={nb}", "--out", str(out)]
+    result = subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    notes = []
+    if result.returncode != 0:
+        notes.append(f"`{' '.join(command)}` exited with {result.returncode}; its logs are under {out}/spec/sweep.")
+    tables = sorted((out / "spec" / "sweep").glob("*/sweep.csv"))
+    if len(tables) != 1:
+        notes.append(f"The run at {corner} with {MODES[nb]} wrote {len(tables)} tables, so it has no rows here.")
+        return [], notes
+    with tables[0].open() as handle:
+        return list(csv.DictReader(handle)), notes
+
+
 def record():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    rows, notes, runs = [], [], []
-    for corner in CORNERS:
-        out = Path("build/sweep") / corner
-        command = ["signoff", "sim", CONFIG, "sweep", "--corner", corner, "--samples", "0", "--out", str(out)]
-        runs.append((corner, out, command, subprocess.Popen(command, stdout=subprocess.DEVNULL,
-                                                            stderr=subprocess.DEVNULL)))
-    for corner, out, command, process in runs:
-        result = process
-        result.wait()
-        table = out / "spec" / "sweep" / corner / "sweep.csv"
-        if result.returncode != 0:
-            notes.append(f"`{' '.join(command)}` exited with {result.returncode}; its log is "
-                         f"{out}/spec/sweep/{corner}/command.log.")
-        if not table.is_file():
-            notes.append(f"The run at {corner} wrote no table, so it has no rows here.")
-            continue
-        with table.open() as handle:
-            rows += list(csv.DictReader(handle))
+    runs = [(corner, nb) for nb in SETTINGS for corner in CORNERS]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        results = list(pool.map(lambda run: sweep_run(*run), runs))
+    rows = [row for found, _ in results for row in found]
+    notes = [note for _, found in results for note in found]
     if not rows:
         raise SystemExit("no sweep run gave a table: " + " ".join(notes))
     with RECORD_CSV.open("w", newline="") as handle:
@@ -150,29 +178,36 @@ def record():
 
 
 def write_text(rows, notes, commit):
+    windows = " and ".join(f"{setting.window_s * 1e9:g} ns with {MODES[nb]}" for nb, setting in SETTINGS.items())
     lines = ["# IM3 over blocker offsets", "",
              f"Generated by `make sweep` (model/sweep.py) at commit {commit}, from "
-             f"`signoff sim {CONFIG} sweep --corner C` at {' and '.join(CORNERS)}. The model rows come from "
-             "the Verilog-A model, fitted at that corner to block simulations of the stage netlists, for "
+             f"`signoff sim {CONFIG} sweep --corner C --at nb=N` at {' and '.join(CORNERS)}, with nb low "
+             "(the wide band) and high (the narrow band). The model rows come from "
+             "the Verilog-A model, fitted at that corner and setting to block simulations of the stage netlists, for "
              "every tone pair over the swings that the pair gives. The transistor rows come from the same two-tone test on "
              "the extracted core with the feedback network and the bias as schematics. Each figure is the "
              "product referred to the input through the transimpedance at its frequency, in dB below one "
-             "0.3 mA tone. The table is also in doc/im3_sweep.csv.", ""]
-    for title, select in (("Blocker offset, product at 5 MHz", lambda row: float(row["product_mhz"]) == 5),
-                          ("Product across the passband, blocker at 100 MHz",
-                           lambda row: float(row["tone1_mhz"]) == 100 and row["source"] == "model")):
-        lines += [f"## {title}", "", "| Corner | Source | Tone 1 (MHz) | Tone 2 (MHz) | Product (MHz) | IM3 (dB) |",
-                  "|---|---|---|---|---|---|"]
-        for row in rows:
-            if select(row):
-                lines.append(f"| {row['corner']} | {row['source']} | {row['tone1_mhz']} | {row['tone2_mhz']} | "
-                             f"{row['product_mhz']} | {row['im3_db']} |")
-        lines.append("")
+             f"0.3 mA tone. The FFT window is {windows}. The table is also in doc/im3_sweep.csv.", ""]
+    for nb, setting in SETTINGS.items():
+        mode = MODES[nb]
+        chosen = [row for row in rows if float(row["nb"]) == nb]
+        sections = ((f"Blocker offset, product at {setting.product_mhz:g} MHz, {mode}",
+                     lambda row: float(row["product_mhz"]) == setting.product_mhz),
+                    (f"Product across the passband, blocker at {PASSBAND_BLOCKER_MHZ} MHz, {mode}",
+                     lambda row: float(row["tone1_mhz"]) == PASSBAND_BLOCKER_MHZ and row["source"] == "model"))
+        for title, select in sections:
+            lines += [f"## {title}", "", "| Corner | Source | Tone 1 (MHz) | Tone 2 (MHz) | Product (MHz) | IM3 (dB) |",
+                      "|---|---|---|---|---|---|"]
+            for row in chosen:
+                if select(row):
+                    lines.append(f"| {row['corner']} | {row['source']} | {row['tone1_mhz']} | {row['tone2_mhz']} | "
+                                 f"{row['product_mhz']} | {row['im3_db']} |")
+            lines.append("")
     failed = [row for row in rows if row["im3_db"] == "failed"]
     lines += ["## Runs that gave no figure", ""]
     if failed or notes:
-        lines += [f"- {row['source']} at {row['tone1_mhz']} and {row['tone2_mhz']} MHz, {row['corner']}"
-                  for row in failed] + [f"- {note}" for note in notes]
+        lines += [f"- {row['source']} at {row['tone1_mhz']} and {row['tone2_mhz']} MHz, {row['corner']}, "
+                  f"{MODES[int(float(row['nb']))]}" for row in failed] + [f"- {note}" for note in notes]
     else:
         lines.append("Every run gave a figure.")
     RECORD_TEXT.write_text("\n".join(lines) + "\n")

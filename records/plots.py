@@ -245,8 +245,12 @@ def read_sweep(path):
                 source = entry["source"].strip()
                 tones = [float(entry[name]) for name in ("tone1_mhz", "tone2_mhz", "product_mhz")]
                 text = entry["im3_db"].strip()
+                # records from before the nb pin hold the wide band only
+                level = float(entry.get("nb") or 0)
             except (AttributeError, TypeError, ValueError):
                 raise PlotError(f"{path}:{number}: garbled row {entry}") from None
+            if level not in (0, 1):
+                raise PlotError(f"{path}:{number}: nb {level:g} is neither 0 nor 1")
             if not corner or source not in ("model", "transistor"):
                 raise PlotError(f"{path}:{number}: corner {corner!r} or source {source!r} is not valid")
             if text == "failed":
@@ -260,12 +264,12 @@ def read_sweep(path):
                     raise PlotError(f"{path}:{number}: im3_db {text} is not finite")
             if not all(math.isfinite(tone) and tone > 0 for tone in tones):
                 raise PlotError(f"{path}:{number}: tone frequencies must be positive")
-            rows.append({"corner": corner, "source": source, "tone1": tones[0], "tone2": tones[1],
+            rows.append({"corner": corner, "nb": int(level), "source": source, "tone1": tones[0], "tone2": tones[1],
                          "product": tones[2], "im3": im3, "netlist": (entry.get("netlist") or "").strip()})
     if not rows:
         raise PlotError(f"{path}: no rows")
-    if not any(abs(row["product"] - OFFSET_PRODUCT_MHZ) < 1e-9 for row in rows):
-        raise PlotError(f"{path}: no row with the product at {OFFSET_PRODUCT_MHZ:g} MHz, so no offset sweep")
+    if not any(abs(row["product"] - OFFSET_PRODUCT_MHZ) < 1e-9 for row in rows if row["nb"] == 0):
+        raise PlotError(f"{path}: no row with nb low and the product at {OFFSET_PRODUCT_MHZ:g} MHz, so no offset sweep")
     return rows
 
 
@@ -275,13 +279,14 @@ def failed_runs(rows):
 
 
 def plot_im3_sweep(path, out):
-    rows = read_sweep(path)
+    # the datasheet plots the wide band; doc/im3_sweep.md holds the narrow band too
+    rows = [row for row in read_sweep(path) if row["nb"] == 0]
     minimum, _ = limits()["im3"]
     stretch, _ = limits()["im3_stretch"]
     failed = failed_runs(rows)
     netlists = sorted({row["netlist"] for row in rows if row["source"] == "transistor" and row["netlist"]})
     points = f"transistors, {' and '.join(netlists)}" if netlists else "transistors"
-    note = (f"Lines: Verilog-A model. Points: {points}. Read from {path} (make sweep). "
+    note = (f"nb low. Lines: Verilog-A model. Points: {points}. Read from {path} (make sweep). "
             + ("Failed: " + "; ".join(failed) + "." if failed else "No run failed."))
     fig = figure(note)
     corners = list(dict.fromkeys(row["corner"] for row in rows))

@@ -222,29 +222,110 @@ def test_post_loop_refuses_missing_file(tmp_path):
         post_loop.main(tmp_path)
 
 
-def write_im3_run(folder, product_volts, zt_ohm=1900.0):
-    write_table(folder / "im3_ac.dat", ["frequency", "zt5_re", "zt5_im"], [(5e6, 0.0, -zt_ohm)])
-    time, vout = two_tone({40e6: 0.25, 75e6: 0.15, 5e6: product_volts}, start=300e-9, stop=700e-9)
+def write_im3_tones(folder, f1=40e6, f2=75e6, start=300e-9, window=400e-9):
+    lines = [f"{name} = {value:.10e}" for name, value in (("f1", f1), ("f2", f2), ("start", start), ("window", window))]
+    (folder / "im3_tones.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_im3_run(folder, product_volts, zt_ohm=1900.0, f1=40e6, f2=75e6, window=400e-9):
+    product = 2 * f1 - f2
+    write_im3_tones(folder, f1, f2, window=window)
+    write_table(folder / "im3_ac.dat", ["frequency", "zt_re", "zt_im"], [(product, 0.0, -zt_ohm)])
+    time, vout = two_tone({f1: 0.25, f2: 0.15, product: product_volts}, start=300e-9, stop=300e-9 + window)
     half = vout / 2
-    current = np.cos(2 * np.pi * 40e6 * time) * 0.3e-3
-    write_table(folder / "im3_tran.dat", ["time", "vout", "vop", "von", "iop", "ion"],
-                zip(time, vout, 0.5 + half, 0.5 - half, current, -current))
+    current = np.cos(2 * np.pi * f1 * time) * 0.3e-3
+    switch = 0.4e-3 * np.cos(2 * np.pi * f1 * time) - 0.2e-3 * np.cos(2 * np.pi * f2 * time)
+    drain = 6e-3 * np.cos(2 * np.pi * f1 * time + 0.2) + 5e-3 * np.cos(2 * np.pi * f2 * time)
+    write_table(folder / "im3_tran.dat", ["time", "vout", "vop", "von", "iop", "ion", "iswitch", "vswitch"],
+                zip(time, vout, 0.5 + half, 0.5 - half, current, -current, switch, drain))
+
+
+def post_im3_figures(folder, capsys):
+    from measure import post_im3
+    post_im3.main(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
 def test_post_im3_refers_product_through_transimpedance(tmp_path, capsys):
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    printed = post_im3_figures(tmp_path, capsys)
+    # 0.19 mV over 1900 Ohm is 0.1 uA, 69.54 dB below 0.3 mA
+    assert printed["im3_dbc"] == pytest.approx(69.54, abs=0.05)
+    assert printed["zt_product_dbohm"] == pytest.approx(20 * math.log10(1900), abs=0.01)
+    assert printed["tone40_out_mv"] == pytest.approx(250, abs=0.05)
+    assert printed["stage3_peak_ma"] == pytest.approx(0.3, abs=0.005)
+
+
+def test_post_im3_prints_the_switch_current_and_voltage(tmp_path, capsys):
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    printed = post_im3_figures(tmp_path, capsys)
+    assert printed["switch_peak_ma"] == pytest.approx(0.6, abs=0.002)
+    assert printed["switch_vds_f1_mv"] == pytest.approx(6.0, abs=0.01)
+    assert printed["switch_vds_f2_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_post_im3_follows_the_tones_and_window_of_the_run(tmp_path, capsys):
+    # the narrow setting: 40 and 79 MHz, product at 1 MHz, 1 us from 300 ns
+    write_im3_run(tmp_path, product_volts=1.9e-4, f1=40e6, f2=79e6, window=1e-6)
+    printed = post_im3_figures(tmp_path, capsys)
+    assert printed["im3_dbc"] == pytest.approx(69.54, abs=0.05)
+    assert printed["tone75_out_mv"] == pytest.approx(150, abs=0.05)
+    assert printed["switch_vds_f2_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_post_im3_takes_the_product_from_the_tones_file(tmp_path):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4, f1=40e6, f2=79e6, window=1e-6)
+    write_im3_tones(tmp_path, f2=75e6, window=1e-6)
+    with pytest.raises(MeasureError, match="expected one point at 5e"):
+        post_im3.main(tmp_path)
+
+
+def test_post_im3_reads_the_tones_as_ngspice_prints_them():
+    from measure.post_im3 import read_two_tone
+    test = read_two_tone(CASES / "im3_tones_narrow.txt")
+    assert test.tones == (40e6, 79e6)
+    assert test.product == pytest.approx(1e6)
+    assert test.window == pytest.approx((300e-9, 1.3e-6))
+
+
+def test_post_im3_refuses_a_run_without_its_tones(tmp_path):
     from measure import post_im3
     write_im3_run(tmp_path, product_volts=1.9e-4)
-    post_im3.main(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # 0.19 mV over 1900 Ohm is 0.1 uA, 69.54 dB below 0.3 mA
-    assert float(printed["im3_dbc"]) == pytest.approx(69.54, abs=0.05)
-    assert float(printed["stage3_peak_ma"]) == pytest.approx(0.3, abs=0.005)
+    (tmp_path / "im3_tones.txt").unlink()
+    with pytest.raises(MeasureError, match="im3_tones.txt: no such file"):
+        post_im3.main(tmp_path)
+
+
+def test_post_im3_refuses_tones_without_a_window(tmp_path):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    (tmp_path / "im3_tones.txt").write_text("f1 = 4.0e+07\nf2 = 7.5e+07\nstart = 3.0e-07\n")
+    with pytest.raises(MeasureError, match="no value for window"):
+        post_im3.main(tmp_path)
+
+
+@pytest.mark.parametrize("tones, message", [((75e6, 40e6), "no product"), ((40e6, 80e6), "no product"),
+                                            ((40e6, float("nan")), "positive finite")])
+def test_post_im3_refuses_tones_that_give_no_product(tones, message):
+    from measure.post_im3 import TwoTone
+    with pytest.raises(MeasureError, match=message):
+        TwoTone(*tones, 300e-9, 400e-9)
+
+
+def test_post_im3_refuses_a_window_that_cuts_a_tone(tmp_path):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    write_im3_tones(tmp_path, window=350e-9)
+    with pytest.raises(MeasureError, match="whole number of periods"):
+        post_im3.main(tmp_path)
 
 
 def test_post_im3_refuses_ac_point_off_the_product(tmp_path):
     from measure import post_im3
     write_im3_run(tmp_path, product_volts=1.9e-4)
-    write_table(tmp_path / "im3_ac.dat", ["frequency", "zt5_re", "zt5_im"], [(10e6, 1900.0, 0.0)])
+    write_table(tmp_path / "im3_ac.dat", ["frequency", "zt_re", "zt_im"], [(10e6, 1900.0, 0.0)])
     with pytest.raises(MeasureError, match="expected one point"):
         post_im3.main(tmp_path)
 
@@ -254,6 +335,16 @@ def test_post_im3_refuses_table_without_output(tmp_path):
     write_im3_run(tmp_path, product_volts=1.9e-4)
     write_table(tmp_path / "im3_tran.dat", ["time", "vop"], [(300e-9, 0.5), (700e-9, 0.5)])
     with pytest.raises(MeasureError, match="no column 'vout'"):
+        post_im3.main(tmp_path)
+
+
+def test_post_im3_refuses_a_run_without_the_switch(tmp_path):
+    from measure import post_im3
+    write_im3_run(tmp_path, product_volts=1.9e-4)
+    time, vout = two_tone({40e6: 0.25, 75e6: 0.15, 5e6: 1.9e-4})
+    write_table(tmp_path / "im3_tran.dat", ["time", "vout", "vop", "von", "iop", "ion"],
+                ((t, v, 0.5, 0.5, 0.0, 0.0) for t, v in zip(time, vout)))
+    with pytest.raises(MeasureError, match="no column 'iswitch'"):
         post_im3.main(tmp_path)
 
 

@@ -129,3 +129,77 @@ def test_block_results_read_as_complex():
     assert list(frequency) == [1e5, 1e6]
     assert gain[0] == complex(-35.0, 0.5)
     assert gain[1] == complex(-25.0, 20.0)
+
+
+# parameters of the run
+
+def corner_environment(tmp_path, **parameters):
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    environment.update({f"SIGNOFF_{name.upper()}": value for name, value in parameters.items()})
+    return environment
+
+
+def test_nb_is_low_unless_the_sign_off_sets_it(tmp_path):
+    assert bench.Corner(corner_environment(tmp_path)).parameters == {"nb": 0.0}
+    high = bench.Corner(corner_environment(tmp_path, nb="1.0", f2="79000000.0", window="1e-06"))
+    assert high.nb == 1.0
+    assert high.parameters == {"nb": 1.0, "f2": 79e6, "window": 1e-6}
+
+
+@pytest.mark.parametrize("level, message", [("high", "not a number"), ("2", "logic level")])
+def test_nb_that_is_no_logic_level_fails(tmp_path, level, message):
+    with pytest.raises(bench.ModelError, match=message):
+        bench.Corner(corner_environment(tmp_path, nb=level))
+
+
+def test_mode_pin_drives_the_feedback_network_of_every_deck(tmp_path):
+    corner = bench.Corner(corner_environment(tmp_path, nb="1"))
+    op = {name: 0.6 for name in bench.NODES}
+    cards = {stage: {} for stage in (1, 2, 3)}
+    for text in (bench.tia_hookup(corner.nb), bench.next_stages(2, op, corner.nb),
+                 bench.model_tia(corner, op, cards)):
+        assert "xnb nb 0 mode_pin level={1 * vdd}" in text
+    assert "xfb inp inn outp outn nb vdd 0 tisal_feedback" in bench.model_tia(corner, op, cards)
+    assert "vsup vdd 0 {vdd}" in bench.model_tia(corner, op, cards)
+
+
+def test_two_tone_deck_sets_its_parameters_after_the_deck_defaults(tmp_path):
+    corner = bench.Corner(corner_environment(tmp_path, nb="1"))
+    lines = bench.two_tone_deck(corner, {"nb": 1.0, "f1": 40e6, "f2": 79e6, "window": 1e-6}).splitlines()
+    assert lines[-2:] == [".param nb=1 f1=40000000 f2=79000000 window=1e-06", ".end"]
+    assert lines.index(".param nb = 0") < len(lines) - 2
+    assert f".include {tmp_path / 'header.spice'}" in lines
+    assert not any(line.startswith(".include circuits") for line in lines)
+    assert "wrdata im3_nodes.dat o1d o2d ind outd o1c o2c outc" in lines
+
+
+# sweep plan
+
+@pytest.mark.parametrize("nb", [0, 1])
+def test_every_sweep_pair_fits_its_window(nb):
+    from model import sweep
+    setting = sweep.SETTINGS[nb]
+    for f1, f2 in sweep.tone_pairs(setting):
+        for frequency in (f1, f2, 2 * f1 - f2):
+            periods = frequency * 1e6 * setting.window_s
+            assert periods >= 1 and periods == pytest.approx(round(periods), abs=1e-9)
+    assert (40, 80 - setting.product_mhz) in sweep.tone_pairs(setting)
+
+
+def test_sweep_record_has_tables_for_both_settings(tmp_path, monkeypatch):
+    from model import sweep
+    monkeypatch.setattr(sweep, "RECORD_TEXT", tmp_path / "im3_sweep.md")
+    rows = [dict(zip(sweep.FIELDS, values)) for values in (
+        ("tt", "0", "transistor", "extracted", "40", "75", "5", "78.55"),
+        ("tt", "0", "model", "model", "100", "197.5", "2.5", "68.31"),
+        ("tt", "1", "model", "model", "40", "79", "1", "81.20"),
+        ("tt", "1", "model", "model", "100", "198", "2", "failed"))]
+    sweep.write_text(rows, [], "abc1234")
+    text = (tmp_path / "im3_sweep.md").read_text()
+    assert "## Blocker offset, product at 5 MHz, nb low" in text
+    assert "## Blocker offset, product at 1 MHz, nb high" in text
+    assert "| tt | model | 40 | 79 | 1 | 81.20 |" in text
+    assert "- model at 100 and 198 MHz, tt, nb high" in text

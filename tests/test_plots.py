@@ -108,3 +108,17 @@ def test_script_stops_naming_the_missing_run(tmp_path):
     with pytest.raises(SystemExit, match="no run of ac at tt"):
         plots.main(["--runs", str(tmp_path), "--out", str(tmp_path / "plots"), "--only", "transimpedance"])
     assert not (tmp_path / "plots").exists()
+
+
+def test_sweep_keeps_the_setting_of_each_row(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("corner,nb,source,tone1_mhz,tone2_mhz,product_mhz,im3_db\n"
+                    "tt,0,model,40,75,5,79\ntt,1,model,40,79,1,81\n")
+    assert [row["nb"] for row in plots.read_sweep(path)] == [0, 1]
+    assert plots.read_sweep(CASES / "im3_sweep_example.csv")[0]["nb"] == 0
+    path.write_text("corner,nb,source,tone1_mhz,tone2_mhz,product_mhz,im3_db\ntt,1,model,40,75,5,79\n")
+    with pytest.raises(plots.PlotError, match="nb low"):
+        plots.read_sweep(path)
+    path.write_text("corner,nb,source,tone1_mhz,tone2_mhz,product_mhz,im3_db\ntt,2,model,40,75,5,79\n")
+    with pytest.raises(plots.PlotError, match="neither 0 nor 1"):
+        plots.read_sweep(path)

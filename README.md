@@ -71,7 +71,7 @@ The records below are made outside CI by the make targets named, and each names 
 | Record | Target | Contents |
 |---|---|---|
 | doc/datasheet.md | make datasheet, make plots | the reference manual: results of every row with least, typical and greatest over the five corners from the schematic, the extracted core and the model, and the plots in doc/plots/ (matplotlib) |
-| doc/im3_sweep.md | make sweep | IM3 over blocker offsets and across the passband from the model at tt and ss_cold, with transistor spot checks on the extracted core at three offsets |
+| doc/im3_sweep.md | make sweep | IM3 over blocker offsets and across the passband from the model at tt and ss_cold, with nb low and high, with transistor spot checks on the extracted core at three offsets |
 | doc/crossings.md | make crossings | every bench, the model bench included, at nominal devices at six crossings of process, supply, temperature and passives, on the extracted core. Every row held at the five corners is met at every crossing, though the stage 3 quiescent current at fast transistors with wcs resistors, 1.08 V and 85 C is only 4 % above its floor (design review, row D2). |
 | doc/operating_points.md | make oprecord | drain-source voltage above saturation for every transistor at the five corners, schematic netlists |
 | build/routes/drive.json | make drive | the impedance at 1 MHz seen at every net of the core, with the TIA closed in the ac bench, its operating-point voltage, and the DC current of every device, at tt on the schematic. It is built, never committed, and feeds the resistance budget of the routes. |
@@ -147,12 +147,12 @@ The GDS is built, never committed. `signoff/tisal_core.toml` (kind analog) holds
 | loop_dm, loop_cm, loop_s2cm | pm_deg, ugf_mhz | .ac, broken at the core's inp and inn pins (DM), between cmo and cmi (output CM) and between cm2o and cm2i (stage 2 CM) by double injection |
 | noise | in_pa and the shares of the OTA, network, source and bias | .noise at 1 MHz |
 | psrr | psrr_1m_db, psrr_48m_db | .ac with ripple on vdd, 20 mismatch samples |
-| im3 | im3_dbc, output swing, stage 3 peak current | .ac at 5 MHz, then .tran from 280 to 700 ns at 0.1 ns, FFT over two periods of 5 MHz |
+| im3 | im3_dbc, output swing, stage 3 peak current, peak current and drain-source swing of the nb switch | .ac at the product 2 f1 - f2, then .tran from 280 ns to the end of the FFT window at 0.1 ns. The deck parameters f1, f2 and window set the tones and the window, which starts at 300 ns. By default they are 40 MHz, 75 MHz and 400 ns, two periods of the 5 MHz product |
 | tran | zt_dbohm, power_mw, stage 3 quiescent current | .tran, 1 MHz tone of 0.1 mA peak |
 | startup | zt_dbohm | .tran from 0 V with uic, vdd ramped in 10 us, measured 20 to 22 us |
 | turnon | turnon_us | .tran from 0 V with uic, vdd ramped in 100 ns with the 1 MHz tone applied |
 | quiescent | iq3_ma | .tran of 10 us from 0 V with uic, vdd ramped in 100 ns, stage 3 quiescent current at the vsop and vson returns, 20 mismatch samples |
-| model (command) | im3_model_dbc, im3_transistor_dbc, im3_error_db, fit_error_pct | `python3 -m model.bench`: block simulations of the three stages at the TIA's operating point, fits, the Verilog-A model TIA and the transistor TIA through the im3 test |
+| model (command) | im3_model_dbc, im3_transistor_dbc, im3_error_db, fit_error_pct | `python3 -m model.bench`: block simulations of the three stages at the TIA's operating point, fits, the Verilog-A model TIA and the transistor TIA through the im3 test, with nb low unless the run sets it (SIGNOFF_NB) and at the f1, f2 and window that the run sets |
 
 The FFT, phase-margin, intercept, noise-share and settling code that the benches call is in `measure/`, with its tests in `tests/`. Both configurations set abstol to 0.1 nA, because the extracted core's one device a finger otherwise needs six times the Newton iterations (the design note Run time of the extracted core).
 
