@@ -180,7 +180,9 @@ The drawn core, made by `make layout-png` from the GDS of `make layout`. The p h
 
 ![IM3 over blocker offset](plots/im3_sweep.png)
 
-The IM3 of two 0.3 mA tones over blocker offset, from `make sweep` (doc/im3_sweep.md, commit 4b234ae) at tt and ss_cold. The lines are the Verilog-A model and the points the extracted core. With the product held at 5 MHz, IM3 falls as the blockers move out, because the loop gain at the tones falls and the o2 common mode grows: the extracted core gives 75.5, 79.1 and 61.3 dB at tt for a near tone at 20, 40 and 150 MHz, and 72.3, 71.1 and 55.0 dB at ss_cold. The specification holds IM3 at the 40 and 75 MHz test point only; blockers at 150 MHz and beyond give less than 60 dB at ss_cold. With the near blocker at 100 MHz, moving the product across the passband from 2.5 to 15 MHz changes the model's IM3 by less than 2 dB.
+The IM3 of two 0.3 mA tones over blocker offset with nb low, from `make sweep` (doc/im3_sweep.md, commit f04d7ff) at tt and ss_cold. The lines are the Verilog-A model and the points the extracted core. With the product held at 5 MHz, IM3 falls as the blockers move out, because the loop gain at the tones falls and the o2 common mode grows: the extracted core gives 74.8, 78.6 and 60.0 dB at tt for a near tone at 20, 40 and 150 MHz, and 72.3, 70.4 and 53.4 dB at ss_cold. The specification holds IM3 at the 40 and 75 MHz test point only; blockers at 150 MHz and beyond give less than 60 dB at ss_cold. With the near blocker at 100 MHz, moving the product across the passband from 2.5 to 15 MHz changes the model's IM3 by about 2 dB.
+
+With nb high the record holds the same sweep with the product at 1 MHz and a 1 us FFT window. The extracted core gives 78.7, 81.2 and 58.7 dB at tt for a near tone at 20, 40 and 150 MHz, and 71.2, 71.5 and 52.3 dB at ss_cold. The plot shows nb low only.
 
 ## Model
 
@@ -188,7 +190,7 @@ model/tisal_ota.va is a Verilog-A model of one OTA stage, compiled by OpenVAF (`
 
 The model bench (`python3 -m model.bench`, bench model of the sign-off) fits the model at every corner. It finds the transistor TIA's operating point on the extracted core, simulates each stage netlist alone at that point and loaded by the stages after it, fits the admittances and the polynomial surfaces over 1.5 times the swings of the two-tone test, and checks the compiled stages against those block simulations (fit_error_pct). It then runs the two-tone test on the model with the schematic feedback network, the 400 Ohm source and the next-stage load, and on the transistors with the extracted core. The row model_im3 holds their difference within 3 dB at the five corners, and the row im3_model holds the model's own IM3 to the 60 dB limit, so that a circuit fault shows in the model too. The figures are in the results section (source model). Over the six crossings of doc/crossings.md the difference is at most 0.57 dB.
 
-The agreement is best at the test point. Over blocker offset (doc/im3_sweep.md) the model reads 1.5 to 5 dB higher than the extracted core at 20 and 150 MHz. The extracted core is not exactly symmetric, which a symmetric model cannot carry, and the model's even-order terms come from static and low-frequency fits.
+The agreement is best at the test point. Over blocker offset (doc/im3_sweep.md) the model reads up to 4.5 dB higher than the extracted core at 20 and 150 MHz. The extracted core is not exactly symmetric, which a symmetric model cannot carry, and the model's even-order terms come from static and low-frequency fits.
 
 ## Planted faults
 
@@ -207,7 +209,7 @@ The crossed PMOS mirrors of stage 3 at half width were tried as the stage 3 slip
 
 Every row of both sign-off configurations is met, and the pending list (signoff/pending) is empty. The following are not checked by the sign-off:
 
-- IM3 is held at the 40 and 75 MHz test point only. Over blocker offset it is a record (doc/im3_sweep.md), and at ss_cold it falls below 60 dB for blockers at 150 MHz and beyond.
+- IM3 is held at the 40 and 75 MHz test point only. Over blocker offset it is a record (doc/im3_sweep.md), and at ss_cold it falls below 60 dB for blockers at 150 MHz and beyond. With nb high a blocker at 150 MHz gives less than 60 dB at tt too.
 - The 70 dB IM3 stretch goal is printed and gates nothing. The worst of 20 mismatch samples at ss_cold is below it.
 - Supply rejection is judged on 20 mismatch samples. At nominal devices the schematic is exactly symmetric and its rejection carries no meaning.
 - Noise is computed by .noise at 1 MHz, because the devices are silent in ngspice's transient analysis.
