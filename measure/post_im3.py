@@ -92,9 +92,8 @@ def main(folder):
     switch_peak = np.max(np.abs(waves["iswitch"][inside]))
     switch_vds = [tone_amplitude(time, waves["vswitch"], f, *test.window) for f in test.tones]
 
-    # tone40 and tone75 keep their names at any f1 and f2
     print_figures({"im3_dbc": (run.im3_dbc, 2), "zt_product_dbohm": (20 * np.log10(run.zt_ohm), 2),
-                   "tone40_out_mv": (tones[0] * 1e3, 2), "tone75_out_mv": (tones[1] * 1e3, 2),
+                   "tone1_out_mv": (tones[0] * 1e3, 2), "tone2_out_mv": (tones[1] * 1e3, 2),
                    "iip3_ma": (input_intercept(TONE_AMPS, run.im3_dbc) * 1e3, 2),
                    "out_swing_mv": (swing * 1e3, 1), "stage3_peak_ma": (peak * 1e3, 3),
                    "switch_peak_ma": (switch_peak * 1e3, 3),

@@ -24,6 +24,12 @@ EXEMPT = {
     "xdut.xopen.xcore.x2.xmsd": "stage 2 start-up sense, in triode holding the vb2 pull-down off while running",
     "xdut.xopen.xcore.x2.xmsu": "stage 2 start-up pull-up, a long weak device",
     "xdut.xopen.xcore.x2.xmsp": "stage 2 start-up pull-down on vb2, off while running",
+    "xdut.xopen.xnet.xswp": "narrow-band switch, off with nb low and in triode when on",
+    "xdut.xopen.xnet.xswn": "narrow-band switch, off with nb low and in triode when on",
+    "xdut.xopen.xnet.xmb1n": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xmb1p": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xmb2n": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xmb2p": "nb buffer, a logic inverter",
 }
 
 

@@ -253,7 +253,7 @@ def test_post_im3_refers_product_through_transimpedance(tmp_path, capsys):
     # 0.19 mV over 1900 Ohm is 0.1 uA, 69.54 dB below 0.3 mA
     assert printed["im3_dbc"] == pytest.approx(69.54, abs=0.05)
     assert printed["zt_product_dbohm"] == pytest.approx(20 * math.log10(1900), abs=0.01)
-    assert printed["tone40_out_mv"] == pytest.approx(250, abs=0.05)
+    assert printed["tone1_out_mv"] == pytest.approx(250, abs=0.05)
     assert printed["stage3_peak_ma"] == pytest.approx(0.3, abs=0.005)
 
 
@@ -270,7 +270,7 @@ def test_post_im3_follows_the_tones_and_window_of_the_run(tmp_path, capsys):
     write_im3_run(tmp_path, product_volts=1.9e-4, f1=40e6, f2=79e6, window=1e-6)
     printed = post_im3_figures(tmp_path, capsys)
     assert printed["im3_dbc"] == pytest.approx(69.54, abs=0.05)
-    assert printed["tone75_out_mv"] == pytest.approx(150, abs=0.05)
+    assert printed["tone2_out_mv"] == pytest.approx(150, abs=0.05)
     assert printed["switch_vds_f2_mv"] == pytest.approx(5.0, abs=0.01)
 
 
