@@ -18,6 +18,8 @@ import config  # noqa: E402
 from measure.loop import middlebrook  # noqa: E402
 from measure.post_turnon import RAMP_END_S  # noqa: E402
 from measure.post_turnon import figures as turnon_figures  # noqa: E402
+from measure import post_mode_switch  # noqa: E402
+from measure.settle import cycle_amplitude  # noqa: E402
 from measure.table import MeasureError, column, read_columns  # noqa: E402
 
 try:
@@ -36,6 +38,8 @@ OUT = Path("doc/plots")
 SWEEP_COLUMNS = ["corner", "source", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db"]
 OFFSET_PRODUCT_MHZ = 5.0
 TURNON_SPAN_US = 10
+# the folder suffix that signoff gives a run of a row with at = {nb = 1}
+NARROW = "_nb_1.0"
 SIZE = (8, 5)
 DPI = 100
 
@@ -154,6 +158,51 @@ def plot_transimpedance(runs, corners, out):
     ax.set_title("Differential transimpedance")
     ax.legend(fontsize=8, loc="lower left")
     return save(fig, out / "transimpedance.png")
+
+
+def plot_narrow_band(runs, corners, out):
+    wide = corner_runs(runs, "ac", corners, "zt.dat")
+    narrow = corner_runs(runs, "ac", [corner + NARROW for corner in corners], "zt.dat")
+    low, high = limits()["bw_narrow"]
+    fig = figure(source_note({**wide, **narrow}, "Solid: nb low, dashed: nb high. "))
+    ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
+    for index, corner in enumerate(corners):
+        frequency, zt = read_curve(wide[corner][0], ["frequency", "zt"])
+        ax.plot(frequency / 1e6, zt, color=f"C{index}", label=corner)
+        frequency, zt = read_curve(narrow[corner + NARROW][0], ["frequency", "zt"])
+        ax.plot(frequency / 1e6, zt, color=f"C{index}", linestyle="--")
+    ax.axvspan(low, high, color="0.92", label=f"bw_narrow, {low:g} to {high:g} MHz")
+    ax.set_xlim(0.1, 1000)
+    log_axis(ax, "frequency (MHz)")
+    ax.set_ylabel("transimpedance (dBOhm)")
+    ax.set_title("Differential transimpedance in both bandwidth settings")
+    ax.legend(fontsize=8, loc="lower left")
+    return save(fig, out / "narrow_band.png")
+
+
+def plot_mode_switch(runs, corners, out):
+    found = corner_runs(runs, "mode_switch", corners, "mode_switch.dat")
+    fig = figure(source_note(found, "nb rises at 1 us and falls at 13 us, 1 MHz tone of 0.1 mA peak. "))
+    ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
+    for index, (corner, (path, _source)) in enumerate(found.items()):
+        time, vout = read_curve(path, ["time", "vout"])
+        try:
+            settle = post_mode_switch.figures(path)
+        except MeasureError as error:
+            raise PlotError(str(error)) from None
+        centre, amplitude = cycle_amplitude(time, vout, post_mode_switch.TONE_HZ)
+        ax.plot(time * 1e6, vout, linewidth=0.4, color=f"C{index}", alpha=0.35)
+        ax.plot(centre * 1e6, amplitude, color=f"C{index}",
+                label=f"{corner}: amplitude, settled in {settle['settle_us'][0]:.2f} us")
+    for toggle in (post_mode_switch.NARROW_S, post_mode_switch.WIDE_S):
+        ax.axvline(toggle * 1e6, color="k", linestyle="--", linewidth=0.8)
+    ax.set_xlim(0, post_mode_switch.STOP_S * 1e6)
+    ax.set_xlabel("time (us)")
+    ax.set_ylabel("V(outp, outn) and its amplitude (V)")
+    ax.set_title("Output while nb toggles")
+    ax.grid(True, color="0.9")
+    ax.legend(fontsize=8, loc="lower right")
+    return save(fig, out / "mode_switch.png")
 
 
 def plot_input_impedance(runs, corners, out):
@@ -351,7 +400,8 @@ def plot_turnon(runs, corners, out):
     return save(fig, out / "turnon.png")
 
 
-PLOTS = ("transimpedance", "input_impedance", "loops", "noise", "im3_sweep", "turnon")
+PLOTS = ("transimpedance", "narrow_band", "input_impedance", "loops", "noise", "im3_sweep", "turnon",
+         "mode_switch")
 
 
 def main(argv=None):
@@ -366,7 +416,10 @@ def main(argv=None):
     if plt is None:
         raise SystemExit("plots.py needs matplotlib: run it with make plots, whose Python (build/venv) has it")
     corners = list(config.corners(CONFIG))
+    switch_corners = {row["name"]: row for row in config.rows(CONFIG)}["mode_switch"].get("corners", corners)
     makers = {"transimpedance": lambda: plot_transimpedance(args.runs, corners, args.out),
+              "narrow_band": lambda: plot_narrow_band(args.runs, corners, args.out),
+              "mode_switch": lambda: plot_mode_switch(args.runs, switch_corners, args.out),
               "input_impedance": lambda: plot_input_impedance(args.runs, corners, args.out),
               "loops": lambda: plot_loops(args.runs, corners, args.out),
               "noise": lambda: plot_noise(args.runs, corners, args.out),

@@ -54,12 +54,18 @@ def rows_of(path):
 
 
 def split_where(where, path="values.csv"):
-    """'ss_cold sample 5' gives ('ss_cold', 5), 'tt' gives ('tt', None)"""
+    """'ss_cold sample 5' gives ('ss_cold', 5), 'tt' gives ('tt', None); a row's
+    settings ('tt nb=1.0 sample 5') come between the corner and the sample"""
     parts = where.split()
-    if len(parts) == 1:
+    if not parts or "=" in parts[0]:
+        raise ResultsError(f"{path}: cannot read where {where!r}")
+    rest = parts[1:]
+    while rest and re.fullmatch(r"\w+=\S+", rest[0]):
+        rest = rest[1:]
+    if not rest:
         return parts[0], None
-    if len(parts) == 3 and parts[1] == "sample" and parts[2].isdigit():
-        return parts[0], int(parts[2])
+    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
+        return parts[0], int(rest[1])
     raise ResultsError(f"{path}: cannot read where {where!r}")
 
 

@@ -189,3 +189,20 @@ def test_logged_figure_by_corner(tmp_path):
     (tmp_path / "tran" / "ss_cold" / "run.log").write_text("power_mw = lots\n")
     with pytest.raises(SystemExit, match="power_mw"):
         results.read_logged(tmp_path, "tran.power_mw")
+
+
+@pytest.mark.parametrize("where, expected", [
+    ("tt", ("tt", None)),
+    ("ss_cold sample 5", ("ss_cold", 5)),
+    ("ff_cold nb=1.0", ("ff_cold", None)),
+    ("ff_cold nb=1.0 sample 7", ("ff_cold", 7)),
+    ("ss_cold f2=79000000.0 nb=1.0 window=1e-06", ("ss_cold", None)),
+])
+def test_where_of_a_row_with_settings(where, expected):
+    assert results.split_where(where) == expected
+
+
+@pytest.mark.parametrize("where", ["", "nb=1.0 tt", "tt sample", "tt nb=1.0 sample x", "tt extra"])
+def test_garbled_where_fails(where):
+    with pytest.raises(results.ResultsError):
+        results.split_where(where)
