@@ -2,14 +2,20 @@
 
 Tisal is a fully differential baseband transimpedance amplifier for the receive path of a wireless microcontroller, on IHP SG13G2. It takes the current of a passive mixer into two virtual grounds and delivers 66 dBOhm (2 kOhm differential) with more than 10 MHz of bandwidth. The OTA has three stages and no Miller capacitor. Its loop is kept stable by zeros: Rf with Cf and Rin with Cin in the feedback network, Rc with Cc at the first-stage output, and the Rz Cz doublet of the second stage. A class AB output stage takes its quiescent current from a replica, a continuous-time CMFB holds the output common mode, and a constant-gm beta multiplier with a start-up branch biases every block. Nothing is trimmed.
 
+The nb pin selects a narrow bandwidth for 2 MHz channels. With nb high an NMOS switch joins 40 pF of Cx, through Rx, to each Cf, so the -3 dB point falls from about 18 MHz to about 3.2 MHz at the same transimpedance. With nb low the switch is off and every row of the specification holds with the branch in place.
+
 ```
                  Rf || Cf (1 kOhm, 9 pF)
-           +-----/\/\/\-------------+
-           |                        |
-  inp >----+----->| inp     outp |--+----> outp
+           +-----/\/\/\------------------+
+           |                              |
+           +--| sw |--Rx--||--Cx----------+     narrow branch, on with nb high:
+           |   ^    245 Ohm  40 pF        |     Rx and Cx in series with an NMOS
+           |   nb (two inverters)         |     switch at the virtual ground
+           |                              |
+  inp >----+----->| inp     outp |--------+----> outp
            |      |              |
           Rin     |  tisal_core  |    stage 1: PMOS pair, degenerated loads, Rc Cc
-          40 Ohm  |              |    stage 2: NMOS gm, AC-coupled PMOS loads, Rz Cz,
+          50 Ohm  |              |    stage 2: NMOS gm, AC-coupled PMOS loads, Rz Cz,
            |      |  OTA + CMFB  |             o2 common mode held at vq
           Cin     |              |    stage 3: class AB, crossed mirror, replica vq
           20 pF   | inn     outn |--------> outn
@@ -88,6 +94,7 @@ The records below are made outside CI by the make targets named, and each names 
 |---|---|---|
 | inp, inn | input | virtual grounds, mixer current in at inp and out at inn |
 | outp, outn | output | differential output, common mode at vcm |
+| nb | input | bandwidth setting, a CMOS level of the 1.2 V domain: low for the specification's 10 MHz, high for the narrow setting (-3 dB between 2.5 and 4.5 MHz) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
@@ -97,6 +104,8 @@ The drawn core has more pins, all joined in tisal: cmo and cmi (the output commo
 
 The mixer is a current source in parallel with 400 Ohm between inp and inn, with no common-mode path. The transimpedance is V(outp, outn) over the source current, so current lost into the 400 Ohm counts against it. The input impedance is seen through 0 V sense sources that carry only the current entering the TIA. Input-referred noise is the differential output noise over the transimpedance, with every device of the bench noisy, the 400 Ohm included. Supply rejection is the vdd ripple over the differential output. The IM3 figure is 20 log10(0.3 mA / I_im3), where I_im3 is the 5 MHz output product divided by the transimpedance at 5 MHz from an AC analysis in the same deck. The turn-on time runs from the end of a 100 ns supply ramp, with a 1 MHz tone of 0.1 mA peak applied, until the output amplitude stays within 0.5 dB of its final value.
 
+Every bench drives nb from a deck parameter (nb, default 0) through 1 kOhm at the corner's supply level, so the rows without a setting judge the wide setting with the narrow branch in place and off, and the narrow rows run the same decks with `at = {nb = 1}`. The narrow setting's IM3 row moves the second tone to 79 MHz, so that the product falls at 1 MHz inside its channel, and takes the product over a 1 us window from 300 ns. The mode change is judged by benches/mode_switch.sp, which toggles nb through 1 kOhm with 1 ns edges while the 1 MHz tone runs and times each direction as the turn-on time is timed; its figure cannot read below half a period of the tone (0.5 us).
+
 The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm differential (the input resistor of a following active-RC filter and its wiring). Every bench carries this load.
 
 ## Blocks
@@ -104,7 +113,7 @@ The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm 
 | Block | File | Contents |
 |---|---|---|
 | tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks and the output-stage returns, with the route loads to the network and the bias and the resistance of the core's listed routes, computed from its GDS |
-| tisal_feedback | circuits/tisal_feedback.sp | Rf (1 kOhm) and Cf (9 pF in two plates) per side, Rin (40 Ohm) in series with Cin (20 pF in three plates) from each input to vss |
+| tisal_feedback | circuits/tisal_feedback.sp | Rf (1 kOhm) and Cf (9 pF in two plates) per side, Rin (50 Ohm) in series with Cin (20 pF in three plates) from each input to vss, and the narrow branch: Cx (40 pF in five plates) and Rx (245 Ohm) from each output to an NMOS switch at the virtual ground, a 270 kOhm rhigh holding the switch node at the input's level, and the two-inverter buffer of nb |
 | tisal_core | circuits/tisal_core.sp | the three stages, the CMFB and the bias mirrors, drawn by layout/tisal_core.py |
 | tisal_stage1 | circuits/tisal_stage1.sp | PMOS pair (four units of 900 um by 0.3 um, two a side, 1.6 mA tail) with its NWell on the common source, degenerated NMOS loads, resistive local common mode, Rc (90 Ohm) with Cc (9 pF) |
 | tisal_stage2 | circuits/tisal_stage2.sp | NMOS transconductors, AC-coupled PMOS loads, Rz Cz doublet, a 1.5 kOhm differential load, a common-mode loop that holds o2 at vq, and a start-up pull-down on its integrator |
