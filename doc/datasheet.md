@@ -1,8 +1,8 @@
 # Tisal baseband transimpedance amplifier
 
-Tisal is a fully differential transimpedance amplifier (TIA) for the baseband of a receiver with a current-mode passive mixer, on IHP SG13G2. The mixer current enters two virtual grounds, inp and inn, and leaves as a differential voltage at outp and outn with a transimpedance of 66 dBOhm (2 kOhm differential) and a bandwidth of at least 10 MHz. Each virtual ground is held to vss by 20 pF in series with 40 Ohm, so blockers far from the band see a low input impedance.
+Tisal is a fully differential transimpedance amplifier (TIA) for the baseband of a receiver with a current-mode passive mixer, on IHP SG13G2. The mixer current enters two virtual grounds, inp and inn, and leaves as a differential voltage at outp and outn with a transimpedance of 66 dBOhm (2 kOhm differential) and a bandwidth of at least 10 MHz. Each virtual ground is held to vss by 20 pF in series with 50 Ohm, so blockers far from the band see a low input impedance. The nb pin selects a narrow setting for 2 MHz channels, with its -3 dB point between 2.5 and 4.5 MHz and the same transimpedance (Narrow bandwidth setting).
 
-The amplifier is a three-stage OTA with no Miller capacitor. Its loop is kept stable by zeros: Rf with Cf and Rin with Cin in the feedback network, Rc with Cc at the first-stage output, and the Rz Cz doublet in the loads of the second stage. The first stage is a PMOS pair with degenerated NMOS loads. The second stage is a wideband NMOS transconductor stage with AC-coupled PMOS loads, and a slow common-mode loop of its own holds its output level at vq. The output stage is class AB, with the NMOS devices driven directly and the PMOS devices through a crossed mirror, and its quiescent current is set by a replica of the NMOS output finger whose gate voltage is vq. A continuous-time common-mode feedback amplifier (CMFB) holds the output common mode at vcm. A cascoded beta multiplier with a start-up branch biases every block, and a VGS over R reference feeds the output-stage replica. Nothing is trimmed and the IP has no logic.
+The amplifier is a three-stage OTA with no Miller capacitor. Its loop is kept stable by zeros: Rf with Cf and Rin with Cin in the feedback network, Rc with Cc at the first-stage output, and the Rz Cz doublet in the loads of the second stage. The first stage is a PMOS pair with degenerated NMOS loads. The second stage is a wideband NMOS transconductor stage with AC-coupled PMOS loads, and a slow common-mode loop of its own holds its output level at vq. The output stage is class AB, with the NMOS devices driven directly and the PMOS devices through a crossed mirror, and its quiescent current is set by a replica of the NMOS output finger whose gate voltage is vq. A continuous-time common-mode feedback amplifier (CMFB) holds the output common mode at vcm. A cascoded beta multiplier with a start-up branch biases every block, and a VGS over R reference feeds the output-stage replica. Nothing is trimmed. The IP has no logic: nb drives two inverters and the gates of the narrow setting's switches, which are simulated as transistors in every bench.
 
 ## Block diagram
 
@@ -13,7 +13,7 @@ The amplifier is a three-stage OTA with no Miller capacitor. Its loop is kept st
  inp >----+------->| inp        outp |-+------> outp
           |        |                 |
          Rin       |   tisal_core    |
-         40 Ohm    |                 |
+         50 Ohm    |                 |
           |        |  stage 1 --> stage 2 --> stage 3 (class AB)
          Cin       |  PMOS pair    gm, Rz Cz   crossed mirror
          20 pF     |  Rc Cc        o2 at vq    replica sets Iq
@@ -26,6 +26,11 @@ The amplifier is a three-stage OTA with no Miller capacitor. Its loop is kept st
                          |
                     tisal_bias: beta multiplier, start-up,
                     VGS over R reference, vcm replica
+
+ Narrow branch, from each output to its virtual ground, on with nb high:
+
+ outp --||-- Cx 40 pF --/\/\/\-- Rx 245 Ohm --| NMOS switch |-- inp
+                                               gate: nb through two inverters
 
  inn and outn carry the same network as inp and outp.
 ```
@@ -42,6 +47,7 @@ The top level is tisal in circuits/tisal.sp.
 | inn | input | virtual ground, mixer current out |
 | outp | output | differential output, positive side, common mode at vcm |
 | outn | output | differential output, negative side |
+| nb | input | bandwidth setting, a CMOS level of the 1.2 V domain: low for the wide setting (the specification's rows), high for the narrow setting |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
@@ -202,6 +208,8 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | stage3_replica_mirror_half | the 4x output of the stage 3 replica mirror drawn at half width, so the class AB quiescent current falls | zin (it fails im3 and iq3 too, at a higher cost to rerun) |
 | stage3_replica_mirror_half_model | the same slip, with the model fitted to the patched stage 3 | im3_model |
 | crossquad_drain | one diagonal unit of the input cross-quad wired to the wrong drain in the layout script | lvs (signoff/tisal_core.toml) |
+| inp_route_narrow | the input routes drawn as before they were held to a budget, about 94 Ohm from pin to gates | pm_dm |
+| rx_short | Rx left out of the narrow branch, so the switch alone is in series with Cx | pm_dm_narrow |
 
 The crossed PMOS mirrors of stage 3 at half width were tried as the stage 3 slip first. They lower IM3 by 3.6 to 5.4 dB, to 67.5 dB at ss_cold on the extracted core, and fail no row, so the replica mirror took their place.
 
