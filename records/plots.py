@@ -38,8 +38,8 @@ OUT = Path("doc/plots")
 SWEEP_COLUMNS = ["corner", "source", "tone1_mhz", "tone2_mhz", "product_mhz", "im3_db"]
 OFFSET_PRODUCT_MHZ = 5.0
 TURNON_SPAN_US = 10
-# the folder suffix that signoff gives a run of a row with at = {nb = 1}
-NARROW = "_nb_1.0"
+# folder suffixes of a run at nb = 1: signoff run writes the row's integer, signoff sim --at a float
+NARROW = ("_nb_1", "_nb_1.0")
 SIZE = (8, 5)
 DPI = 100
 
@@ -160,16 +160,28 @@ def plot_transimpedance(runs, corners, out):
     return save(fig, out / "transimpedance.png")
 
 
+def narrow_name(runs, bench, corner):
+    """The run name of a corner at nb = 1, as signoff run or signoff sim wrote it"""
+    for suffix in NARROW:
+        try:
+            run_folder(runs, bench, corner + suffix)
+            return corner + suffix
+        except PlotError:
+            pass
+    raise PlotError(f"no run of {bench} at {corner} with nb = 1: looked for {', '.join(corner + s for s in NARROW)}")
+
+
 def plot_narrow_band(runs, corners, out):
     wide = corner_runs(runs, "ac", corners, "zt.dat")
-    narrow = corner_runs(runs, "ac", [corner + NARROW for corner in corners], "zt.dat")
+    narrow_names = {corner: narrow_name(runs, "ac", corner) for corner in corners}
+    narrow = corner_runs(runs, "ac", list(narrow_names.values()), "zt.dat")
     low, high = limits()["bw_narrow"]
     fig = figure(source_note({**wide, **narrow}, "Solid: nb low, dashed: nb high. "))
     ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
     for index, corner in enumerate(corners):
         frequency, zt = read_curve(wide[corner][0], ["frequency", "zt"])
         ax.plot(frequency / 1e6, zt, color=f"C{index}", label=corner)
-        frequency, zt = read_curve(narrow[corner + NARROW][0], ["frequency", "zt"])
+        frequency, zt = read_curve(narrow[narrow_names[corner]][0], ["frequency", "zt"])
         ax.plot(frequency / 1e6, zt, color=f"C{index}", linestyle="--")
     ax.axvspan(low, high, color="0.92", label=f"bw_narrow, {low:g} to {high:g} MHz")
     ax.set_xlim(0.1, 1000)

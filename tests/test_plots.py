@@ -108,7 +108,7 @@ def test_narrow_band_plot_needs_both_settings(tmp_path):
     for corner in ("tt", "ss_cold"):
         make_run(tmp_path / "runs", "ac", corner, {"zt.dat": "frequency zt\n1e5 66\n1e7 65\n1e9 20\n"})
     make_run(tmp_path / "runs", "ac", "tt_nb_1.0", {"zt.dat": "frequency zt\n1e5 66\n1e7 55\n1e9 20\n"})
-    with pytest.raises(plots.PlotError, match="ac at ss_cold_nb_1.0"):
+    with pytest.raises(plots.PlotError, match="ac at ss_cold with nb = 1"):
         plots.plot_narrow_band(tmp_path / "runs", ["tt", "ss_cold"], tmp_path / "plots")
     make_run(tmp_path / "runs", "ac", "ss_cold_nb_1.0", {"zt.dat": "frequency zt\n1e5 66\n1e7 55\n1e9 20\n"})
     path = plots.plot_narrow_band(tmp_path / "runs", ["tt", "ss_cold"], tmp_path / "plots")
