@@ -40,7 +40,7 @@ MODEL_OF = {"im3.im3_dbc": "im3_model_dbc"}
 DC_FIGURES = {"quiescent.vop": "Output common mode (V)", "quiescent.iq3_ma": "Stage 3 quiescent current a side (mA)"}
 # logged by the sign-off run at every corner, though its row holds tt alone
 LOGGED = {"tran.power_mw": "Supply power (mW)"}
-FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 
 
 class ResultsError(SystemExit):
@@ -160,17 +160,36 @@ def read_pending(path=PENDING):
     return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()}
 
 
+def settings_key(settings):
+    """'nb=1 f2=79e6' or {'nb': 1, 'f2': 7.9e7} as one canonical string, '' for none"""
+    if isinstance(settings, str):
+        pairs = [word.split("=", 1) for word in settings.split()]
+    else:
+        pairs = list((settings or {}).items())
+    try:
+        return " ".join(f"{name}={float(value):g}" for name, value in sorted(pairs))
+    except (TypeError, ValueError):
+        raise ResultsError(f"cannot read the settings {settings!r}") from None
+
+
+def printed_name(figure, settings=None):
+    """key of a printed figure: 'bench.name', with the run's settings after a space"""
+    key = settings_key(settings)
+    return f"{figure} {key}" if key else figure
+
+
 def read_printed(text, source="output"):
-    """{bench.figure: {corner: value}} from the 'BENCH CORNER: name=value, ...' lines of signoff sim"""
+    """{bench.figure[ settings]: {corner: value}} from the 'BENCH CORNER[ SETTINGS]: name=value, ...'
+    lines of signoff sim"""
     printed = {}
     for line in text.splitlines():
         match = FIGURES.match(line)
         if not match or match.group(2) not in CORNERS:
             continue
-        bench, corner, rest = match.groups()
+        bench, corner, settings, rest = match.groups()
         for name, number in re.findall(r"(\w+)=([^,\s]+)", rest):
             try:
-                printed.setdefault(f"{bench}.{name}", {})[corner] = float(number)
+                printed.setdefault(printed_name(f"{bench}.{name}", settings), {})[corner] = float(number)
             except ValueError:
                 raise ResultsError(f"{source}: {bench} {corner}: {name} is not a number: {number!r}") from None
     return printed
@@ -290,27 +309,41 @@ def run_schematic(benches, jobs, reuse):
 
 
 def sampled_only(rows):
-    """benches whose figures are held only over mismatch, so no row gives their nominal spread"""
-    nominal = {row["figure"] for row in rows if not row.get("samples")}
-    return sorted({row["figure"].split(".")[0] for row in rows
-                   if row.get("samples") and row["figure"] not in nominal and "." in row["figure"]})
+    """{settings: benches} of the figures held only over mismatch, so that no row with the same
+    settings gives their nominal spread"""
+    nominal = {(row["figure"], settings_key(row.get("at"))) for row in rows if not row.get("samples")}
+    found = {}
+    for row in rows:
+        pair = (row["figure"], settings_key(row.get("at")))
+        if row.get("samples") and pair not in nominal and "." in row["figure"]:
+            found.setdefault(pair[1], set()).add(row["figure"].split(".")[0])
+    return {settings: sorted(benches) for settings, benches in sorted(found.items())}
 
 
-def run_nominal(benches, kind, jobs, reuse):
-    out = NOMINAL / kind
-    printed = out / "printed.txt"
-    if not benches:
+def run_nominal(groups, kind, jobs, reuse):
+    """one nominal run at the five corners for each group of settings; the printed figures of all"""
+    if not groups:
         return {}, None
-    if not (reuse and printed.exists()):
-        extra = ["--samples", "0", "--corner", ",".join(CORNERS)] + (["--schematic"] if kind == "schematic" else [])
-        signoff_sim(benches, out, jobs, extra)
-    figures = read_printed(printed.read_text(), str(printed))
-    for bench in benches:
-        missing = [corner for corner in CORNERS
-                   if not any(corner in cells for name, cells in figures.items() if name.startswith(bench + "."))]
-        if missing:
-            raise ResultsError(f"{printed}: nominal run of {bench} gave no figures at {', '.join(missing)}")
-    return figures, (out / "commit.txt").read_text().strip()
+    figures, commits = {}, set()
+    for settings, benches in groups.items():
+        out = NOMINAL / kind / (settings.replace(" ", "_").replace("=", "_") or "default")
+        printed = out / "printed.txt"
+        if not (reuse and printed.exists()):
+            extra = ["--samples", "0", "--corner", ",".join(CORNERS)]
+            extra += [word for pair in settings.split() for word in ("--at", pair)]
+            extra += ["--schematic"] if kind == "schematic" else []
+            signoff_sim(benches, out, jobs, extra)
+        found = read_printed(printed.read_text(), str(printed))
+        for bench in benches:
+            prefix, suffix = bench + ".", f" {settings}" if settings else ""
+            missing = [corner for corner in CORNERS
+                       if not any(corner in cells for name, cells in found.items()
+                                  if name.startswith(prefix) and name.endswith(suffix) and (settings or " " not in name))]
+            if missing:
+                raise ResultsError(f"{printed}: nominal run of {bench} {settings} gave no figures at {', '.join(missing)}")
+        figures.update(found)
+        commits.add((out / "commit.txt").read_text().strip())
+    return figures, ", ".join(sorted(commits))
 
 
 def nominal_cells(values, rows, name, printed):
@@ -319,12 +352,12 @@ def nominal_cells(values, rows, name, printed):
     own = {corner: [e for e in entries if not is_sample(e)] for corner, entries in values.get(name, {}).items()}
     if any(own.values()):
         return own, "own"
+    settings = settings_key(row.get("at"))
     for other in rows.values():
-        if other["figure"] == row["figure"] and not other.get("samples") and other["name"] in values:
+        if (other["figure"] == row["figure"] and settings_key(other.get("at")) == settings
+                and not other.get("samples") and other["name"] in values):
             return values[other["name"]], "row"
-    figure_name = row["figure"].split(".", 1)[-1]
-    bench = row["figure"].split(".")[0]
-    cells = printed.get(f"{bench}.{figure_name}", {})
+    cells = printed.get(printed_name(row["figure"], settings), {})
     if cells:
         return {corner: [(value, corner, "nominal")] for corner, value in cells.items()}, "nominal"
     return {}, None
@@ -437,11 +470,14 @@ def main(argv=None):
             "C": ("`signoff sim signoff/tisal.toml BENCH --schematic`", schematic_commit,
                   netlist_of(SCHEMATIC / config.benches(CONFIG)[0] / "spec"))}
     if nominal_benches:
-        benches = " ".join(nominal_benches)
-        runs["D"] = (f"`signoff sim signoff/tisal.toml {benches} --samples 0`", extracted_nominal_commit,
-                     netlist_of(NOMINAL / "extracted" / "spec"))
-        runs["E"] = (f"`signoff sim signoff/tisal.toml {benches} --samples 0 --schematic`",
-                     schematic_nominal_commit, netlist_of(NOMINAL / "schematic" / "spec"))
+        calls = "; ".join(f"`signoff sim signoff/tisal.toml {' '.join(benches)} --samples 0"
+                          + "".join(f" --at {pair}" for pair in settings.split()) + "{flag}`"
+                          for settings, benches in nominal_benches.items())
+        first = NOMINAL / "{kind}" / (next(iter(nominal_benches)).replace(" ", "_").replace("=", "_") or "default")
+        runs["D"] = (calls.replace("{flag}", ""), extracted_nominal_commit,
+                     netlist_of(Path(str(first).replace("{kind}", "extracted")) / "spec"))
+        runs["E"] = (calls.replace("{flag}", " --schematic"), schematic_nominal_commit,
+                     netlist_of(Path(str(first).replace("{kind}", "schematic")) / "spec"))
     if model:
         runs["F"] = ("`signoff run signoff/tisal.toml`, bench model", run_commit,
                      "Verilog-A model")

@@ -151,7 +151,35 @@ def test_nominal_spread_comes_from_the_row_then_a_twin_row_then_a_nominal_run():
 def test_sampled_only_benches():
     rows = [{"figure": "psrr.psrr_1m_db", "samples": 20}, {"figure": "loop_dm.pm_deg"},
             {"figure": "loop_dm.pm_deg", "samples": 20}, {"figure": "quiescent.iq3_ma", "samples": 20}]
-    assert results.sampled_only(rows) == ["psrr", "quiescent"]
+    assert results.sampled_only(rows) == {"": ["psrr", "quiescent"]}
+    rows += [{"figure": "psrr.psrr_1m_db", "samples": 20, "at": {"nb": 1}},
+             {"figure": "loop_dm.pm_deg", "samples": 20, "at": {"nb": 1}}, {"figure": "loop_dm.pm_deg", "at": {"nb": 1}}]
+    assert results.sampled_only(rows) == {"": ["psrr", "quiescent"], "nb=1": ["psrr"]}
+
+
+def test_settings_of_a_printed_line_and_of_a_row_agree():
+    text = "psrr ss_cold: psrr_1m_db=52.5\npsrr ss_cold nb=1: psrr_1m_db=60.1\nim3 tt f2=79000000.0 nb=1.0 window=1e-06: im3_dbc=82\n"
+    printed = results.read_printed(text)
+    assert printed["psrr.psrr_1m_db"] == {"ss_cold": 52.5}
+    assert printed[results.printed_name("psrr.psrr_1m_db", {"nb": 1})] == {"ss_cold": 60.1}
+    assert printed[results.printed_name("im3.im3_dbc", {"nb": 1, "f2": 79e6, "window": 1e-6})] == {"tt": 82.0}
+    with pytest.raises(SystemExit):
+        results.settings_key("nb=high")
+
+
+def test_a_twin_row_must_share_the_settings():
+    values = {"pm_dm": {"tt": [(68.0, "tt", "extracted")]}, "pm_dm_narrow": {"tt": [(61.7, "tt nb=1", "extracted")]}}
+    rows = {"pm_dm": {"name": "pm_dm", "figure": "loop_dm.pm_deg"},
+            "pm_dm_narrow": {"name": "pm_dm_narrow", "figure": "loop_dm.pm_deg", "at": {"nb": 1}},
+            "pm_dm_narrow_mismatch": {"name": "pm_dm_narrow_mismatch", "figure": "loop_dm.pm_deg",
+                                      "at": {"nb": 1}, "samples": 20},
+            "psrr_narrow": {"name": "psrr_narrow", "figure": "psrr.psrr_1m_db", "at": {"nb": 1}, "samples": 20}}
+    twin, how = results.nominal_cells(values, rows, "pm_dm_narrow_mismatch", {})
+    assert how == "row" and twin == values["pm_dm_narrow"]
+    printed = {"psrr.psrr_1m_db": {"tt": 108.0}}
+    assert results.nominal_cells(values, rows, "psrr_narrow", printed) == ({}, None)
+    printed["psrr.psrr_1m_db nb=1"] = {"tt": 107.0}
+    assert results.nominal_cells(values, rows, "psrr_narrow", printed)[0] == {"tt": [(107.0, "tt", "nominal")]}
 
 
 def test_splice_keeps_the_text_around_the_markers():

@@ -29,35 +29,46 @@ The nb pin selects a narrow bandwidth for 2 MHz channels. With nb high an NMOS s
 
 ## Results
 
-Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME and Debian's python3 first on PATH at commit 8a2f3b7, with the feedback network and the bias as schematics and the resistance of the core's listed routes, computed from its GDS, in series at its pins. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 8a2f3b7, with the same route resistances. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
+Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME at commit e7f1a67, with the feedback network and the bias as schematics and the resistance of the core's listed routes, computed from its GDS, in series at its pins. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 4aae67b, whose circuits and benches are those of e7f1a67, with the same route resistances. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the corner of a row run in the narrow setting carries its settings (nb=1, and for im3_narrow the second tone and the window), and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |
 |---|---|---|---|---|---|
-| function_tt | 64 to 68 dBOhm | 65.86 | 65.86 (tt) | 65.85 | 65.85 (tt) |
-| function | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.85 | 64.92 (ff_cold) |
-| zt_1mhz | 64 to 68 dBOhm | 65.86 | 64.93 (ff_cold) | 65.86 | 64.93 (ff_cold) |
-| bandwidth | at least 10 MHz | 17.96 | 14.66 (ss_hot) | 17.9 | 14.62 (ss_hot) |
-| zin | at most 100 Ohm | 66.77 | 72.49 (ss_hot) | 55.92 | 61.88 (ss_hot) |
-| pm_dm | at least 50 deg | 66.25 | 59.72 (ff_hot) | 73.58 | 66.27 (ff_cold) |
-| pm_cm | at least 50 deg | 85.67 | 70.04 (ff_hot) | 86.89 | 70.73 (ff_hot) |
-| startup | 64 to 68 dBOhm | 65.85 | 64.93 (ff_cold) | 65.85 | 64.92 (ff_cold) |
-| noise | at most 12 pA/rtHz | 9.889 | 11.15 (ss_hot) | 9.889 | 11.15 (ss_hot) |
-| psrr_1m | at least 45 dB | 55.28 | 52.54 (ss_cold sample 15) | 58.41 | 55.5 (ss_cold sample 3) |
-| psrr_48m | at least 30 dB | 40.78 | 36.77 (ss_cold sample 19) | 39.16 | 35.45 (ss_cold sample 7) |
-| im3 | at least 60 dB | 78.52 | 70.3 (ss_cold) | 79.39 | 71.91 (ss_cold) |
-| im3_stretch | at least 70 dB (stretch) | 78.52 | 70.3 (ss_cold) | 79.39 | 71.91 (ss_cold) |
+| function_tt | 64 to 68 dBOhm | 65.83 | 65.83 (tt) | 65.83 | 65.83 (tt) |
+| function | 64 to 68 dBOhm | 65.83 | 64.9 (ff_cold) | 65.83 | 64.9 (ff_cold) |
+| zt_1mhz | 64 to 68 dBOhm | 65.83 | 64.9 (ff_cold) | 65.83 | 64.9 (ff_cold) |
+| bandwidth | at least 10 MHz | 18.02 | 14.71 (ss_hot) | 17.95 | 14.66 (ss_hot) |
+| zin | at most 100 Ohm | 66.14 | 73.26 (ss_hot) | 55.55 | 61.92 (ss_hot) |
+| pm_dm | at least 50 deg | 67.98 | 60.77 (ff_cold) | 73.76 | 65.51 (ff_cold) |
+| pm_cm | at least 50 deg | 85.63 | 70.21 (ff_hot) | 86.93 | 71.14 (ff_hot) |
+| startup | 64 to 68 dBOhm | 65.83 | 64.9 (ff_cold) | 65.83 | 64.9 (ff_cold) |
+| noise | at most 12 pA/rtHz | 9.893 | 11.16 (ss_hot) | 9.893 | 11.16 (ss_hot) |
+| psrr_1m | at least 45 dB | 54.92 | 51.92 (ss_cold sample 15) | 58.81 | 55.75 (ss_hot sample 3) |
+| psrr_48m | at least 30 dB | 41.16 | 37.14 (ss_cold sample 19) | 38.9 | 35.37 (ss_cold sample 7) |
+| im3 | at least 60 dB | 78.55 | 70.41 (ss_cold) | 79.39 | 71.99 (ss_cold) |
+| im3_stretch | at least 70 dB (stretch) | 78.55 | 70.41 (ss_cold) | 79.39 | 71.99 (ss_cold) |
 | power | at most 9 mW | 8.035 | 8.035 (tt) | 8.026 | 8.026 (tt) |
-| model_im3 | at most 3 dB | 0.42 | 1.62 (ff_hot) | 0.55 | 0.9 (ss_hot) |
-| iq3 | at least 1.2 mA | 1.425 | 1.236 (ss_hot sample 3) | 1.54 | 1.339 (ss_hot sample 14) |
-| im3_mismatch | at least 60 dB | not run here | 67.03 (ss_cold sample 3) | not run here | 68.77 (ss_cold sample 15) |
-| im3_model | at least 60 dB | 78.94 | 71.41 (ss_cold) | 78.83 | 71.4 (ss_cold) |
-| pm_s2cm | at least 50 deg | 62.11 | 56.35 (ff_cold) | 73.61 | 70.45 (ff_cold) |
+| model_im3 | at most 3 dB | 0.38 | 1.62 (ff_hot) | 0.58 | 0.9 (ss_hot) |
+| iq3 | at least 1.2 mA | 1.409 | 1.221 (ss_hot sample 3) | 1.534 | 1.327 (ss_hot sample 20) |
+| im3_mismatch | at least 60 dB | not run here | 67.3 (ss_cold sample 10) | not run here | 69.5 (ss_cold sample 10) |
+| im3_model | at least 60 dB | 78.93 | 71.47 (ss_cold) | 78.81 | 71.46 (ss_cold) |
+| pm_s2cm | at least 50 deg | 62.11 | 56.34 (ff_cold) | 73.62 | 70.44 (ff_cold) |
 | turnon | at most 5 us | 1.7 | 2.67 (ss_cold) | 1.3 | 2.29 (ss_cold) |
-| turnon_mismatch | at most 5 us | not run here | 3.05 (ss_cold sample 12) | not run here | 2.3 (ss_cold sample 15) |
-| pm_dm_mismatch | at least 50 deg | 65.78 | 59.2 (ff_hot sample 13) | 73.3 | 64.9 (ff_cold sample 13) |
-| pm_dm_drawn | at least 50 deg | 66.25 | 59.72 (ff_hot) | | |
+| turnon_mismatch | at most 5 us | not run here | 2.99 (ss_cold sample 17) | not run here | 2.29 (ss_cold sample 1) |
+| pm_dm_mismatch | at least 50 deg | 67.61 | 59.78 (ff_cold sample 19) | 71.55 | 62.03 (ff_cold sample 9) |
+| zt_narrow | 64 to 68 dBOhm | 65.35 | 64.58 (ff_cold nb=1) | 65.35 | 64.58 (ff_cold nb=1) |
+| bw_narrow | 2.5 to 4.5 MHz | 3.194 | 2.757 (ss_hot nb=1) | 3.194 | 2.757 (ss_hot nb=1) |
+| zin_narrow | at most 100 Ohm | 72.07 | 78.37 (ss_hot nb=1) | 59.24 | 65.34 (ss_hot nb=1) |
+| pm_dm_narrow | at least 50 deg | 61.72 | 54.48 (ff_cold nb=1) | 68.95 | 60.84 (ff_cold nb=1) |
+| pm_dm_narrow_mismatch | at least 50 deg | not run here | 54.21 (ff_cold nb=1 sample 7) | not run here | 58.88 (ff_cold nb=1 sample 9) |
+| pm_cm_narrow | at least 50 deg | 111.2 | 101.1 (ff_hot nb=1) | 110.8 | 100.3 (ff_hot nb=1) |
+| noise_narrow | at most 12 pA/rtHz | 9.922 | 11.2 (ss_hot nb=1) | 9.922 | 11.2 (ss_hot nb=1) |
+| psrr_1m_narrow | at least 45 dB | not run here | 52.61 (ss_cold nb=1 sample 15) | not run here | 56.77 (ss_cold nb=1 sample 3) |
+| psrr_48m_narrow | at least 30 dB | not run here | 43.53 (ss_cold nb=1 sample 19) | not run here | 43.04 (ss_cold nb=1 sample 7) |
+| im3_narrow | at least 60 dB | 82.04 | 72.22 (ss_cold f2=79000000.0 nb=1 window=1e-06) | 82.93 | 73.53 (ss_cold f2=79000000.0 nb=1 window=1e-06) |
+| mode_switch | at most 5 us | 0.5 | 0.5 (tt) | 0.5 | 0.5 (tt) |
+| pm_dm_drawn | at least 50 deg | 67.98 | 60.77 (ff_cold) | | |
 
-The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, with 0.3 dB to spare at ss_cold, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the three circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds only the specification's later work, not built yet: the narrow bandwidth setting on the nb pin, the negative-conductance path on the gn pin, and the planted fault of each. That run of `.ci/run` took 411 s on 8 cores and 33.5 CPU minutes (user and system time). A later clean-clone run at commit eab987e, whose circuits and benches are those of 8a2f3b7 and whose layout differs only in supply tracks that no longer run on to the edge, was green in 458 s and 39.8 CPU minutes with the machine's own PATH, and doc/cpu_time.md gives it bench by bench.
+The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the narrow setting, from zt_narrow to mode_switch, which run with nb high. Every other row runs with nb low and the narrow branch in place. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, with 0.4 dB to spare at ss_cold, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the four circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds only the specification's later work not built yet: the negative-conductance path on the gn pin and its planted fault. That run of `.ci/run` took 685 s on 8 cores and 49.9 CPU minutes (user and system time) with the machine's own PATH, and doc/cpu_time.md gives it bench by bench.
 
 The extraction holds the wiring's capacitance but not its resistance, so the benches carry the routes of inp, inn, outp, outn, vsop and vson at the core's pins, and the rest of the wiring is judged in doc/wiring.md, where it is put back into the schematic: at ff_cold it takes pm_dm from 66.3 to 60.4 deg, and it moves no other row by more than a few percent (Layout, and the design note Wiring resistance of the drawn core).
 
