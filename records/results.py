@@ -500,8 +500,9 @@ def main(argv=None):
         return cells
 
     def model_cells(name):
+        # the model bench runs the specification's test point with both pins low
         key = MODEL_OF.get(all_specs[name]["figure"])
-        if not key or all_specs[name].get("samples"):
+        if not key or all_specs[name].get("samples") or all_specs[name].get("at"):
             return None
         cells = {corner: [(figures[key], corner, "model")] for corner, figures in model.items() if key in figures}
         if not cells:
