@@ -85,8 +85,8 @@ Every row of the sign-off configuration is listed, the locked rows of the specif
 | A | `signoff run signoff/tisal.toml` | e7f1a67 | extracted core (Magic's netlist, fingers merged), feedback network and bias as schematics |
 | B | `signoff run signoff/tisal_core.toml` | e7f1a67 | extracted core (Magic's netlist), feedback network and bias as schematics |
 | C | `signoff sim signoff/tisal.toml BENCH --schematic` | 4aae67b | schematics |
-| D | `signoff sim signoff/tisal.toml psrr quiescent --samples 0` | 4aae67b | extracted core (Magic's netlist, fingers merged), feedback network and bias as schematics |
-| E | `signoff sim signoff/tisal.toml psrr quiescent --samples 0 --schematic` | 4aae67b | schematics |
+| D | `signoff sim signoff/tisal.toml psrr quiescent --samples 0`; `signoff sim signoff/tisal.toml psrr --samples 0 --at nb=1` | 4aae67b | extracted core (Magic's netlist, fingers merged), feedback network and bias as schematics |
+| E | `signoff sim signoff/tisal.toml psrr quiescent --samples 0 --schematic`; `signoff sim signoff/tisal.toml psrr --samples 0 --at nb=1 --schematic` | 4aae67b | schematics |
 | F | `signoff run signoff/tisal.toml`, bench model | e7f1a67 | Verilog-A model |
 
 | Row | Limit | Source | Least | Typical | Greatest | Worst sample | Run | Status |
@@ -145,19 +145,18 @@ Every row of the sign-off configuration is listed, the locked rows of the specif
 |  |  | extracted core | 63.92 | 72.07 | 78.37 |  | A | met |
 | pm_dm_narrow | at least 50 deg | schematic | 60.84 | 68.95 | 75.97 |  | C | met |
 |  |  | extracted core | 54.48 | 61.72 | 67.83 |  | A | met |
-| pm_dm_narrow_mismatch | at least 50 deg | schematic | 65.51 | 73.76 | 81.29 | 58.88 (ff_cold nb=1 sample 9) | C | met |
-|  |  | extracted core | 60.77 | 67.98 | 74.29 | 54.21 (ff_cold nb=1 sample 7) | A | met |
+| pm_dm_narrow_mismatch | at least 50 deg | schematic | 60.84 | 68.95 | 75.97 | 58.88 (ff_cold nb=1 sample 9) | C | met |
+|  |  | extracted core | 54.48 | 61.72 | 67.83 | 54.21 (ff_cold nb=1 sample 7) | A | met |
 | pm_cm_narrow | at least 50 deg | schematic | 100.3 | 110.8 | 117 |  | C | met |
 |  |  | extracted core | 101.1 | 111.2 | 118.3 |  | A | met |
 | noise_narrow | at most 12 pA/rtHz | schematic | 8.476 | 9.922 | 11.2 |  | C | met |
 |  |  | extracted core | 8.476 | 9.922 | 11.2 |  | A | met |
-| psrr_1m_narrow | at least 45 dB | schematic | 151.5 | 152.6 | 153.8 | 56.77 (ss_cold nb=1 sample 3) | E, C | met |
-|  |  | extracted core | 107.6 | 108.5 | 109.3 | 52.61 (ss_cold nb=1 sample 15) | D, A | met |
-| psrr_48m_narrow | at least 30 dB | schematic | 123.1 | 126.3 | 129.7 | 43.04 (ss_cold nb=1 sample 7) | E, C | met |
-|  |  | extracted core | 80.27 | 81.81 | 82.36 | 43.53 (ss_cold nb=1 sample 19) | D, A | met |
+| psrr_1m_narrow | at least 45 dB | schematic | 152.4 | 153.3 | 154.3 | 56.77 (ss_cold nb=1 sample 3) | E, C | met |
+|  |  | extracted core | 108.8 | 109.5 | 110 | 52.61 (ss_cold nb=1 sample 15) | D, A | met |
+| psrr_48m_narrow | at least 30 dB | schematic | 133.3 | 138.5 | 146.7 | 43.04 (ss_cold nb=1 sample 7) | E, C | met |
+|  |  | extracted core | 84.82 | 88.66 | 93.15 | 43.53 (ss_cold nb=1 sample 19) | D, A | met |
 | im3_narrow | at least 60 dB | schematic | 73.53 | 82.93 | 94.35 |  | C | met |
 |  |  | extracted core | 72.22 | 82.04 | 92.98 |  | A | met |
-|  |  | model | 71.47 | 78.93 | 83.65 |  | F | met |
 | mode_switch | at most 5 us | schematic | 0.5 | 0.5 | 0.5 |  | C | met |
 |  |  | extracted core | 0.5 | 0.5 | 0.5 |  | A | met |
 | pm_dm_drawn | at least 50 deg | extracted core | 60.77 | 67.98 | 74.29 |  | B | met |
@@ -181,7 +180,7 @@ Nominal devices on the extracted core at every corner:
 
 ## Plots
 
-`make plots` draws the figures below from the run folders of the last sign-off run (build/signoff/tisal/spec/BENCH/CORNER), and each names its netlists in a footnote. The plots shown here come from the sign-off run A (`.ci/run` on a clean clone at commit 3128a3e) on the extracted core at the five corners.
+`make plots` draws the figures below from the run folders of the last sign-off run (build/signoff/tisal/spec/BENCH/CORNER), and each names its netlists in a footnote. The plots shown here come from the sign-off run A (`.ci/run` on a clean clone at commit e7f1a67) on the extracted core at the five corners.
 
 ![Differential transimpedance](plots/transimpedance.png)
 
@@ -213,6 +212,33 @@ The IM3 of two 0.3 mA tones over blocker offset with nb low, from `make sweep` (
 
 With nb high the record holds the same sweep with the product at 1 MHz and a 1 us FFT window. The extracted core gives 78.7, 81.2 and 58.7 dB at tt for a near tone at 20, 40 and 150 MHz, and 71.2, 71.5 and 52.3 dB at ss_cold. The plot shows nb low only.
 
+## Narrow bandwidth setting
+
+With nb high the two-inverter buffer turns on an NMOS switch at each virtual ground, which joins Cx (40 pF, five MIM plates) through Rx (245 Ohm of rppd) to each Cf. The feedback pole moves from 17.7 MHz to about 3.2 MHz, and Rf, so the transimpedance, stays as it is. The switch is 160 um wide and 0.5 um long. At its operating point it is 33 Ohm with 0.21 V of overdrive at ss_cold and at most 38.5 Ohm at any corner (ss_hot), from probes of the switch printed by the ac deck at each corner while it was sized, which the sign-off does not run. With nb low the switch is off, a 270 kOhm rhigh resistor holds the node between Rx and the switch at the input's DC level, and every row of the specification holds with the branch in place (the results above). The figures below come from run A (`signoff run signoff/tisal.toml` on a clean clone at commit e7f1a67) on the extracted core.
+
+| Row | Limit | Least | tt | Greatest | Worst corner or sample |
+|---|---|---|---|---|---|
+| zt_narrow, Z_T at 1 MHz | 64 to 68 dBOhm | 64.58 | 65.35 | 65.96 | ff_cold |
+| bw_narrow, -3 dB point | 2.5 to 4.5 MHz | 2.757 | 3.194 | 3.806 | ss_hot |
+| zin_narrow, 20 to 200 MHz | at most 100 Ohm | 63.92 | 72.07 | 78.37 | ss_hot |
+| pm_dm_narrow | at least 50 deg | 54.48 | 61.72 | 67.83 | ff_cold; 54.21 at ff_cold sample 7 of 20 |
+| pm_cm_narrow | at least 50 deg | 101.1 | 111.2 | 118.3 | ff_hot |
+| noise_narrow at 1 MHz | at most 12 pA/rtHz | 8.476 | 9.922 | 11.2 | ss_hot |
+| psrr_1m_narrow, 20 samples at ss_cold and ff_hot | at least 45 dB | | | | 52.61 at ss_cold sample 15 |
+| psrr_48m_narrow, 20 samples at ss_cold and ff_hot | at least 30 dB | | | | 43.53 at ss_cold sample 19 |
+| im3_narrow, tones at 40 and 79 MHz, product at 1 MHz | at least 60 dB | 72.22 | 82.04 | 92.98 | ss_cold |
+| mode_switch, at tt and ss_cold | at most 5 us | 0.5 | 0.5 | 0.5 | tt and ss_cold |
+
+![Transimpedance in both settings](plots/narrow_band.png)
+
+Above the Rx zero, near 14 MHz, the Cx branch is a resistance across Rf and the transimpedance flattens at about 2 (Rf || Rx), 52 to 54 dBOhm. The narrow setting rejects a blocker at 14 to 20 MHz about 9 dB more than the wide setting, at 40 MHz 5.5 to 7.6 dB more and at 75 MHz 2.1 to 4.3 dB more (run A, ac bench, over the five corners). Rx is the trade between this floor and the loop's margin, since the branch is nearly a resistor at the loop crossover (the design note Differential margin of the narrow setting).
+
+The switch carries most of each blocker. In the im3_narrow runs its peak current is 0.35 to 0.38 mA and its drain-source voltage 6 to 7 mV at each tone, so its on-resistance hardly moves with the signal, and IM3 is lowest at ss_cold (72.2 dB), where the core's own IM3 is lowest too.
+
+![Output while nb toggles](plots/mode_switch.png)
+
+The bench mode_switch toggles nb through 1 kOhm with 1 ns edges while the 1 MHz tone runs. The amplitude settles within 0.5 dB of its new value within the first period in both directions at tt and ss_cold, so the figure stands at the measure's floor of half a period (0.5 us). The amplitude steps by about 0.5 dB, the difference of Z_T at 1 MHz between the settings.
+
 ## Model
 
 model/tisal_ota.va is a Verilog-A model of one OTA stage, compiled by OpenVAF (`make model`) and used three times. Each stage works on the half-differential and common-mode deviations of its input and output from the operating point. Its output current is a transconductance with second- and third-order terms into its own output admittance: the differential current carries the odd terms of input and output up to the fifth order and the common-mode by differential-mode products, and the common-mode current carries the even terms and their charge. Every admittance (forward, output and input, differential and common mode) is a vector fit with three second-order sections. The even terms matter because most of the product comes from the second stage's square on the o2 common mode, which the third stage multiplies with the differential swing.
@@ -238,7 +264,7 @@ The crossed PMOS mirrors of stage 3 at half width were tried as the stage 3 slip
 
 ## Not checked or not met
 
-Every row of both sign-off configurations is met, and the pending list (signoff/pending) is empty. The following are not checked by the sign-off:
+Every row of both sign-off configurations is met. The pending list (signoff/pending) holds the negative-conductance setting on the gn pin and its planted fault, which are not built yet. The following are not checked by the sign-off:
 
 - IM3 is held at the 40 and 75 MHz test point only. Over blocker offset it is a record (doc/im3_sweep.md), and at ss_cold it falls below 60 dB for blockers at 150 MHz and beyond. With nb high a blocker at 150 MHz gives less than 60 dB at tt too.
 - The 70 dB IM3 stretch goal is printed and gates nothing. The worst of 20 mismatch samples at ss_cold is below it.
