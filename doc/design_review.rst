@@ -255,3 +255,38 @@ The repaired core was read again by a reviewer of the macro plan, who set up the
      - serious
      - TopMetal1 pins beside the devices they serve, gate buses under the input pair, via arrays on every output finger, 1 um tracks, cut arrays at every capacitor and resistor terminal, and a TopMetal1 supply grid. layout/routes.py computes each route from the GDS with the sheet and cut resistances of the kit's Magic deck, `make layout` writes the listed routes into an include that every bench simulates at the core's pins, and `make wiring` puts the wiring of every net back into the schematic. The routes are 0.42, 0.98 and 0.46 Ohm, the worst supply drop 4.4 mV and every mirror offset under 1 mV.
      - Every row of signoff/tisal.toml at its corners with the routes in the benches, and the fault inp_route_narrow (pm_dm); doc/routes.md; doc/wiring.md. Note: Wiring resistance of the drawn core.
+
+Review of the modes plan
+------------------------
+
+The plan of the two modes was read by a reviewer who had no part in it, by hand calculation, and the findings were checked with short simulations on the landed extracted core. Rows V1, V2, V6 and V7 concern the narrow setting and are closed here, with the figures of the sign-off run at commit e7f1a67 (`.ci/run` on a clean clone, extracted core). V3 to V5 and V8 concern the negative-conductance setting, which is not built yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A hand calculation put the narrow setting's -3 dB point at ss_hot at 2.43 MHz, below its 2.5 MHz floor, with Rf (Cf + Cx) 1.22 times nominal. Checked on the extracted core, it does not hold as stated: the row's reference, Z_T at 1 MHz, is already 0.4 dB down, which lifts the measured point by about 9 %.
+     - not a fault as stated
+     - Cx of five 8 pF plates a side with Rx of 245 Ohm: the -3 dB point spans 2.757 MHz (ss_hot) to 3.806 MHz (ff_cold), and Z_T at 1 MHz 64.58 to 65.96 dBOhm.
+     - Rows bw_narrow and zt_narrow at the five corners.
+   * - V2
+     - A minimum-length switch has about 40 mV of overdrive at ss_cold, so its on-resistance moves with the blockers that it carries. Found here as well: the input common mode sits at 0.48 to 0.79 V, not 0.40 V, so 100 um at 0.5 um came to 53 Ohm at ss_cold.
+     - serious
+     - An NMOS of 160 um at 0.5 um: 33 Ohm and 0.21 V of overdrive at ss_cold, at most 38.5 Ohm at any corner, 0.37 pF of gate capacitance on each virtual ground. In the im3_narrow runs it carries 0.35 to 0.38 mA peak with 6 to 7 mV across it.
+     - Rows im3_narrow (72.22 dB at ss_cold) and bw_narrow at five corners; the switch's current and voltage printed by the im3 deck.
+   * - V6
+     - The narrow branch is nearly a resistor at the loop crossover and costs more margin than planned: with Rx near 220 Ohm and the real switch the margin with nb high was 50.7 deg at ff_hot.
+     - serious
+     - Rin raised from 40 to 50 Ohm, which leads the feedback factor at the crossover in both settings, and Rx set to 245 Ohm (about 280 Ohm with the switch). The margin with nb high is 54.48 deg at ff_cold, the worst corner, and the wide setting's worst rose from 59.72 to 60.77 deg. Note: Differential margin of the narrow setting.
+     - Rows pm_dm_narrow at five corners and pm_dm_narrow_mismatch over 20 samples at ff_cold (54.21 deg); the fault rx_short, which takes pm_dm_narrow to 45.7 deg at ff_hot.
+   * - V7
+     - With the specification's tones the product falls at 5 MHz, above the narrow channel, where Z_T is 6 dB down, so the narrow setting's IM3 would judge no signal of a 2 MHz channel.
+     - minor
+     - The im3 deck takes its tones and window as parameters. The narrow row moves the second tone to 79 MHz, so the product falls at 1 MHz, and takes it over a 1 us window.
+     - Row im3_narrow at five corners: 72.22 dB at ss_cold, 82.04 at tt.
