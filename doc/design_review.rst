@@ -284,7 +284,7 @@ The plan of the two modes was read by a reviewer who had no part in it, by hand 
      - The narrow branch is nearly a resistor at the loop crossover and costs more margin than planned: with Rx near 220 Ohm and the real switch the margin with nb high was 50.7 deg at ff_hot.
      - serious
      - Rin raised from 40 to 50 Ohm, which leads the feedback factor at the crossover in both settings, and Rx set to 245 Ohm (about 280 Ohm with the switch). The margin with nb high is 54.48 deg at ff_cold, the worst corner, and the wide setting's worst rose from 59.72 to 60.77 deg. Note: Differential margin of the narrow setting.
-     - Rows pm_dm_narrow at five corners and pm_dm_narrow_mismatch over 20 samples at ff_cold (54.21 deg); the fault rx_short, which takes pm_dm_narrow to 45.7 deg at ff_hot.
+     - Rows pm_dm_narrow at five corners and pm_dm_narrow_mismatch over 20 samples at ff_cold (54.21 deg); the fault rx_short, which takes pm_dm_narrow to 42.88 deg at ff_cold in the same run.
    * - V7
      - With the specification's tones the product falls at 5 MHz, above the narrow channel, where Z_T is 6 dB down, so the narrow setting's IM3 would judge no signal of a 2 MHz channel.
      - minor

@@ -36,4 +36,4 @@ Rin was raised from 40 to 50 Ohm, which moves the Rin Cin zero from 200 to 160 M
 | zin wide and narrow, ss_hot | | 73.3 and 78.4 Ohm |
 | bw_narrow, ss_hot and ff_cold | | 2.76 and 3.81 MHz |
 
-The rows pm_dm_narrow and pm_dm_narrow_mismatch hold it at the five corners and over 20 samples at ff_cold, and the fault rx_short (the switch alone in series with Cx) takes pm_dm_narrow to 45.7 deg at ff_hot.
+The rows pm_dm_narrow and pm_dm_narrow_mismatch hold it at the five corners and over 20 samples at ff_cold, and the fault rx_short (the switch alone in series with Cx) takes pm_dm_narrow to 42.88 deg at ff_cold in the sign-off run at commit e7f1a67.
