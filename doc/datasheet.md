@@ -208,9 +208,9 @@ The drawn core, made by `make layout-png` from the GDS of `make layout`. The p h
 
 ![IM3 over blocker offset](plots/im3_sweep.png)
 
-The IM3 of two 0.3 mA tones over blocker offset with nb low, from `make sweep` (doc/im3_sweep.md, commit f04d7ff) at tt and ss_cold. The lines are the Verilog-A model and the points the extracted core. With the product held at 5 MHz, IM3 falls as the blockers move out, because the loop gain at the tones falls and the o2 common mode grows: the extracted core gives 74.8, 78.6 and 60.0 dB at tt for a near tone at 20, 40 and 150 MHz, and 72.3, 70.4 and 53.4 dB at ss_cold. The specification holds IM3 at the 40 and 75 MHz test point only; blockers at 150 MHz and beyond give less than 60 dB at ss_cold. With the near blocker at 100 MHz, moving the product across the passband from 2.5 to 15 MHz changes the model's IM3 by about 2 dB.
+The IM3 of two 0.3 mA tones over blocker offset with nb low, from `make sweep` (doc/im3_sweep.md, commit 01a0bcc) at tt and ss_cold. The lines are the Verilog-A model and the points the extracted core. With the product held at 5 MHz, IM3 falls as the blockers move out, because the loop gain at the tones falls and the o2 common mode grows: the extracted core gives 74.8, 78.6 and 60.0 dB at tt for a near tone at 20, 40 and 150 MHz, and 72.3, 70.4 and 53.4 dB at ss_cold. The specification holds IM3 at the 40 and 75 MHz test point only; blockers at 150 MHz and beyond give less than 60 dB at ss_cold. With the near blocker at 100 MHz, moving the product across the passband from 2.5 to 15 MHz changes the model's IM3 by about 2 dB.
 
-With nb high the record holds the same sweep with the product at 1 MHz and a 1 us FFT window. The extracted core gives 78.7, 81.2 and 58.7 dB at tt for a near tone at 20, 40 and 150 MHz, and 71.2, 71.5 and 52.3 dB at ss_cold. The plot shows nb low only.
+With nb high the record holds the same sweep with the product at 1 MHz and a 1 us FFT window. The extracted core gives 79.5, 82.0 and 58.6 dB at tt for a near tone at 20, 40 and 150 MHz, and 71.8, 72.2 and 52.1 dB at ss_cold. The plot shows nb low only.
 
 ## Narrow bandwidth setting
 
