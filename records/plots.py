@@ -138,6 +138,14 @@ def log_axis(ax, label, ticks=None):
     ax.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
 
 
+def transimpedance_axes(ax, title):
+    ax.set_xlim(0.1, 1000)
+    log_axis(ax, "frequency (MHz)")
+    ax.set_ylabel("transimpedance (dBOhm)")
+    ax.set_title(title)
+    ax.legend(fontsize=8, loc="lower left")
+
+
 def plot_transimpedance(runs, corners, out):
     found = corner_runs(runs, "ac", corners, "zt.dat")
     low, high = limits()["zt_1mhz"]
@@ -152,11 +160,7 @@ def plot_transimpedance(runs, corners, out):
     ax.axhline(target - 3, color="0.5", linestyle=":", linewidth=0.8, label="target - 3 dB")
     ax.axvline(bandwidth, color="r", linestyle="--", linewidth=0.8,
                label=f"{bandwidth:g} MHz bandwidth limit")
-    ax.set_xlim(0.1, 1000)
-    log_axis(ax, "frequency (MHz)")
-    ax.set_ylabel("transimpedance (dBOhm)")
-    ax.set_title("Differential transimpedance")
-    ax.legend(fontsize=8, loc="lower left")
+    transimpedance_axes(ax, "Differential transimpedance")
     return save(fig, out / "transimpedance.png")
 
 
@@ -184,17 +188,14 @@ def plot_narrow_band(runs, corners, out):
         frequency, zt = read_curve(narrow[narrow_names[corner]][0], ["frequency", "zt"])
         ax.plot(frequency / 1e6, zt, color=f"C{index}", linestyle="--")
     ax.axvspan(low, high, color="0.92", label=f"bw_narrow, {low:g} to {high:g} MHz")
-    ax.set_xlim(0.1, 1000)
-    log_axis(ax, "frequency (MHz)")
-    ax.set_ylabel("transimpedance (dBOhm)")
-    ax.set_title("Differential transimpedance in both bandwidth settings")
-    ax.legend(fontsize=8, loc="lower left")
+    transimpedance_axes(ax, "Differential transimpedance in both bandwidth settings")
     return save(fig, out / "narrow_band.png")
 
 
 def plot_mode_switch(runs, corners, out):
     found = corner_runs(runs, "mode_switch", corners, "mode_switch.dat")
-    fig = figure(source_note(found, "nb rises at 1 us and falls at 13 us, 1 MHz tone of 0.1 mA peak. "))
+    fig = figure(source_note(found, f"nb rises at {post_mode_switch.NARROW_S * 1e6:g} us and falls at "
+                                    f"{post_mode_switch.WIDE_S * 1e6:g} us, 1 MHz tone of 0.1 mA peak. "))
     ax = fig.add_axes([0.1, 0.17, 0.86, 0.74])
     for index, (corner, (path, _source)) in enumerate(found.items()):
         time, vout = read_curve(path, ["time", "vout"])

@@ -320,25 +320,32 @@ def sampled_only(rows):
     return {settings: sorted(benches) for settings, benches in sorted(found.items())}
 
 
+def nominal_folder(kind, settings):
+    return NOMINAL / kind / (settings.replace(" ", "_").replace("=", "_") or "default")
+
+
+def nominal_options(settings, kind):
+    """signoff sim options of the nominal run of one group of settings"""
+    options = ["--samples", "0"] + [word for pair in settings.split() for word in ("--at", pair)]
+    return options + (["--schematic"] if kind == "schematic" else [])
+
+
 def run_nominal(groups, kind, jobs, reuse):
     """one nominal run at the five corners for each group of settings; the printed figures of all"""
     if not groups:
         return {}, None
     figures, commits = {}, set()
     for settings, benches in groups.items():
-        out = NOMINAL / kind / (settings.replace(" ", "_").replace("=", "_") or "default")
+        out = nominal_folder(kind, settings)
         printed = out / "printed.txt"
         if not (reuse and printed.exists()):
-            extra = ["--samples", "0", "--corner", ",".join(CORNERS)]
-            extra += [word for pair in settings.split() for word in ("--at", pair)]
-            extra += ["--schematic"] if kind == "schematic" else []
-            signoff_sim(benches, out, jobs, extra)
+            signoff_sim(benches, out, jobs, ["--corner", ",".join(CORNERS)] + nominal_options(settings, kind))
         found = read_printed(printed.read_text(), str(printed))
         for bench in benches:
-            prefix, suffix = bench + ".", f" {settings}" if settings else ""
-            missing = [corner for corner in CORNERS
-                       if not any(corner in cells for name, cells in found.items()
-                                  if name.startswith(prefix) and name.endswith(suffix) and (settings or " " not in name))]
+            ours = [cells for name, cells in found.items()
+                    if name.split(" ", 1)[0].startswith(bench + ".")
+                    and settings_key(name.partition(" ")[2]) == settings]
+            missing = [corner for corner in CORNERS if not any(corner in cells for cells in ours)]
             if missing:
                 raise ResultsError(f"{printed}: nominal run of {bench} {settings} gave no figures at {', '.join(missing)}")
         figures.update(found)
@@ -470,14 +477,12 @@ def main(argv=None):
             "C": ("`signoff sim signoff/tisal.toml BENCH --schematic`", schematic_commit,
                   netlist_of(SCHEMATIC / config.benches(CONFIG)[0] / "spec"))}
     if nominal_benches:
-        calls = "; ".join(f"`signoff sim signoff/tisal.toml {' '.join(benches)} --samples 0"
-                          + "".join(f" --at {pair}" for pair in settings.split()) + "{flag}`"
-                          for settings, benches in nominal_benches.items())
-        first = NOMINAL / "{kind}" / (next(iter(nominal_benches)).replace(" ", "_").replace("=", "_") or "default")
-        runs["D"] = (calls.replace("{flag}", ""), extracted_nominal_commit,
-                     netlist_of(Path(str(first).replace("{kind}", "extracted")) / "spec"))
-        runs["E"] = (calls.replace("{flag}", " --schematic"), schematic_nominal_commit,
-                     netlist_of(Path(str(first).replace("{kind}", "schematic")) / "spec"))
+        def calls(kind):
+            return "; ".join(f"`signoff sim signoff/tisal.toml {' '.join(benches)} {' '.join(nominal_options(settings, kind))}`"
+                             for settings, benches in nominal_benches.items())
+        first = next(iter(nominal_benches))
+        runs["D"] = (calls("extracted"), extracted_nominal_commit, netlist_of(nominal_folder("extracted", first) / "spec"))
+        runs["E"] = (calls("schematic"), schematic_nominal_commit, netlist_of(nominal_folder("schematic", first) / "spec"))
     if model:
         runs["F"] = ("`signoff run signoff/tisal.toml`, bench model", run_commit,
                      "Verilog-A model")
