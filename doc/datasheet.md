@@ -264,7 +264,7 @@ The crossed PMOS mirrors of stage 3 at half width were tried as the stage 3 slip
 
 ## Not checked or not met
 
-Every row of both sign-off configurations is met. The pending list (signoff/pending) holds the negative-conductance setting on the gn pin and its planted fault, which are not built yet. The following are not checked by the sign-off:
+Every row of both sign-off configurations is met. The pending list (signoff/pending) holds what is not built yet: the negative-conductance setting on the gn pin and its planted fault, the layouts of the feedback network and the bias, and the macro. The following are not checked by the sign-off:
 
 - IM3 is held at the 40 and 75 MHz test point only. Over blocker offset it is a record (doc/im3_sweep.md), and at ss_cold it falls below 60 dB for blockers at 150 MHz and beyond. With nb high a blocker at 150 MHz gives less than 60 dB at tt too.
 - The 70 dB IM3 stretch goal is printed and gates nothing. The worst of 20 mismatch samples at ss_cold is below it.
