@@ -68,7 +68,7 @@ Every row, locked and the project's own, is given at tt and at its worst corner,
 | mode_switch | at most 5 us | 0.5 | 0.5 (tt) | 0.5 | 0.5 (tt) |
 | pm_dm_drawn | at least 50 deg | 67.98 | 60.77 (ff_cold) | | |
 
-The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the narrow setting, from zt_narrow to mode_switch, which run with nb high. Every other row runs with nb low and the narrow branch in place. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, with 0.4 dB to spare at ss_cold, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the four circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds only work not built yet: the negative-conductance path on the gn pin and its planted fault, and the drawn leaves and the macro. That run of `.ci/run` took 685 s on 8 cores and 49.9 CPU minutes (user and system time) with the machine's own PATH, and doc/cpu_time.md gives it bench by bench.
+The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the narrow setting, from zt_narrow to mode_switch, which run with nb high. Every other row runs with nb low and the narrow branch in place. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, with 0.4 dB to spare at ss_cold, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the four circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds only work not built yet: the negative-conductance path on the gn pin and its planted fault, and the drawn leaves and the macro. That run of `.ci/run` took 685 s on 8 cores and 49.9 CPU minutes (user and system time) with the machine's own PATH. A later clean-clone run at commit 43b74e4, whose circuits, benches and configurations are those of e7f1a67, was green in 523 s and 38.5 CPU minutes, and doc/cpu_time.md gives it bench by bench.
 
 The extraction holds the wiring's capacitance but not its resistance, so the benches carry the routes of inp, inn, outp, outn, vsop and vson at the core's pins, and the rest of the wiring is judged in doc/wiring.md, where it is put back into the schematic: at ff_cold it takes pm_dm from 66.3 to 60.4 deg, and it moves no other row by more than a few percent (Layout, and the design note Wiring resistance of the drawn core).
 
