@@ -3,11 +3,13 @@ tisal ac: transimpedance at 1 MHz and -3 dB bandwidth
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 
 vsup vdd 0 {vdd}
-xdut inp inn outp outn nb vdd 0 tisal
+xdut inp inn outp outn nb gn vdd 0 tisal
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 
 * mixer stand-in: current into inp, out of inn, 400 ohm across
 iin inn inp dc 0 ac 1

@@ -3,15 +3,17 @@ tisal im3: product at 2 f1 - f2 of two 0.3 mA tones, 40 and 75 MHz unless set
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 .param f1 = 40meg f2 = 75meg window = 400n
 .csparam f1 = {f1}
 .csparam f2 = {f2}
 .csparam window = {window}
 
 vsup vdd 0 {vdd}
-xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 nb vdd 0 tisal_open
+xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 nb gn vdd 0 tisal_open
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 
 * stage 3 output current through sense sources
 vsop coutp outp 0

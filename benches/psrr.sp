@@ -3,11 +3,13 @@ tisal psrr: supply ripple to the differential output
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 
 vsup vdd 0 dc {vdd} ac 1
-xdut inp inn outp outn nb vdd 0 tisal
+xdut inp inn outp outn nb gn vdd 0 tisal
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 iin inn inp dc 0 ac 0
 rsrc inp inn 400
 

@@ -3,11 +3,13 @@ tisal quiescent: class AB idle current of stage 3, from a transient from 0 V
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 
 vsup vdd 0 pwl(0 0 100n {vdd})
-xdut inp inn inp inn outp outn outp outn cm cm cm2 cm2 sop son nb vdd 0 tisal_open
+xdut inp inn inp inn outp outn outp outn cm cm cm2 cm2 sop son nb gn vdd 0 tisal_open
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 iin inn inp dc 0
 rsrc inp inn 400
 

@@ -3,11 +3,13 @@ tisal tran: transimpedance and supply power from a 1 MHz tone
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 
 vsup vdd 0 {vdd}
-xdut inp inn inp inn outp outn outp outn cm cm cm2 cm2 sop 0 nb vdd 0 tisal_open
+xdut inp inn inp inn outp outn outp outn cm cm cm2 cm2 sop 0 nb gn vdd 0 tisal_open
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 iin inn inp dc 0 sin(0 0.1m 1meg)
 rsrc inp inn 400
 

@@ -3,11 +3,13 @@ tisal turnon: differential output amplitude after a 100 ns supply ramp
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 
 vsup vdd 0 pwl(0 0 100n {vdd})
-xdut inp inn outp outn nb vdd 0 tisal
+xdut inp inn outp outn nb gn vdd 0 tisal
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 iin inn inp dc 0 sin(0 0.1m 1meg)
 rsrc inp inn 400
 

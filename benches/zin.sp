@@ -3,11 +3,13 @@ tisal zin: differential input impedance from 20 to 200 MHz
 .include benches/parts.sp
 
 .param nb = 0
+.param gn = 0
 
 vsup vdd 0 {vdd}
-xdut inp inn outp outn nb vdd 0 tisal
+xdut inp inn outp outn nb gn vdd 0 tisal
 xload outp outn 0 next_stage
 xnb nb 0 mode_pin level={nb * vdd}
+xgn gn 0 mode_pin level={gn * vdd}
 
 * the sense sources carry only the current that enters the tia
 iin sn sp dc 0 ac 1

@@ -1,4 +1,4 @@
-.subckt tisal_bias ibn ibp vcm vdd vss
+.subckt tisal_bias ibn ibg ibp vcm vdd vss
 
 * beta multiplier
 xmp1 nc pg vdd vdd sg13_lv_pmos w=10u l=2u $ unit, 5 uA
@@ -27,6 +27,10 @@ xrfc nc nco vss rppd w=0.5u l=48.6u b=3 $ 100 kohm
 xcfc nco vss cap_cmim w=30u l=30u $ 1.35 pf
 xmco ibn nco xo vss sg13_lv_nmos w=100u l=1u ng=10 $ cascode, 10 units
 xmno xo ngo vss vss sg13_lv_nmos w=100u l=2u ng=10 $ 50 uA sink
+
+* ibg output, the negative-conductance cell's tail
+xmcg ibg nco xg vss sg13_lv_nmos w=100u l=1u ng=10
+xmng xg ngo vss vss sg13_lv_nmos w=100u l=2u ng=10
 
 * vgs over r
 * xm1v holds its own vgs across xrv, and xm2v supplies the resistor current

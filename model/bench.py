@@ -59,6 +59,8 @@ class Corner:
 def run_parameters(environment):
     """nb (low unless SIGNOFF_NB is set) and any tone parameter that the sign-off sets for this run."""
     parameters = {}
+    if float(environment.get("SIGNOFF_GN", "0") or 0) != 0:
+        raise ModelError("SIGNOFF_GN is set; the model has no negative-conductance cell, so it runs with gn low")
     for name in ("nb",) + TONE_PARAMETERS:
         text = environment.get(f"SIGNOFF_{name.upper()}")
         if text is None:
@@ -101,8 +103,9 @@ def simulate(corner, name, text, folder=None):
 
 def tia_hookup(nb):
     return f"""vsup vdd 0 {{vdd}}
-xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 nb vdd 0 tisal_open
+xdut inp inn inp inn coutp coutn outp outn cm cm cm2 cm2 0 0 nb gn vdd 0 tisal_open
 {mode_pin(nb)}
+xgn gn 0 mode_pin level=0
 xload outp outn 0 next_stage
 vsop coutp outp 0
 vson coutn outn 0

@@ -24,7 +24,7 @@ RESULT = ROOT / "build/routes/drive.json"
 LOG = ROOT / f"build/signoff/records.sim.drive/spec/drive/{CORNER}/run.log"
 
 # nodes of the deck that xdut (tisal) is placed on
-BENCH = ["inp", "inn", "outp", "outn", "nb", "vdd", "0"]
+BENCH = ["inp", "inn", "outp", "outn", "nb", "gn", "vdd", "0"]
 HELD = {"vdd": "held by the ideal vdd source of the bench, reported as 0",
         "0": "held at ground by the bench, reported as 0"}
 
@@ -87,7 +87,8 @@ def core_nodes(subcircuits):
 def write_deck(probes, devices, prefix):
     lines = ["tisal drive: impedance at every core net and device currents, written by records/drive.py",
              ".include circuits/tisal.sp", ".include benches/parts.sp", "",
-             "vsup vdd 0 {vdd}", "xdut inp inn outp outn nb vdd 0 tisal", "xnb nb 0 mode_pin level=0",
+             "vsup vdd 0 {vdd}", "xdut inp inn outp outn nb gn vdd 0 tisal", "xnb nb 0 mode_pin level=0",
+             "xgn gn 0 mode_pin level=0",
              "xload outp outn 0 next_stage", "iin inn inp dc 0 ac 0", "rsrc inp inn 400", "",
              "* one probe a node, from ground into the node, on the name that ngspice gives the",
              "* node once the subcircuits are flattened"]

@@ -70,7 +70,8 @@ def transistors(subcircuits, cell, prefix):
 def write_deck(devices):
     lines = ["tisal op: operating point of every transistor, written by records/oprecord.py",
              ".include circuits/tisal.sp", ".include benches/parts.sp", "",
-             "vsup vdd 0 {vdd}", "xdut inp inn outp outn nb vdd 0 tisal", "xnb nb 0 mode_pin level=0",
+             "vsup vdd 0 {vdd}", "xdut inp inn outp outn nb gn vdd 0 tisal", "xnb nb 0 mode_pin level=0",
+             "xgn gn 0 mode_pin level=0",
              "xload outp outn 0 next_stage", "iin inn inp dc 0", "rsrc inp inn 400", "",
              ".control", "op"]
     for index, (path, model, *_rest) in enumerate(devices):
