@@ -6,8 +6,13 @@ from pathlib import Path
 from .table import MeasureError, print_figures, read_assignments, run_post
 
 # the route resistors of the drawn core (rrip and the like in tisal_open) count with the ota
+# the negative-conductance cell: its pair, its sinks with their degeneration, and the rest
+# (tail, mirrors, switches, roll-off branch)
 GROUPS = (("ota", ".xcore."), ("ota", ".xopen.rr"), ("bias", ".xbias."), ("network", ".xnet."),
-          ("source", "rsrc"), ("load", ".xload."), ("mode", ".xnb."))
+          ("source", "rsrc"), ("load", ".xload."), ("mode", ".xnb."), ("mode", ".xgn."),
+          ("gn_pair", ".xgneg.xmcp."), ("gn_pair", ".xgneg.xmcn."),
+          ("gn_sinks", ".xgneg.xmsp."), ("gn_sinks", ".xgneg.xmsn."),
+          ("gn_sinks", ".xgneg.xrsp."), ("gn_sinks", ".xgneg.xrsn."), ("gn_rest", ".xgneg."))
 
 
 def shares(values):
