@@ -29,8 +29,14 @@ xmco ibn nco xo vss sg13_lv_nmos w=100u l=1u ng=10 $ cascode, 10 units
 xmno xo ngo vss vss sg13_lv_nmos w=100u l=2u ng=10 $ 50 uA sink
 
 * ibg output, the negative-conductance cell's tail
-xmcg ibg nco xg vss sg13_lv_nmos w=100u l=1u ng=10
-xmng xg ngo vss vss sg13_lv_nmos w=100u l=2u ng=10
+* nine tenths constant-gm and one tenth vgs over r, whose current falls with
+* temperature: the cell's gm runs 6 % higher at 85 C than at -40 C on the
+* constant-gm current alone
+xmcg ibg nco xg vss sg13_lv_nmos w=90u l=1u ng=9
+xmng xg ngo vss vss sg13_lv_nmos w=90u l=2u ng=9
+xmpf nf pv vdd vdd sg13_lv_pmos w=10u l=2u $ 5 uA
+xmnf nf nf vss vss sg13_lv_nmos w=10u l=2u
+xmnh ibg nf vss vss sg13_lv_nmos w=10u l=2u
 
 * vgs over r
 * xm1v holds its own vgs across xrv, and xm2v supplies the resistor current
