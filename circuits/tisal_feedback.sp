@@ -19,25 +19,23 @@ xcfn2 outn inn cap_cmim w=54.73u l=54.73u
 xrinp inp vgp vss rppd w=10u l=1.65u b=0
 xrinn inn vgn vss rppd w=10u l=1.65u b=0
 
-* cin, 52 pF a side as seven 7.5 pF plates within mim.g. With the gn cell's
-* capacitance and its lost real part at the virtual grounds, 20 pF left
+* cin, 20 pF a side as three 6.7 pF plates within mim.g
+xcinp1 vgp vss cap_cmim w=66.63u l=66.63u
+xcinp2 vgp vss cap_cmim w=66.63u l=66.63u
+xcinp3 vgp vss cap_cmim w=66.63u l=66.63u
+xcinn1 vgn vss cap_cmim w=66.63u l=66.63u
+xcinn2 vgn vss cap_cmim w=66.63u l=66.63u
+xcinn3 vgn vss cap_cmim w=66.63u l=66.63u
+
+* cd, 16 pF across the two cin nodes, so 52 pF a side for the differential
+* loop and none for the common-mode loop. With the gn cell's capacitance and
+* the real part it cancels at the virtual grounds, cin alone left
 * pm_dm_narrow at 49.7 deg at ff_cold with gn low and 46 deg with both modes
-* on; a larger cin lowers the feedback factor above the band, where the loop
-* crosses over, and leaves the tones of the im3 test where they were.
-xcinp1 vgp vss cap_cmim w=70.71u l=70.71u
-xcinp2 vgp vss cap_cmim w=70.71u l=70.71u
-xcinp3 vgp vss cap_cmim w=70.71u l=70.71u
-xcinp4 vgp vss cap_cmim w=70.71u l=70.71u
-xcinp5 vgp vss cap_cmim w=70.71u l=70.71u
-xcinp6 vgp vss cap_cmim w=70.71u l=70.71u
-xcinp7 vgp vss cap_cmim w=70.71u l=70.71u
-xcinn1 vgn vss cap_cmim w=70.71u l=70.71u
-xcinn2 vgn vss cap_cmim w=70.71u l=70.71u
-xcinn3 vgn vss cap_cmim w=70.71u l=70.71u
-xcinn4 vgn vss cap_cmim w=70.71u l=70.71u
-xcinn5 vgn vss cap_cmim w=70.71u l=70.71u
-xcinn6 vgn vss cap_cmim w=70.71u l=70.71u
-xcinn7 vgn vss cap_cmim w=70.71u l=70.71u
+* on. 52 pF of cin to ground instead held the differential margin but took
+* the common-mode margin at ff_hot from 70 to 47 deg, through Rf.
+* two plates with their bottom plates on opposite sides keep it symmetric
+xcdp vgp vgn cap_cmim w=73.5u l=73.5u
+xcdn vgn vgp cap_cmim w=73.5u l=73.5u
 
 * narrow band: cx joins cf through rx and the switch when nb is high
 * cx, 40 pF a side as five 8 pF plates of 5,333 um2: rf (cf + cx) puts the

@@ -45,14 +45,18 @@ xrsn ssn vss vss rppd w=4u l=18.4u b=0
 * roll-off branch
 * switched in with gn, it gives each virtual ground back the real part that the
 * cell cancels above the band, where the loop crosses over: without it the
-* margin with both modes on fell by 5 to 6 deg at the fast corners
+* margin with both modes on fell by 5 to 6 deg at the fast corners. The
+* capacitors meet at the switch, so the branch is differential and leaves
+* the common-mode loop alone, and the switch sits at ground with the whole
+* supply on its gate.
 xrbp inp bp vss rppd w=10u l=5.3u b=0 $ 150 ohm
 xrbn inn bn vss rppd w=10u l=5.3u b=0
-xcbp1 bp gp cap_cmim w=70.7u l=70.7u $ 2 x 7.5 pF
-xcbp2 bp gp cap_cmim w=70.7u l=70.7u
-xcbn1 bn gb cap_cmim w=70.7u l=70.7u
-xcbn2 bn gb cap_cmim w=70.7u l=70.7u
-xmbp gp gng vss vss sg13_lv_nmos w=40u l=0.13u ng=4
-xmbn gb gng vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+xcbp1 bp xp cap_cmim w=70.7u l=70.7u $ 2 x 7.5 pF
+xcbp2 bp xp cap_cmim w=70.7u l=70.7u
+xcbn1 bn xn cap_cmim w=70.7u l=70.7u
+xcbn2 bn xn cap_cmim w=70.7u l=70.7u
+xmbs xp gng xn vss sg13_lv_nmos w=40u l=0.13u ng=4
+xrhp xp vss vss rhigh w=0.5u l=100u b=0 $ holds the switch at ground while it is off
+xrhn xn vss vss rhigh w=0.5u l=100u b=0
 
 .ends tisal_gneg
