@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import settling_time
+from .settle import segment, settling_time
 from .table import MeasureError, column, print_figures, read_columns, run_post
 
 TONE_HZ = 1e6
@@ -18,13 +18,6 @@ NARROW_S = 1e-6
 WIDE_S = 13e-6
 STOP_S = 25e-6
 SLIP_S = 1e-12
-
-
-def segment(time, values, start, stop):
-    """The record from start to stop, with both ends interpolated."""
-    inside = (time > start) & (time < stop)
-    cut = np.concatenate(([start], time[inside], [stop]))
-    return cut, np.interp(cut, time, values)
 
 
 def settle(time, values, start, stop, name):

@@ -7,6 +7,13 @@ from .table import MeasureError
 POINTS = 200
 
 
+def segment(time, values, start, stop):
+    """The record from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    cut = np.concatenate(([start], time[inside], [stop]))
+    return cut, np.interp(cut, time, values)
+
+
 def cycle_amplitude(time, values, frequency, points=POINTS):
     """Amplitude of a tone over a sliding window of one period.
 
