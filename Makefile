@@ -33,12 +33,13 @@ sizing: $(VENV_STAMP)
 	$(PYTHON) design/size.py > build/sizing.log
 	@echo "sizes written to build/sizing.log"
 
-# every bench once at the typical corner, nominal devices, on the extracted core
+# every bench at the typical corner, nominal devices, on the extracted core, in
+# each setting that signoff sim runs it in (the default and those of its rows)
 results: layout model $(VENV_STAMP)
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/tisal.toml $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
-	  grep -E "^$$bench tt:" build/tt_$$bench.log || { cat build/tt_$$bench.log; exit 1; }; \
+	  grep -E "^$$bench tt[ :]" build/tt_$$bench.log || { cat build/tt_$$bench.log; exit 1; }; \
 	done
 
 test: sizing pytest signoff
