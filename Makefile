@@ -7,7 +7,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon mode_switch model
+BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon mode_switch overload model
 PDK_ROOT ?= /opt/pdk
 # ngspice's start-up files in design/ and signoff read it from the environment
 export PDK_ROOT
@@ -33,12 +33,13 @@ sizing: $(VENV_STAMP)
 	$(PYTHON) design/size.py > build/sizing.log
 	@echo "sizes written to build/sizing.log"
 
-# every bench once at the typical corner, nominal devices, on the extracted core
+# every bench at the typical corner, nominal devices, on the extracted core, in
+# each setting that signoff sim runs it in (the default and those of its rows)
 results: layout model $(VENV_STAMP)
 	@mkdir -p build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/tisal.toml $$bench --corner tt --samples 0 > build/tt_$$bench.log 2>&1 || { cat build/tt_$$bench.log; exit 1; }; \
-	  grep -E "^$$bench tt:" build/tt_$$bench.log || { cat build/tt_$$bench.log; exit 1; }; \
+	  grep -E "^$$bench tt[ :]" build/tt_$$bench.log || { cat build/tt_$$bench.log; exit 1; }; \
 	done
 
 test: sizing pytest signoff
