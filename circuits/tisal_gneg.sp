@@ -22,7 +22,7 @@ xrd sn vss vss rppd w=1u l=18.8u b=0 $ 4.9 kohm, the sinks' drop
 xmnu nd gnb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * tail
-* 20 um fingers as in the diode: a wider finger of the diode moved the ratio by 9 %
+* 20 um fingers as in the diode: 21.8 um fingers in the diode moved the ratio by 13 %
 xmst st gnb vdd vdd sg13_lv_pmos w=170u l=0.13u ng=17
 xmt cs ibn st vdd sg13_lv_pmos w=3340u l=2u ng=167 $ 0.39 mA
 
