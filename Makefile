@@ -7,7 +7,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon mode_switch model
+BENCHES := ac zin loop_dm loop_cm loop_s2cm noise psrr im3 tran startup quiescent turnon mode_switch inband model
 PDK_ROOT ?= /opt/pdk
 # ngspice's start-up files in design/ and signoff read it from the environment
 export PDK_ROOT
