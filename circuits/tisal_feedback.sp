@@ -27,15 +27,25 @@ xcinn1 vgn vss cap_cmim w=66.63u l=66.63u
 xcinn2 vgn vss cap_cmim w=66.63u l=66.63u
 xcinn3 vgn vss cap_cmim w=66.63u l=66.63u
 
-* cd, 16 pF across the two cin nodes, so 52 pF a side for the differential
-* loop and none for the common-mode loop. With the gn cell's capacitance and
-* the real part it cancels at the virtual grounds, cin alone left
-* pm_dm_narrow at 49.7 deg at ff_cold with gn low and 46 deg with both modes
-* on. 52 pF of cin to ground instead held the differential margin but took
-* the common-mode margin at ff_hot from 70 to 47 deg, through Rf.
-* two plates with their bottom plates on opposite sides keep it symmetric
-xcdp vgp vgn cap_cmim w=73.5u l=73.5u
-xcdn vgn vgp cap_cmim w=73.5u l=73.5u
+* cd, 16 pF across the two cin nodes with nb high, as two 32 pF halves that
+* meet at a switch held at ground, so 52 pF a side for the differential loop
+* and none for the common mode. With the gn cell's capacitance on the virtual
+* grounds, cin alone left pm_dm_narrow at 49.7 deg at ff_cold. Kept on in the
+* wide setting it held the margins there too, but its susceptance at 5 MHz
+* took the gn setting's in-band IM3 gain from 6.4 to 4.8 dB at tt. 52 pF of
+* cin to ground instead took the common-mode margin at ff_hot from 70 to
+* 47 deg, through Rf.
+xcdp1 vgp mp cap_cmim w=73.03u l=73.03u
+xcdp2 vgp mp cap_cmim w=73.03u l=73.03u
+xcdp3 vgp mp cap_cmim w=73.03u l=73.03u
+xcdp4 vgp mp cap_cmim w=73.03u l=73.03u
+xcdn1 vgn mn cap_cmim w=73.03u l=73.03u
+xcdn2 vgn mn cap_cmim w=73.03u l=73.03u
+xcdn3 vgn mn cap_cmim w=73.03u l=73.03u
+xcdn4 vgn mn cap_cmim w=73.03u l=73.03u
+xswd mp nbg mn vss sg13_lv_nmos w=40u l=0.13u ng=4
+xrdp mp vss vss rhigh w=0.5u l=100u b=0 $ holds the switch at ground while it is off
+xrdn mn vss vss rhigh w=0.5u l=100u b=0
 
 * narrow band: cx joins cf through rx and the switch when nb is high
 * cx, 40 pF a side as five 8 pF plates of 5,333 um2: rf (cf + cx) puts the
