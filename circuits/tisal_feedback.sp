@@ -27,14 +27,17 @@ xcinn1 vgn vss cap_cmim w=66.63u l=66.63u
 xcinn2 vgn vss cap_cmim w=66.63u l=66.63u
 xcinn3 vgn vss cap_cmim w=66.63u l=66.63u
 
-* cd, 16 pF across the two cin nodes with nb high, as two 32 pF halves that
-* meet at a switch held at ground, so 52 pF a side for the differential loop
-* and none for the common mode. With the gn cell's capacitance on the virtual
-* grounds, cin alone left pm_dm_narrow at 49.7 deg at ff_cold. Kept on in the
-* wide setting it held the margins there too, but its susceptance at 5 MHz
-* took the gn setting's in-band IM3 gain from 6.4 to 4.8 dB at tt. 52 pF of
-* cin to ground instead took the common-mode margin at ff_hot from 70 to
-* 47 deg, through Rf.
+* cd across the two cin nodes, so that it counts for the differential loop
+* and not for the common mode: 52 pF of cin to ground instead took the
+* common-mode margin at ff_hot from 70 to 47 deg, through Rf. With the gn
+* cell's capacitance on the virtual grounds, cin alone left pm_dm_narrow at
+* 49.7 deg at ff_cold, so nb adds 16 pF, as two 32 pF halves that meet at a
+* switch held at ground. In the wide setting its susceptance at 5 MHz would
+* take the gn setting's in-band IM3 gain from 6.4 to 4.8 dB at tt, so only
+* 2 pF stays on there, for 2.6 deg of pm_dm_gn at ff_hot at a cost of 0.2 dB.
+* each pair of plates has its bottom plates on opposite sides
+xcfp vgp vgn cap_cmim w=25.8u l=25.8u
+xcfn vgn vgp cap_cmim w=25.8u l=25.8u
 xcdp1 vgp mp cap_cmim w=73.03u l=73.03u
 xcdp2 vgp mp cap_cmim w=73.03u l=73.03u
 xcdp3 vgp mp cap_cmim w=73.03u l=73.03u

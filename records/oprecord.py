@@ -30,6 +30,16 @@ EXEMPT = {
     "xdut.xopen.xnet.xmb1p": "nb buffer, a logic inverter",
     "xdut.xopen.xnet.xmb2n": "nb buffer, a logic inverter",
     "xdut.xopen.xnet.xmb2p": "nb buffer, a logic inverter",
+    "xdut.xopen.xnet.xswd": "switch of the narrow setting's cd, off with nb low and in triode when on",
+    "xdut.xopen.xgneg.xmbs": "switch of the gn roll-off branch, off with gn low and in triode when on",
+    "xdut.xopen.xgneg.xmsd": "gn source switch, off with gn low and in triode when on",
+    "xdut.xopen.xgneg.xmsc": "gn source switch, off with gn low and in triode when on",
+    "xdut.xopen.xgneg.xmst": "gn source switch, off with gn low and in triode when on",
+    "xdut.xopen.xgneg.xmnu": "gn pull-down of the sink gates, on with gn low",
+    "xdut.xopen.xgneg.xmi1n": "gn buffer, a logic inverter",
+    "xdut.xopen.xgneg.xmi1p": "gn buffer, a logic inverter",
+    "xdut.xopen.xgneg.xmi2n": "gn buffer, a logic inverter",
+    "xdut.xopen.xgneg.xmi2p": "gn buffer, a logic inverter",
 }
 
 
