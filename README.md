@@ -4,6 +4,8 @@ Tisal is a fully differential baseband transimpedance amplifier for the receive 
 
 The nb pin selects a narrow bandwidth for 2 MHz channels. With nb high an NMOS switch joins 40 pF of Cx, through Rx, to each Cf, so the -3 dB point falls from about 18 MHz to about 3.2 MHz at the same transimpedance. With nb low the switch is off and every row of the specification holds with the branch in place.
 
+The gn pin turns on tisal_gneg, a cross-coupled PMOS pair across the two virtual grounds that cancels about 0.72 of the source's and Rf's conductance in band (-4.3 mS a side at tt), which raises the loop gain where in-band products form. It may be high only while the mixer drives the inputs (the datasheet, Negative-conductance setting). With gn low the cell draws no current and every row of the specification holds with it in place.
+
 ```
                  Rf || Cf (1 kOhm, 9 pF)
            +-----/\/\/\------------------+
@@ -17,14 +19,23 @@ The nb pin selects a narrow bandwidth for 2 MHz channels. With nb high an NMOS s
           Rin     |  tisal_core  |    stage 1: PMOS pair, degenerated loads, Rc Cc
           50 Ohm  |              |    stage 2: NMOS gm, AC-coupled PMOS loads, Rz Cz,
            |      |  OTA + CMFB  |             o2 common mode held at vq
-          Cin     |              |    stage 3: class AB, crossed mirror, replica vq
-          20 pF   | inn     outn |--------> outn
-           |      | vcm ibn  ibp |
-          vss            |
-                    tisal_bias   (beta multiplier, VGS/R reference, vcm)
+          Cin ----+-- Cd to the  |    stage 3: class AB, crossed mirror, replica vq
+          20 pF   |   inn side:  |
+           |      |   2 pF, and  |
+          vss     |   16 pF with |
+                  |   nb high    |
+                  | inn     outn |--------> outn
+                  | vcm ibn  ibp |
+                         |
+                    tisal_bias   (beta multiplier, VGS/R reference, vcm, ibg)
+                         | ibg
+                    tisal_gneg   across inp and inn, on with gn high:
+                                 cross-coupled PMOS pair, degenerated NMOS
+                                 sinks, a switched 150 Ohm and 15 pF branch
 
   inn and outn carry the same network as inp and outp. The core is drawn
-  (layout/tisal_core.py); the network and the bias stay schematic.
+  (layout/tisal_core.py); the network, the bias and the gn cell stay
+  schematic.
 ```
 
 ## Results
@@ -106,6 +117,7 @@ The records below are made outside CI by the make targets named, and each names 
 | inp, inn | input | virtual grounds, mixer current in at inp and out at inn |
 | outp, outn | output | differential output, common mode at vcm |
 | nb | input | bandwidth setting, a CMOS level of the 1.2 V domain: low for the specification's 10 MHz, high for the narrow setting (-3 dB between 2.5 and 4.5 MHz) |
+| gn | input | negative-conductance setting, a CMOS level of the 1.2 V domain: high turns tisal_gneg on, and only while the mixer drives the inputs |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
@@ -115,7 +127,7 @@ The drawn core has more pins, all joined in tisal: cmo and cmi (the output commo
 
 The mixer is a current source in parallel with 400 Ohm between inp and inn, with no common-mode path. The transimpedance is V(outp, outn) over the source current, so current lost into the 400 Ohm counts against it. The input impedance is seen through 0 V sense sources that carry only the current entering the TIA. Input-referred noise is the differential output noise over the transimpedance, with every device of the bench noisy, the 400 Ohm included. Supply rejection is the vdd ripple over the differential output. The IM3 figure is 20 log10(0.3 mA / I_im3), where I_im3 is the 5 MHz output product divided by the transimpedance at 5 MHz from an AC analysis in the same deck. The turn-on time runs from the end of a 100 ns supply ramp, with a 1 MHz tone of 0.1 mA peak applied, until the output amplitude stays within 0.5 dB of its final value.
 
-Every bench drives nb from a deck parameter (nb, default 0) through 1 kOhm at the corner's supply level, so the rows without a setting judge the wide setting with the narrow branch in place and off, and the narrow rows run the same decks with `at = {nb = 1}`. The narrow setting's IM3 row moves the second tone to 79 MHz, so that the product falls at 1 MHz inside its channel, and takes the product over a 1 us window from 300 ns. The mode change is judged by benches/mode_switch.sp, which toggles nb through 1 kOhm with 1 ns edges while the 1 MHz tone runs and times each direction as the turn-on time is timed; its figure cannot read below half a period of the tone (0.5 us).
+Every bench drives nb and gn from deck parameters (nb and gn, default 0) through 1 kOhm at the corner's supply level, so the rows without a setting judge the wide setting with the narrow branch and the gn cell in place and off, and the rows of the modes run the same decks with `at = {nb = 1}`, `at = {gn = 1}` or both. The narrow setting's IM3 row moves the second tone to 79 MHz, so that the product falls at 1 MHz inside its channel, and takes the product over a 1 us window from 300 ns. The mode change is judged by benches/mode_switch.sp, which toggles nb through 1 kOhm with 1 ns edges while the 1 MHz tone runs and times each direction as the turn-on time is timed; its figure cannot read below half a period of the tone (0.5 us). Three benches serve the gn setting alone: benches/gneg.sp holds the cell on its own, its virtual grounds driven by two sources at the DC level that Rf gives them; benches/inband.sp steps gn from low to high in one run with two 0.1 mA tones at 6 and 7 MHz and compares the 5 MHz product in both parts; and benches/overload.sp ramps the supply with gn following it, reads Z_T and power, then clips the output with a 3 mA, 40 MHz burst of 1 us and times the recovery of the 1 MHz tone.
 
 The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm differential (the input resistor of a following active-RC filter and its wiring). Every bench carries this load.
 
@@ -124,13 +136,14 @@ The next stage loads each output with 2 pF to vss, and the outputs with 10 kOhm 
 | Block | File | Contents |
 |---|---|---|
 | tisal | circuits/tisal.sp | top level, included by the benches, built from tisal_open, which brings out the loop breaks and the output-stage returns, with the route loads to the network and the bias and the resistance of the core's listed routes, computed from its GDS |
-| tisal_feedback | circuits/tisal_feedback.sp | Rf (1 kOhm) and Cf (9 pF in two plates) per side, Rin (50 Ohm) in series with Cin (20 pF in three plates) from each input to vss, and the narrow branch: Cx (40 pF in five plates) and Rx (245 Ohm) from each output to an NMOS switch at the virtual ground, a 270 kOhm rhigh holding the switch node at the input's level, and the two-inverter buffer of nb |
+| tisal_feedback | circuits/tisal_feedback.sp | Rf (1 kOhm) and Cf (9 pF in two plates) per side, Rin (50 Ohm) in series with Cin (20 pF in three plates) from each input to vss, Cd across the two Cin nodes (2 pF, and 16 pF more through an NMOS switch at ground with nb high), and the narrow branch: Cx (40 pF in five plates) and Rx (245 Ohm) from each output to an NMOS switch at the virtual ground, a 270 kOhm rhigh holding the switch node at the input's level, and the two-inverter buffer of nb |
 | tisal_core | circuits/tisal_core.sp | the three stages, the CMFB and the bias mirrors, drawn by layout/tisal_core.py |
 | tisal_stage1 | circuits/tisal_stage1.sp | PMOS pair (four units of 900 um by 0.3 um, two a side, 1.6 mA tail) with its NWell on the common source, degenerated NMOS loads, resistive local common mode, Rc (90 Ohm) with Cc (9 pF) |
 | tisal_stage2 | circuits/tisal_stage2.sp | NMOS transconductors, AC-coupled PMOS loads, Rz Cz doublet, a 1.5 kOhm differential load, a common-mode loop that holds o2 at vq, and a start-up pull-down on its integrator |
 | tisal_stage3 | circuits/tisal_stage3.sp | class AB output, NMOS driven directly, PMOS through a crossed mirror, quiescent current from four replica fingers fed at four times ib through long mirrors |
 | tisal_cmfb | circuits/tisal_cmfb.sp | rppd sense pair with bypass caps, PMOS-input amplifier at half the input pair's density, driving the PMOS side of stage 3 |
-| tisal_bias | circuits/tisal_bias.sp | cascoded beta multiplier with rppd and start-up, every NMOS unit at vds = vgs, VGS over R reference for the stage 3 replica, vcm generator |
+| tisal_bias | circuits/tisal_bias.sp | cascoded beta multiplier with rppd and start-up, every NMOS unit at vds = vgs, VGS over R reference for the stage 3 replica, vcm generator, and ibg for tisal_gneg, nine tenths constant-gm and one tenth VGS over R |
+| tisal_gneg | circuits/tisal_gneg.sp | cross-coupled PMOS pair (1200 um by 0.78 um a side) across the virtual grounds with its PMOS tail, degenerated NMOS sinks that return its DC current, a differential 150 Ohm and 15 pF roll-off branch, and source switches and a two-inverter buffer on gn |
 
 Sizes come from gm/ID tables swept in ngspice (`design/gmid_sweep.sp`, `design/gmid.py`) and the sizing scripts in `design/sizing/`, and were then set by sweeps of the closed loop, as the notes in `doc/notes/` record. The netlists are the source of every size: the sizing scripts compute the sizes that follow from the tables and the design's currents and read those that the closed-loop sweeps set (marked as drawn in build/sizing.log), and tests/test_sizing.py holds every size they give to the netlists. Design failures met on the way and their fixes are in `doc/notes/`, and the reviews of the plan and of the first cut are in `doc/design_review.rst`.
 

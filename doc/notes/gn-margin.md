@@ -25,6 +25,9 @@ A low-pass in the cross-coupled gates, the other way to roll the conductance off
 2. Cin raised from 20 to 52 pF a side (seven 7.5 pF plates), the branch switched by gn as before: pm_dm_both 59.21 deg at ff_hot and 59.15 at ff_cold, pm_dm_narrow with gn low 63.9 and 62.05, and IM3 at ss_cold 70.67 dB, against 70.47 with 20 pF. The common-mode loop, though, fell from 70.24 to 46.8 deg at ff_hot with gn low and to 41.3 with gn high, because the outputs drive Cin through Rf as a common-mode load, and so does the branch.
 3. The added 32 pF a side made differential instead: 16 pF across the two Cin nodes (two plates with their bottom plates on opposite sides), and the branch's capacitors meeting at its switch, which then sits at ground with the whole supply on its gate. The differential figures are those of attempt 2, and pm_cm at ff_hot is 65.85 deg with gn low and 67.23 with gn high.
 
+4. Cd kept differential but switched in with nb only, as two 32 pF halves that meet at a switch held at ground (commit 291217c). In the wide setting its 1 mS of susceptance at 5 MHz had taken the in-band IM3 gain of the gn setting from 6.44 to 4.84 dB at tt (the design note Source of the in-band product). Without it the wide setting's margins fall: in that commit's sign-off run pm_dm was 54.56 deg at ff_cold with gn low, and pm_dm_gn 51.1 deg at ff_hot, 50.34 over 20 samples.
+5. 2 pF of Cd left on in the wide setting (commit 47cc2b2): pm_dm_gn 53.7 deg at ff_hot and 54.1 at ff_cold, for 0.2 dB of the in-band gain. 4 pF gave 55.9 deg and 8 pF 59.5, for 0.4 and 0.8 dB.
+
 ## Fix
 
-Attempt 3 stands, with the pair at 1200 um by 0.78 um that the noise with gn high needs (the design note Noise with gn high at the fast hot corner). The figures of the five corners are in the results of the sign-off run; at ff_hot and ff_cold on the extracted core, before that run, pm_dm_both was 54.99 and 54.76 deg, pm_dm_gn 64.44 and 63.73, and pm_dm with gn low 69.86 deg at ff_hot. The added MIM is 16 pF across the Cin nodes and 30 pF in the branch, about 31,000 um2.
+Attempt 5 stands, with the pair at 1200 um by 0.78 um that the noise with gn high needs (the design note Noise with gn high at the fast hot corner). Its figures at the five corners are in the datasheet. The added MIM comes to about 64,000 um2: 1,300 for the 2 pF, 42,700 for the two halves of Cd and 20,000 for the branch. Cd costs the wide setting's supply rejection at 48 MHz a little, since it lowers the loop gain there: with 16 pF of Cd on in both settings the worst of 20 samples at ss_cold was 33.1 dB against 36.8 without it.

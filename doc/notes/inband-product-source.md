@@ -1,5 +1,7 @@
 # Source of the in-band product
 
+The figures down to the section Attempts on the cell as built come from the first cut of tisal_gneg (its pair 860 um by 0.56 um, a 150 Ohm and 15 pF roll-off branch from each virtual ground to ground, Cin 20 pF, at commit 7fc0abe), which missed pm_dm_both (46.1 deg at ff_hot) and, with gn low, pm_dm_narrow (49.7 deg at ff_cold).
+
 The inband bench drives two tones of 0.1 mA peak at 6 and 7 MHz through the 400 Ohm source and reads the product at 5 MHz, with gn low from 0.5 to 1.5 us and high from 6.5 to 7.5 us of the same run. The row im3_inband_gain asks for at least 6 dB between the two. The cell's turn-on disturbs the bias block (ibn falls by about 43 mV and vcm by about 19 mV at tt), and the product needs about 5 us after the toggle to come within 0.1 dB of its final value, hence the long wait before the second window.
 
 | Corner | im3 gn low | im3 gn high | im3_inband_gain |
@@ -70,6 +72,20 @@ The kit models cap_cmim as a linear capacitor with a temperature coefficient onl
 
 ## What would reduce it
 
-The figure of the row depends on how much of the virtual grounds' admittance the cell leaves. Without its roll-off branch the cell reaches 8.22 dB at tt, but the differential margin with gn high falls from 61.7 to 54.5 deg at tt, and with nb high as well to 48.1 deg. One 7.5 pF plate a side gives 7.54 dB at tt and 6.18 dB at ss_cold for 2.8 to 3.1 deg of margin (58.8 deg at tt, 51.1 deg at ff_hot and 52.2 deg at ff_cold with gn high). Note that with gn and nb both high the schematic cell already gives 46.1 deg at ff_hot and 47.2 deg at ff_cold. Holding the cell's conductance at 4.5 mS a side at the slow corners would return about 1.4 dB at ss_cold. With the susceptance that remains without the cell (1.12 mS, more than half of it Cin), a complete cancellation of the conductance would leave NG at 1.66 at tt, about 11.5 dB below gn low. With the 1.73 mS that the network has when the cell is on, it would leave 2.16, about 9.2 dB, so the figure cannot pass about 9 dB at tt unless the cell's in-band capacitance or Cin shrinks.
+The figure of the row depends on how much of the virtual grounds' admittance the cell leaves. Without its roll-off branch the cell reaches 8.22 dB at tt, but the differential margin with gn high falls from 61.7 to 54.5 deg at tt, and with nb high as well to 48.1 deg. One 7.5 pF plate a side gives 7.54 dB at tt and 6.18 dB at ss_cold for 2.8 to 3.1 deg of margin (58.8 deg at tt, 51.1 deg at ff_hot and 52.2 deg at ff_cold with gn high). Holding the cell's conductance at 4.5 mS a side at the slow corners would return about 1.4 dB at ss_cold. With the susceptance that remains without the cell (1.12 mS, more than half of it Cin), a complete cancellation of the conductance would leave NG at 1.66 at tt, about 11.5 dB below gn low. With the 1.73 mS that the network has when the cell is on, it would leave 2.16, about 9.2 dB, so the figure cannot pass about 9 dB at tt unless the cell's in-band capacitance or Cin shrinks.
 
 The product itself comes from stage 3 in both settings. More gain ahead of stage 3 at 5 MHz (stage 1 gives 25.4 and stage 2 only 1.13 at tt) or a more linear stage 3 lowers it by the same amount with gn low and high, which leaves im3_inband_gain unchanged.
+
+## Attempts on the cell as built
+
+The cell that holds the noise and the margins (the design notes Loop margins with the negative-conductance cell and Noise with gn high at the fast hot corner) has more capacitance on the virtual grounds than the first cut, and less conductance at the slow corners: 3.82 mS at ss_hot and 3.87 at ss_cold against 4.28 at tt. Figures of `signoff sim signoff/tisal.toml inband` and `loop_dm --at gn=1`, extracted core:
+
+| Attempt | im3_inband_gain tt, ss_cold, ss_hot | pm_dm_gn, ff_hot |
+|---|---|---|
+| 1. Cd of 16 pF across the Cin nodes in both settings (commit de4a0af) | 4.84, 4.09, 3.89 dB | 64.4 deg |
+| 2. Cd switched in with nb only (commit 291217c, sign-off run) | 6.44, 5.56, 5.34 dB | 51.1 deg, 50.34 over 20 samples |
+| 3. as 2, with one 7.5 pF plate a side in the roll-off branch | 7.00, 6.07, 5.88 dB | 47.8 deg |
+| 4. as 2, with the bias at about three quarters constant-gm | the cell gives 3.83 mS at ss_hot, no more than in 2 | |
+| 5. as 2, with 2 pF of Cd left on in the wide setting (commit 47cc2b2) | see the results | 53.7 deg |
+
+Each fails at ss_cold and ss_hot. The cause is the one above, now bound by the other rows. The conductance at the slow corners cannot rise, since the cell's gm follows 1/R of rppd (1.25 times from ss_hot to ff_hot) and ff_hot already carries all the conductance that noise_gn allows. The susceptance cannot fall either: Cin and the roll-off branch hold pm_dm_gn, which falls by 3.3 deg for the 0.24 mS that one plate of the branch takes off. The fourth attempt shows that no mix of the two bias currents helps, because their ratio between ss_hot and ff_hot is set by the resistor spread in both. Attempt 5 stands. It gives up 0.2 dB of the in-band gain at the slow corners for 2.6 deg of pm_dm_gn, which was within 0.34 deg of its limit over mismatch. The row im3_inband_gain stays in signoff/pending with its best figure.
