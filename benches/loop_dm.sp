@@ -2,6 +2,7 @@ tisal loop_dm: differential loop gain by double injection at the core inputs
 .include circuits/tisal.sp
 .include circuits/tisal_feedback.sp
 .include circuits/tisal_bias.sp
+.include circuits/tisal_gneg.sp
 .include benches/parts.sp
 
 .param nb = 0

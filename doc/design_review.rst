@@ -259,7 +259,7 @@ The repaired core was read again by a reviewer of the macro plan, who set up the
 Review of the modes plan
 ------------------------
 
-The plan of the two modes was read by a reviewer who had no part in it, by hand calculation, and the findings were checked with short simulations on the landed extracted core. Rows V1, V2, V6 and V7 concern the narrow setting and were closed with the figures of the sign-off run at commit e7f1a67 (`.ci/run` on a clean clone, extracted core). V3 to V5 and V8 concern the negative-conductance setting and are closed with the figures of run B, the sign-off run at commit COMMIT_B on a clean clone, except V8, whose row stays unmet and pending. Where V6 concerns the margin with both modes on, its row gives run B's figures too.
+The plan of the two modes was read by a reviewer who had no part in it, by hand calculation, and the findings were checked with short simulations on the landed extracted core. Rows V1, V2, V6 and V7 concern the narrow setting and were closed with the figures of the sign-off run at commit e7f1a67 (`.ci/run` on a clean clone, extracted core). V3 to V5 and V8 concern the negative-conductance setting and are closed with the figures of run B, the sign-off run at commit 3d888d3 (`.ci/run` on a clean clone, extracted core), except V8, whose row stays unmet and pending. Where V6 concerns the margin with both modes on, its row gives run B's figures too.
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ The plan of the two modes was read by a reviewer who had no part in it, by hand 
      - The narrow branch is nearly a resistor at the loop crossover and costs more margin than planned: with Rx near 220 Ohm and the real switch the margin with nb high was 50.7 deg at ff_hot.
      - serious
      - Rin raised from 40 to 50 Ohm, which leads the feedback factor at the crossover in both settings, and Rx set to 245 Ohm (about 280 Ohm with the switch). The margin with nb high is 54.48 deg at ff_cold, the worst corner, and the wide setting's worst rose from 59.72 to 60.77 deg. Note: Differential margin of the narrow setting.
-     - Rows pm_dm_narrow at five corners and pm_dm_narrow_mismatch over 20 samples at ff_cold (54.21 deg); the fault rx_short, which takes pm_dm_narrow to 42.88 deg at ff_cold in the same run.
+     - Rows pm_dm_narrow at five corners and pm_dm_narrow_mismatch over 20 samples at ff_cold (54.21 deg); the fault rx_short, which takes pm_dm_narrow to 42.88 deg at ff_cold in the same run. With the gn cell in place, and 18 pF of Cd across the Cin nodes in the narrow setting, run B gives pm_dm_narrow 59.3 deg at ff_cold (58.02 over 20 samples) and, with gn high as well, pm_dm_both 54.97 deg at ff_cold (54.46 over 20 samples); rx_short takes pm_dm_narrow to 46.08 deg.
    * - V7
      - With the specification's tones the product falls at 5 MHz, above the narrow channel, where Z_T is 6 dB down, so the narrow setting's IM3 would judge no signal of a 2 MHz channel.
      - minor

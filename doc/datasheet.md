@@ -214,26 +214,26 @@ With nb high the record holds the same sweep with the product at 1 MHz and a 1 u
 
 ## Narrow bandwidth setting
 
-With nb high the two-inverter buffer turns on an NMOS switch at each virtual ground, which joins Cx (40 pF, five MIM plates) through Rx (245 Ohm of rppd) to each Cf. The feedback pole moves from 17.7 MHz to about 3.2 MHz, and Rf, so the transimpedance, stays as it is. The switch is 160 um wide and 0.5 um long. At its operating point it is 33 Ohm with 0.21 V of overdrive at ss_cold and at most 38.5 Ohm at any corner (ss_hot), from probes of the switch printed by the ac deck at each corner while it was sized, which the sign-off does not run. With nb low the switch is off, a 270 kOhm rhigh resistor holds the node between Rx and the switch at the input's DC level, and every row of the specification holds with the branch in place (the results above). The figures below come from run A (`signoff run signoff/tisal.toml` on a clean clone at commit e7f1a67) on the extracted core.
+With nb high the two-inverter buffer turns on an NMOS switch at each virtual ground, which joins Cx (40 pF, five MIM plates) through Rx (245 Ohm of rppd) to each Cf. The feedback pole moves from 17.7 MHz to about 3.2 MHz, and Rf, so the transimpedance, stays as it is. The switch is 160 um wide and 0.5 um long. At its operating point it is 33 Ohm with 0.21 V of overdrive at ss_cold and at most 38.5 Ohm at any corner (ss_hot), from probes of the switch printed by the ac deck at each corner while it was sized, which the sign-off does not run. With nb low the switch is off, a 270 kOhm rhigh resistor holds the node between Rx and the switch at the input's DC level, and every row of the specification holds with the branch in place (the results above). The figures below come from run A (`signoff run signoff/tisal.toml` on a clean clone at commit 3d888d3) on the extracted core, with 18 pF of Cd across the Cin nodes in this setting.
 
 | Row | Limit | Least | tt | Greatest | Worst corner or sample |
 |---|---|---|---|---|---|
 | zt_narrow, Z_T at 1 MHz | 64 to 68 dBOhm | 64.58 | 65.35 | 65.96 | ff_cold |
-| bw_narrow, -3 dB point | 2.5 to 4.5 MHz | 2.757 | 3.194 | 3.806 | ss_hot |
-| zin_narrow, 20 to 200 MHz | at most 100 Ohm | 63.92 | 72.07 | 78.37 | ss_hot |
-| pm_dm_narrow | at least 50 deg | 54.48 | 61.72 | 67.83 | ff_cold; 54.21 at ff_cold sample 7 of 20 |
-| pm_cm_narrow | at least 50 deg | 101.1 | 111.2 | 118.3 | ff_hot |
-| noise_narrow at 1 MHz | at most 12 pA/rtHz | 8.476 | 9.922 | 11.2 | ss_hot |
-| psrr_1m_narrow, 20 samples at ss_cold and ff_hot | at least 45 dB | | | | 52.61 at ss_cold sample 15 |
-| psrr_48m_narrow, 20 samples at ss_cold and ff_hot | at least 30 dB | | | | 43.53 at ss_cold sample 19 |
-| im3_narrow, tones at 40 and 79 MHz, product at 1 MHz | at least 60 dB | 72.22 | 82.04 | 92.98 | ss_cold |
+| bw_narrow, -3 dB point | 2.5 to 4.5 MHz | 2.757 | 3.195 | 3.807 | ss_hot |
+| zin_narrow, 20 to 200 MHz | at most 100 Ohm | 54.99 | 61.66 | 69.09 | ss_hot |
+| pm_dm_narrow | at least 50 deg | 59.3 | 67.27 | 74.17 | ff_cold; 58.02 at ff_cold sample 14 of 20 |
+| pm_cm_narrow | at least 50 deg | 98.33 | 109 | 116.3 | ff_hot |
+| noise_narrow at 1 MHz | at most 12 pA/rtHz | 8.497 | 9.955 | 11.25 | ss_hot |
+| psrr_1m_narrow, 20 samples at ss_cold and ff_hot | at least 45 dB | | | | 50.89 at ss_cold sample 15 |
+| psrr_48m_narrow, 20 samples at ss_cold and ff_hot | at least 30 dB | | | | 39.22 at ss_cold sample 19 |
+| im3_narrow, tones at 40 and 79 MHz, product at 1 MHz | at least 60 dB | 72.23 | 81.59 | 91.88 | ss_cold |
 | mode_switch, at tt and ss_cold | at most 5 us | 0.5 | 0.5 | 0.5 | tt and ss_cold |
 
 ![Transimpedance in both settings](plots/narrow_band.png)
 
-Above the Rx zero, near 14 MHz, the Cx branch is a resistance across Rf and the transimpedance flattens at about 2 (Rf || Rx), 52 to 54 dBOhm. The narrow setting rejects a blocker at 14 to 20 MHz about 9 dB more than the wide setting, at 40 MHz 5.5 to 7.6 dB more and at 75 MHz 2.1 to 4.3 dB more (run A, ac bench, over the five corners). Rx is the trade between this floor and the loop's margin, since the branch is nearly a resistor at the loop crossover (the design note Differential margin of the narrow setting).
+Above the Rx zero, near 14 MHz, the Cx branch is a resistance across Rf and the transimpedance flattens at about 2 (Rf || Rx), 52 to 54 dBOhm. The narrow setting rejects a blocker at 14 to 20 MHz about 9 dB more than the wide setting, at 40 MHz 5.5 to 7.6 dB more and at 75 MHz 2.1 to 4.3 dB more (the sign-off run at commit e7f1a67, before Cd, ac bench, over the five corners). Rx is the trade between this floor and the loop's margin, since the branch is nearly a resistor at the loop crossover (the design note Differential margin of the narrow setting).
 
-The switch carries most of each blocker. In the im3_narrow runs its peak current is 0.35 to 0.38 mA and its drain-source voltage 6 to 7 mV at each tone, so its on-resistance hardly moves with the signal, and IM3 is lowest at ss_cold (72.2 dB), where the core's own IM3 is lowest too.
+The switch carries most of each blocker. In the im3_narrow runs at commit e7f1a67 its peak current was 0.35 to 0.38 mA and its drain-source voltage 6 to 7 mV at each tone, so its on-resistance hardly moves with the signal, and IM3 is lowest at ss_cold (72.23 dB in run A), where the core's own IM3 is lowest too.
 
 ![Output while nb toggles](plots/mode_switch.png)
 
@@ -243,7 +243,7 @@ The bench mode_switch toggles nb through 1 kOhm with 1 ns edges while the 1 MHz 
 
 With gn high, tisal_gneg puts a cross-coupled PMOS pair across the two virtual grounds, each drain on one and each gate on the other, with a PMOS tail. The pair presents -gm a side, 4.28 mS at tt, about 0.72 of the conductance that the source (200 Ohm from each input to the midpoint) and Rf put on each virtual ground. This raises the loop gain in band, where the products of in-band signals form (the Mahrof paper, Sections II and III). The pair runs at the input pair's density, 1200 um by 0.78 um a side for its flicker noise. Its tail takes ibg from the bias block, nine tenths constant-gm current and one tenth VGS over R, so that its gm follows 1/R of rppd with no temperature term left, and two NMOS sinks, each half the tail and degenerated by 0.24 V of rppd, return its DC current so that only their mismatch flows through Rf. A 150 Ohm and 15 pF branch at each virtual ground, switched in with gn, gives back above the band the real part that the cell cancels, because the loop crosses over at 200 to 300 MHz and the cell's conductance is flat far beyond that. gn low opens the sources of the cell's mirrors and tail, so the cell draws no current, and every row of the specification holds with it in place (the results above). Cd, the capacitance across the two Cin nodes, is 2 pF in the wide setting and 18 pF with nb high (the design note Loop margins with the negative-conductance cell).
 
-The figures below come from run B (`signoff run signoff/tisal.toml` at commit COMMIT_B on a clean clone) on the extracted core. The cell, the network and the bias are schematics.
+The figures below come from run A (`signoff run signoff/tisal.toml` on a clean clone at commit 3d888d3) on the extracted core. The cell, the network and the bias are schematics.
 
 | Row | Limit | Least | tt | Greatest | Worst corner or sample |
 |---|---|---|---|---|---|
@@ -260,7 +260,7 @@ The figures below come from run B (`signoff run signoff/tisal.toml` at commit CO
 | overload_gn, recovery after a 3 mA, 40 MHz burst | at most 1 us | 0.5 | 0.5 | 0.5 | every corner at the measure's floor |
 | power_gn at tt | at most 9 mW | | 8.634 | | tt |
 
-The noise with gn high is mostly the source's and the cell's. The OTA's share falls, because the loop gain rises, and the cell's pair and sinks take its place. Shares of the noise bench in run B, in pA/rtHz at 1 MHz:
+The noise with gn high is mostly the source's and the cell's. The OTA's share falls, because the loop gain rises, and the cell's pair and sinks take its place. Shares of the noise bench in run A, in pA/rtHz at 1 MHz:
 
 | Term | tt | ss_hot | ff_hot |
 |---|---|---|---|
@@ -273,7 +273,7 @@ The noise with gn high is mostly the source's and the cell's. The OTA's share fa
 
 ff_hot binds, not ss_hot, because the constant-gm current gives the cell its highest conductance at the bcs corners (the design note Noise with gn high at the fast hot corner). With gn low the cell's share is below 0.3 pA/rtHz.
 
-The in-band IM3 with two 0.1 mA tones at 6 and 7 MHz and the product at 5 MHz, gn low and then high in one run of the inband bench (run B):
+The in-band IM3 with two 0.1 mA tones at 6 and 7 MHz and the product at 5 MHz, gn low and then high in one run of the inband bench (run A):
 
 | Corner | gn low | gn high | Gain |
 |---|---|---|---|
@@ -311,13 +311,13 @@ Each planted fault is a patch that the sign-off applies to a copy of the project
 | crossquad_drain | one diagonal unit of the input cross-quad wired to the wrong drain in the layout script | lvs (signoff/tisal_core.toml) |
 | inp_route_narrow | the input routes drawn as before they were held to a budget, about 94 Ohm from pin to gates | pm_dm |
 | rx_short | Rx left out of the narrow branch, so the switch alone is in series with Cx | pm_dm_narrow |
-| gneg_sink_full_tail | each sink of the gn cell sized for the whole tail current instead of half of it, so the sinks pull the virtual grounds down through Rf | gneg_ms (3.316 mS at ss_hot in run B, where the sinks enter triode) |
+| gneg_sink_full_tail | each sink of the gn cell sized for the whole tail current instead of half of it, so the sinks pull the virtual grounds down through Rf | gneg_ms (3.316 mS at ss_hot in run A, where the sinks enter triode) |
 
 The crossed PMOS mirrors of stage 3 at half width were tried as the stage 3 slip first. They lower IM3 by 3.6 to 5.4 dB, to 67.5 dB at ss_cold on the extracted core, and fail no row, so the replica mirror took their place.
 
 ## Not checked or not met
 
-Every row of both sign-off configurations is met but one: im3_inband_gain, the gn setting's in-band IM3 gain, misses its 6 dB at ss_cold (5.35 dB) and ss_hot (5.15 dB) and stands in the pending list (signoff/pending) with its reason, so run B ends SIGNOFF OPEN for signoff/tisal.toml. The pending list also holds what is not built yet: the layouts of the feedback network, the bias and the gn cell, and the macro. The following are not checked by the sign-off:
+Every row of both sign-off configurations is met but one: im3_inband_gain, the gn setting's in-band IM3 gain, misses its 6 dB at ss_cold (5.35 dB) and ss_hot (5.15 dB) and stands in the pending list (signoff/pending) with its reason, so run A ends SIGNOFF OPEN. The pending list also holds what is not built yet: the layouts of the feedback network, the bias and the gn cell, and the macro. The following are not checked by the sign-off:
 
 - IM3 is held at the 40 and 75 MHz test point only. Over blocker offset it is a record (doc/im3_sweep.md), and at ss_cold it falls below 60 dB for blockers at 150 MHz and beyond. With nb high a blocker at 150 MHz gives less than 60 dB at tt too.
 - The 70 dB IM3 stretch goal is printed and gates nothing. The worst of 20 mismatch samples at ss_cold is below it.
