@@ -259,7 +259,7 @@ The repaired core was read again by a reviewer of the macro plan, who set up the
 Review of the modes plan
 ------------------------
 
-The plan of the two modes was read by a reviewer who had no part in it, by hand calculation, and the findings were checked with short simulations on the landed extracted core. Rows V1, V2, V6 and V7 concern the narrow setting and were closed with the figures of the sign-off run at commit e7f1a67 (`.ci/run` on a clean clone, extracted core). V3 to V5 and V8 concern the negative-conductance setting and are closed with the figures of run B, the sign-off run at commit 3d888d3 (`.ci/run` on a clean clone, extracted core), except V8, whose row stays unmet and pending. Where V6 concerns the margin with both modes on, its row gives run B's figures too.
+The plan of the two modes was read by a reviewer who had no part in it, by hand calculation, and the findings were checked with short simulations on the landed extracted core. Rows V1, V2, V6 and V7 concern the narrow setting and were closed with the figures of the sign-off run at commit e7f1a67 (`.ci/run` on a clean clone, extracted core). V3 to V5 and V8 concern the negative-conductance setting and are closed with the figures of run B, the sign-off run at commit c249ca9 (`.ci/run` on a clean clone, extracted core), except V8, whose row stays unmet and pending. Where V6 concerns the margin with both modes on, its row gives run B's figures too.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ The plan of the two modes was read by a reviewer who had no part in it, by hand 
      - The modes' rows could break the CPU budget of 150 CPU minutes.
      - serious
      - Start-up, overload and power with gn high share one transient deck (benches/overload.sp). The drawn core is simulated through its merged netlist, and the leaves stay schematics.
-     - The timed clean-clone run B: CPU_B CPU minutes and WALL_B on 8 cores, bench by bench in doc/cpu_time.md.
+     - The timed clean-clone run B: 62.6 CPU minutes and 708 s on 8 cores against 150 CPU minutes and 25 minutes, bench by bench in doc/cpu_time.md.
    * - V8
      - The gn setting's in-band gain is capped near its row. Found here: the product comes from stage 3 and follows the network's noise gain at 5 MHz, which the cell lowers by cancelling the conductance at the virtual grounds but not their susceptance; no source outside the loop was found.
      - serious

@@ -40,46 +40,60 @@ The gn pin turns on tisal_gneg, a cross-coupled PMOS pair across the two virtual
 
 ## Results
 
-Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME at commit e7f1a67, with the feedback network and the bias as schematics and the resistance of the core's listed routes, computed from its GDS, in series at its pins. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at commit 4aae67b, whose circuits and benches are those of e7f1a67, with the same route resistances. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the corner of a row run in the narrow setting carries its settings (nb=1, and for im3_narrow the second tone and the window), and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
+Every row, locked and the project's own, is given at tt and at its worst corner, on the extracted core and on the schematic. The extracted figures come from `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml`, run by `.ci/run` on a clean clone with an empty HOME at commit c249ca9, with the feedback network and the bias as schematics and the resistance of the core's listed routes, computed from its GDS, in series at its pins. In signoff/tisal.toml the core is Magic's extraction of the drawn layout with the fingers of each transistor merged into one instance (each run folder's cells.spice opens with 'tisal_core, extracted by the project'), and in signoff/tisal_core.toml it is Magic's own netlist. The schematic figures come from `signoff sim signoff/tisal.toml BENCH --schematic` at the same commit, with the same route resistances. signoff's own tables label the extracted rows 'met on the schematic', because the feedback network and the bias are schematics. The model rows come from the model bench, which fits the Verilog-A model to the stage netlists at each corner and runs the transistors with the extracted core (or, in the schematic column, with the core's schematic). Rows held over mismatch give the worst of 20 fixed-seed samples, and the corner of a row run in a mode carries its settings (nb=1 or gn=1, and for im3_narrow the second tone and the window), and the worst corner is the one with the least room to the limit. doc/results.md holds the same table, written by `make results-table`, and doc/datasheet.md gives least, typical and greatest over the five corners.
 
 | Row | Limit | tt, extracted | Worst, extracted | tt, schematic | Worst, schematic |
 |---|---|---|---|---|---|
 | function_tt | 64 to 68 dBOhm | 65.83 | 65.83 (tt) | 65.83 | 65.83 (tt) |
 | function | 64 to 68 dBOhm | 65.83 | 64.9 (ff_cold) | 65.83 | 64.9 (ff_cold) |
 | zt_1mhz | 64 to 68 dBOhm | 65.83 | 64.9 (ff_cold) | 65.83 | 64.9 (ff_cold) |
-| bandwidth | at least 10 MHz | 18.02 | 14.71 (ss_hot) | 17.95 | 14.66 (ss_hot) |
-| zin | at most 100 Ohm | 66.14 | 73.26 (ss_hot) | 55.55 | 61.92 (ss_hot) |
-| pm_dm | at least 50 deg | 67.98 | 60.77 (ff_cold) | 73.76 | 65.51 (ff_cold) |
-| pm_cm | at least 50 deg | 85.63 | 70.21 (ff_hot) | 86.93 | 71.14 (ff_hot) |
+| bandwidth | at least 10 MHz | 18.18 | 14.83 (ss_hot) | 18.1 | 14.77 (ss_hot) |
+| zin | at most 100 Ohm | 65.68 | 71.08 (ss_hot) | 55.27 | 60.52 (ss_hot) |
+| pm_dm | at least 50 deg | 64.68 | 57.47 (ff_cold) | 70.85 | 63.13 (ff_cold) |
+| pm_cm | at least 50 deg | 81.9 | 65.81 (ff_hot) | 83.27 | 66.71 (ff_hot) |
 | startup | 64 to 68 dBOhm | 65.83 | 64.9 (ff_cold) | 65.83 | 64.9 (ff_cold) |
-| noise | at most 12 pA/rtHz | 9.893 | 11.16 (ss_hot) | 9.893 | 11.16 (ss_hot) |
-| psrr_1m | at least 45 dB | 54.92 | 51.92 (ss_cold sample 15) | 58.81 | 55.75 (ss_hot sample 3) |
-| psrr_48m | at least 30 dB | 41.16 | 37.14 (ss_cold sample 19) | 38.9 | 35.37 (ss_cold sample 7) |
-| im3 | at least 60 dB | 78.55 | 70.41 (ss_cold) | 79.39 | 71.99 (ss_cold) |
-| im3_stretch | at least 70 dB (stretch) | 78.55 | 70.41 (ss_cold) | 79.39 | 71.99 (ss_cold) |
-| power | at most 9 mW | 8.035 | 8.035 (tt) | 8.026 | 8.026 (tt) |
-| model_im3 | at most 3 dB | 0.38 | 1.62 (ff_hot) | 0.58 | 0.9 (ss_hot) |
-| iq3 | at least 1.2 mA | 1.409 | 1.221 (ss_hot sample 3) | 1.534 | 1.327 (ss_hot sample 20) |
-| im3_mismatch | at least 60 dB | not run here | 67.3 (ss_cold sample 10) | not run here | 69.5 (ss_cold sample 10) |
-| im3_model | at least 60 dB | 78.93 | 71.47 (ss_cold) | 78.81 | 71.46 (ss_cold) |
-| pm_s2cm | at least 50 deg | 62.11 | 56.34 (ff_cold) | 73.62 | 70.44 (ff_cold) |
-| turnon | at most 5 us | 1.7 | 2.67 (ss_cold) | 1.3 | 2.29 (ss_cold) |
-| turnon_mismatch | at most 5 us | not run here | 2.99 (ss_cold sample 17) | not run here | 2.29 (ss_cold sample 1) |
-| pm_dm_mismatch | at least 50 deg | 67.61 | 59.78 (ff_cold sample 19) | 71.55 | 62.03 (ff_cold sample 9) |
-| zt_narrow | 64 to 68 dBOhm | 65.35 | 64.58 (ff_cold nb=1) | 65.35 | 64.58 (ff_cold nb=1) |
-| bw_narrow | 2.5 to 4.5 MHz | 3.194 | 2.757 (ss_hot nb=1) | 3.194 | 2.757 (ss_hot nb=1) |
-| zin_narrow | at most 100 Ohm | 72.07 | 78.37 (ss_hot nb=1) | 59.24 | 65.34 (ss_hot nb=1) |
-| pm_dm_narrow | at least 50 deg | 61.72 | 54.48 (ff_cold nb=1) | 68.95 | 60.84 (ff_cold nb=1) |
-| pm_dm_narrow_mismatch | at least 50 deg | not run here | 54.21 (ff_cold nb=1 sample 7) | not run here | 58.88 (ff_cold nb=1 sample 9) |
-| pm_cm_narrow | at least 50 deg | 111.2 | 101.1 (ff_hot nb=1) | 110.8 | 100.3 (ff_hot nb=1) |
-| noise_narrow | at most 12 pA/rtHz | 9.922 | 11.2 (ss_hot nb=1) | 9.922 | 11.2 (ss_hot nb=1) |
-| psrr_1m_narrow | at least 45 dB | not run here | 52.61 (ss_cold nb=1 sample 15) | not run here | 56.77 (ss_cold nb=1 sample 3) |
-| psrr_48m_narrow | at least 30 dB | not run here | 43.53 (ss_cold nb=1 sample 19) | not run here | 43.04 (ss_cold nb=1 sample 7) |
-| im3_narrow | at least 60 dB | 82.04 | 72.22 (ss_cold f2=79000000.0 nb=1 window=1e-06) | 82.93 | 73.53 (ss_cold f2=79000000.0 nb=1 window=1e-06) |
+| noise | at most 12 pA/rtHz | 9.904 | 11.17 (ss_hot) | 9.904 | 11.17 (ss_hot) |
+| psrr_1m | at least 45 dB | 53.5 | 50.35 (ss_hot sample 19) | 56.63 | 52.09 (ss_cold sample 3) |
+| psrr_48m | at least 30 dB | 39.68 | 35.77 (ss_cold sample 19) | 39.72 | 35.33 (ss_cold sample 7) |
+| im3 | at least 60 dB | 77.92 | 69.84 (ss_cold) | 78.84 | 71.5 (ss_cold) |
+| im3_stretch | at least 70 dB (stretch) | 77.92 | 69.84 (ss_cold) | 78.84 | 71.5 (ss_cold) |
+| power | at most 9 mW | 8.04 | 8.04 (tt) | 8.031 | 8.031 (tt) |
+| model_im3 | at most 3 dB | 0.95 | 2.27 (ff_hot) | 0.04 | 0.95 (ff_hot) |
+| iq3 | at least 1.2 mA | 1.408 | 1.22 (ss_hot sample 3) | 1.543 | 1.326 (ss_hot sample 20) |
+| im3_mismatch | at least 60 dB | not run here | 66.64 (ss_cold sample 13) | not run here | 69.17 (ss_cold sample 3) |
+| im3_model | at least 60 dB | 78.87 | 71.48 (ss_cold) | 78.8 | 71.47 (ss_cold) |
+| pm_s2cm | at least 50 deg | 62.41 | 55.94 (ff_cold) | 74.03 | 70.25 (ff_cold) |
+| turnon | at most 5 us | 1.74 | 3.78 (ss_cold) | 1.36 | 2.3 (ss_cold) |
+| turnon_mismatch | at most 5 us | not run here | 3.78 (ss_cold sample 2) | not run here | 3.68 (ss_cold sample 3) |
+| pm_dm_mismatch | at least 50 deg | 64.37 | 56.97 (ff_cold sample 8) | 70.03 | 61.74 (ff_cold sample 12) |
+| zt_narrow | 64 to 68 dBOhm | 65.35 | 64.58 (ff_cold nb=1) | 65.34 | 64.58 (ff_cold nb=1) |
+| bw_narrow | 2.5 to 4.5 MHz | 3.195 | 2.757 (ss_hot nb=1) | 3.194 | 2.757 (ss_hot nb=1) |
+| zin_narrow | at most 100 Ohm | 61.66 | 69.09 (ss_hot nb=1) | 52.03 | 58.77 (ss_hot nb=1) |
+| pm_dm_narrow | at least 50 deg | 67.27 | 59.3 (ff_cold nb=1) | 72.77 | 64.3 (ff_cold nb=1) |
+| pm_dm_narrow_mismatch | at least 50 deg | not run here | 58.02 (ff_cold nb=1 sample 14) | not run here | 61.54 (ff_cold nb=1 sample 12) |
+| pm_cm_narrow | at least 50 deg | 109 | 98.33 (ff_hot nb=1) | 109.4 | 96.41 (ff_hot nb=1) |
+| noise_narrow | at most 12 pA/rtHz | 9.955 | 11.25 (ss_hot nb=1) | 9.955 | 11.25 (ss_hot nb=1) |
+| psrr_1m_narrow | at least 45 dB | not run here | 50.88 (ss_cold nb=1 sample 15) | not run here | 52.66 (ss_cold nb=1 sample 3) |
+| psrr_48m_narrow | at least 30 dB | not run here | 39.22 (ss_cold nb=1 sample 19) | not run here | 39.61 (ss_cold nb=1 sample 7) |
+| im3_narrow | at least 60 dB | 81.59 | 72.23 (ss_cold f2=79000000.0 nb=1 window=1e-06) | 82.57 | 73.56 (ss_cold f2=79000000.0 nb=1 window=1e-06) |
 | mode_switch | at most 5 us | 0.5 | 0.5 (tt) | 0.5 | 0.5 (tt) |
-| pm_dm_drawn | at least 50 deg | 67.98 | 60.77 (ff_cold) | | |
+| gneg_ms | 3.8 to 5.2 mS | 4.278 | 3.824 (ss_hot gn=1) | 4.278 | 3.824 (ss_hot gn=1) |
+| zt_gn | 64 to 68 dBOhm | 65.91 | 64.96 (ff_cold gn=1) | 65.91 | 64.96 (ff_cold gn=1) |
+| pm_dm_gn | at least 50 deg | 60.92 | 53.68 (ff_hot gn=1) | 67.45 | 60.24 (ff_cold gn=1) |
+| pm_cm_gn | at least 50 deg | 82.29 | 67.18 (ff_hot gn=1) | 83.91 | 68.31 (ff_hot gn=1) |
+| pm_dm_both | at least 50 deg | 62.63 | 54.97 (ff_cold gn=1 nb=1) | 69.13 | 61.05 (ff_cold gn=1 nb=1) |
+| pm_dm_both_mismatch | at least 50 deg | not run here | 54.46 (ff_cold gn=1 nb=1 sample 8) | not run here | 60.18 (ff_cold gn=1 nb=1 sample 1) |
+| pm_dm_gn_mismatch | at least 50 deg | not run here | 52.98 (ff_hot gn=1 sample 3) | not run here | 59.98 (ff_hot gn=1 sample 15) |
+| zin_gn | at most 100 Ohm | 63.43 | 68.21 (ss_hot gn=1) | 53.94 | 58.96 (ss_hot gn=1) |
+| noise_gn | at most 12 pA/rtHz | 10.51 | 11.89 (ff_hot gn=1) | 10.51 | 11.89 (ff_hot gn=1) |
+| im3_gn | at least 60 dB | 78.67 | 69.4 (ss_cold gn=1) | 80.4 | 71.75 (ss_cold gn=1) |
+| im3_inband_gain | at least 6 dB | 6.23 | 5.15 (ss_hot) | 6.17 | 5.13 (ss_hot) |
+| startup_gn | 64 to 68 dBOhm | 65.91 | 64.96 (ff_cold gn=1) | 65.91 | 64.96 (ff_cold gn=1) |
+| overload_gn | at most 1 us | 0.5 | 0.5 (tt gn=1) | 0.5 | 0.5 (tt gn=1) |
+| power_gn | at most 9 mW | 8.634 | 8.634 (tt gn=1) | 8.626 | 8.626 (tt gn=1) |
+| pm_dm_drawn | at least 50 deg | 64.68 | 57.47 (ff_cold) | | |
 
-The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the narrow setting, from zt_narrow to mode_switch, which run with nb high. Every other row runs with nb low and the narrow branch in place. The stretch row for IM3 is printed and gates nothing. It is met at every corner on the extracted core, with 0.4 dB to spare at ss_cold, but the worst mismatch sample at ss_cold falls below 70 dB (the im3_mismatch row). The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` and `signoff run signoff/tisal_core.toml` both ended SIGNOFF PASS, with the four circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds only work not built yet: the negative-conductance path on the gn pin and its planted fault, and the drawn leaves and the macro. That run of `.ci/run` took 685 s on 8 cores and 49.9 CPU minutes (user and system time) with the machine's own PATH. A later clean-clone run at commit 43b74e4, whose circuits, benches and configurations are those of e7f1a67, was green in 523 s and 38.5 CPU minutes, and doc/cpu_time.md gives it bench by bench.
+The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row but one, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The row that is not met is im3_inband_gain, the gn setting's in-band IM3 gain, with 5.35 and 5.15 dB against 6 at ss_cold and ss_hot; it stands in the pending list with its reason (the datasheet, Negative-conductance setting). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the modes: from zt_narrow to mode_switch with nb high, and from gneg_ms to power_gn with gn high (pm_dm_both with both). Every other row runs with nb and gn low and the narrow branch and the gn cell in place. The stretch row for IM3 is printed and gates nothing; at ss_cold it is missed by 0.2 dB. The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with only im3_inband_gain open, and `signoff run signoff/tisal_core.toml` SIGNOFF PASS, with the five circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds that row and the work not built yet: the drawn leaves and the macro. That run of `.ci/run` took 708 s on 8 cores and 62.6 CPU minutes (user and system time) with the machine's own PATH, and doc/cpu_time.md gives it bench by bench.
 
 The extraction holds the wiring's capacitance but not its resistance, so the benches carry the routes of inp, inn, outp, outn, vsop and vson at the core's pins, and the rest of the wiring is judged in doc/wiring.md, where it is put back into the schematic: at ff_cold it takes pm_dm from 66.3 to 60.4 deg, and it moves no other row by more than a few percent (Layout, and the design note Wiring resistance of the drawn core).
 
