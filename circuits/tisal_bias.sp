@@ -30,8 +30,8 @@ xmno xo ngo vss vss sg13_lv_nmos w=100u l=2u ng=10 $ 50 uA sink
 
 * ibg output, the negative-conductance cell's tail
 * nine tenths constant-gm and one tenth vgs over r, whose current falls with
-* temperature: the cell's gm runs 6 % higher at 85 C than at -40 C on the
-* constant-gm current alone
+* temperature: the cell's gm runs about 5 % higher at 85 C than at -40 C on
+* the constant-gm current alone
 xmcg ibg nco xg vss sg13_lv_nmos w=90u l=1u ng=9
 xmng xg ngo vss vss sg13_lv_nmos w=90u l=2u ng=9
 xmpf nf pv vdd vdd sg13_lv_pmos w=10u l=2u $ 5 uA

@@ -59,9 +59,7 @@ class Corner:
 def run_parameters(environment):
     """nb (low unless SIGNOFF_NB is set) and any tone parameter that the sign-off sets for this run."""
     parameters = {}
-    if float(environment.get("SIGNOFF_GN", "0") or 0) != 0:
-        raise ModelError("SIGNOFF_GN is set; the model has no negative-conductance cell, so it runs with gn low")
-    for name in ("nb",) + TONE_PARAMETERS:
+    for name in ("nb", "gn") + TONE_PARAMETERS:
         text = environment.get(f"SIGNOFF_{name.upper()}")
         if text is None:
             continue
@@ -70,6 +68,8 @@ def run_parameters(environment):
         except ValueError:
             raise ModelError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from None
     parameters.setdefault("nb", 0.0)
+    if parameters.pop("gn", 0.0) != 0:
+        raise ModelError("SIGNOFF_GN is set; the model has no negative-conductance cell, so it runs with gn low")
     if not 0 <= parameters["nb"] <= 1:
         raise ModelError(f"SIGNOFF_NB is {parameters['nb']:g}; nb is a logic level, 0 or 1")
     return parameters

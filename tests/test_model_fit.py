@@ -155,6 +155,13 @@ def test_nb_that_is_no_logic_level_fails(tmp_path, level, message):
         bench.Corner(corner_environment(tmp_path, nb=level))
 
 
+def test_gn_high_is_refused_and_gn_low_is_read_as_the_default(tmp_path):
+    with pytest.raises(bench.ModelError, match="no negative-conductance cell"):
+        bench.Corner(corner_environment(tmp_path, gn="1.0"))
+    assert bench.Corner(corner_environment(tmp_path, gn="0")).parameters == {"nb": 0.0}
+    assert "xgn gn 0 mode_pin level=0" in bench.tia_hookup(0.0)
+
+
 def test_mode_pin_drives_the_feedback_network_of_every_deck(tmp_path):
     corner = bench.Corner(corner_environment(tmp_path, nb="1"))
     op = {name: 0.6 for name in bench.NODES}
