@@ -6,6 +6,7 @@ import numpy as np
 
 from .intercept import im3_dbc
 from .post_im3 import TwoTone
+from .settle import FLOOR_V, require_span
 from .spectrum import tone_amplitude
 from .table import MeasureError, column, print_figures, read_columns, run_post
 
@@ -19,10 +20,7 @@ TOGGLE_S = 1.5e-6
 HIGH_S = 6.5e-6
 WINDOW_S = 1e-6
 STOP_S = HIGH_S + WINDOW_S
-SLIP_S = 1e-12
 
-# a quarter of the 0.2 V peak that 66 dBOhm gives
-FLOOR_V = 0.05
 # gn must sit below this level in the low part and above it in the high part;
 # the lowest supply is 1.08 V
 GN_LOW_V = 0.2
@@ -51,9 +49,7 @@ def figures(path):
     time = np.array(column(data, "time", path))
     vout = np.array(column(data, "vout", path))
     vgn = np.array(column(data, "vgn", path))
-    if time[0] > LOW_S + SLIP_S or time[-1] < STOP_S - SLIP_S:
-        raise MeasureError(f"{path}: record from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
-                           f"the bench measures from {LOW_S * 1e6:.1f} to {STOP_S * 1e6:.1f} us")
+    require_span(time, LOW_S, STOP_S, path)
 
     results = {}
     for name, test in PARTS.items():

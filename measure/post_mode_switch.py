@@ -4,20 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import segment, settling_time
+from .settle import FLOOR_V, TOLERANCE_DB, TONE_AMPS, TONE_HZ, require_span, segment, settling_time
 from .table import MeasureError, column, print_figures, read_columns, run_post
-
-TONE_HZ = 1e6
-TONE_AMPS = 0.1e-3
-TOLERANCE_DB = 0.5
-# a quarter of the 0.2 V peak that 66 dBOhm gives
-FLOOR_V = 0.05
 
 # toggle times and record length of benches/mode_switch.sp
 NARROW_S = 1e-6
 WIDE_S = 13e-6
 STOP_S = 25e-6
-SLIP_S = 1e-12
 
 
 def settle(time, values, start, stop, name):
@@ -31,9 +24,7 @@ def figures(path):
     data = read_columns(path)
     time = np.array(column(data, "time", path))
     vout = np.array(column(data, "vout", path))
-    if time[0] > NARROW_S or time[-1] < STOP_S - SLIP_S:
-        raise MeasureError(f"{path}: record from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
-                           f"the bench runs from 0 to {STOP_S * 1e6:.0f} us")
+    require_span(time, NARROW_S, STOP_S, path)
 
     # The first window ends a period after the toggle, so a settling time
     # never reads below half a period (0.5 us).

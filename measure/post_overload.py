@@ -4,15 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import cycle_amplitude, segment
+from .settle import FLOOR_V, SLIP_S, TOLERANCE_DB, TONE_AMPS, TONE_HZ, cycle_amplitude, require_span, segment
 from .spectrum import tone_amplitude
 from .table import MeasureError, column, print_figures, read_columns, run_post
-
-TONE_HZ = 1e6
-TONE_AMPS = 0.1e-3
-TOLERANCE_DB = 0.5
-# a quarter of the 0.2 V peak that 66 dBOhm gives
-FLOOR_V = 0.05
 
 # times of benches/overload.sp: the tone before the burst, the burst, the
 # window of Z_T after it and the end of the record
@@ -21,7 +15,6 @@ BURST_S = 23e-6
 BURST_END_S = 24e-6
 AFTER_S = 28e-6
 STOP_S = 30e-6
-SLIP_S = 1e-12
 
 
 def amplitude(time, values, start, stop):
@@ -68,9 +61,7 @@ def figures(path):
     data = read_columns(path)
     time = np.array(column(data, "time", path))
     vout = np.array(column(data, "vout", path))
-    if time[0] > BEFORE_S or time[-1] < STOP_S - SLIP_S:
-        raise MeasureError(f"{path}: record from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
-                           f"the post needs {BEFORE_S * 1e6:.0f} to {STOP_S * 1e6:.0f} us")
+    require_span(time, BEFORE_S, STOP_S, path)
 
     level = reference(time, vout)
     recovered = recovery(time, vout, level)

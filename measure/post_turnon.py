@@ -4,15 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .settle import settling_time
+from .settle import FLOOR_V, TOLERANCE_DB, TONE_AMPS, TONE_HZ, settling_time
 from .table import column, print_figures, read_columns, run_post
 
-TONE_HZ = 1e6
-TONE_AMPS = 0.1e-3
 RAMP_END_S = 100e-9
-TOLERANCE_DB = 0.5
-# a quarter of the 0.2 V peak that 66 dBOhm gives
-FLOOR_V = 0.05
 
 
 def figures(path):

@@ -6,6 +6,21 @@ from .table import MeasureError
 
 POINTS = 200
 
+# the 1 MHz test tone of the transient benches: 0.1 mA peak, settled within
+# 0.5 dB, and off below a quarter of the 0.2 V peak that 66 dBOhm gives
+TONE_HZ = 1e6
+TONE_AMPS = 0.1e-3
+TOLERANCE_DB = 0.5
+FLOOR_V = 0.05
+SLIP_S = 1e-12
+
+
+def require_span(time, start, stop, path):
+    """Fail unless the record begins by start and runs on to stop."""
+    if time[0] > start or time[-1] < stop - SLIP_S:
+        raise MeasureError(f"{path}: record from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us, "
+                           f"the bench needs {start * 1e6:.1f} to {stop * 1e6:.1f} us")
+
 
 def segment(time, values, start, stop):
     """The record from start to stop, with both ends interpolated."""

@@ -10,6 +10,8 @@ from measure import post_inband
 from measure.post_inband import F1_HZ, F2_HZ, HIGH_S, LOW_S, STOP_S, TOGGLE_S, TONE_AMPS, WINDOW_S, figures
 from measure.table import MeasureError
 
+from .deck import params as deck_params, value
+
 DECK = Path(__file__).parent.parent / "benches" / "inband.sp"
 CASES = Path(__file__).parent / "cases"
 PRODUCT_HZ = 2 * F1_HZ - F2_HZ
@@ -65,7 +67,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
 @pytest.mark.parametrize("start, stop", [(LOW_S - 20e-9, STOP_S - 0.1e-6), (LOW_S + 10e-9, STOP_S)])
 def test_record_that_misses_a_window_fails(tmp_path, start, stop):
     path = write(tmp_path / "inband.dat", part(0.186, 9e-6), part(0.188, 4e-6), start=start, stop=stop)
-    with pytest.raises(MeasureError, match="the bench measures"):
+    with pytest.raises(MeasureError, match="the bench needs"):
         figures(path)
 
 
@@ -97,16 +99,9 @@ def test_output_without_tones_fails(tmp_path):
         figures(path)
 
 
-def value(text):
-    for suffix, scale in (("meg", 1e6), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9)):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * scale
-    return float(text)
-
-
 def test_deck_toggles_and_records_where_the_post_expects():
     deck = DECK.read_text()
-    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.MULTILINE))
+    params = deck_params(deck)
     assert value(params["t_low"]) == pytest.approx(LOW_S)
     assert value(params["t_toggle"]) == pytest.approx(TOGGLE_S)
     assert value(params["t_high"]) == pytest.approx(HIGH_S)

@@ -9,6 +9,8 @@ from measure import post_mode_switch
 from measure.post_mode_switch import NARROW_S, STOP_S, WIDE_S, figures
 from measure.table import MeasureError
 
+from .deck import params as deck_params, value
+
 DECK = Path(__file__).parent.parent / "benches" / "mode_switch.sp"
 TONE = 1e6
 WIDE_V = 0.2
@@ -76,7 +78,7 @@ def test_segment_without_output_fails(tmp_path):
 
 def test_short_record_fails(tmp_path):
     level = envelope(lambda t: NARROW_V + 0 * t, lambda t: WIDE_V + 0 * t)
-    with pytest.raises(MeasureError, match="the bench runs"):
+    with pytest.raises(MeasureError, match="the bench needs"):
         figures(write(tmp_path / "mode_switch.dat", level, stop=20e-6))
 
 
@@ -85,15 +87,10 @@ def test_missing_record_fails(tmp_path):
         post_mode_switch.main(tmp_path)
 
 
-def seconds(text):
-    scale = {"n": 1e-9, "u": 1e-6}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-
-
 def test_deck_toggles_where_the_post_expects():
     deck = DECK.read_text()
-    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.MULTILINE))
+    params = deck_params(deck)
     stop = re.search(r"^tran\s+\S+\s+(\S+)", deck, re.MULTILINE)
-    assert seconds(params["t_narrow"]) == pytest.approx(NARROW_S)
-    assert seconds(params["t_wide"]) == pytest.approx(WIDE_S)
-    assert stop and seconds(stop.group(1)) == pytest.approx(STOP_S)
+    assert value(params["t_narrow"]) == pytest.approx(NARROW_S)
+    assert value(params["t_wide"]) == pytest.approx(WIDE_S)
+    assert stop and value(stop.group(1)) == pytest.approx(STOP_S)

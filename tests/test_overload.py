@@ -12,6 +12,8 @@ from measure import post_overload
 from measure.post_overload import AFTER_S, BEFORE_S, BURST_END_S, BURST_S, STOP_S, figures
 from measure.table import MeasureError
 
+from .deck import params as deck_params, value
+
 ROOT = Path(__file__).parent.parent
 DECK = ROOT / "benches" / "overload.sp"
 TONE = 1e6
@@ -113,7 +115,7 @@ def test_output_that_never_turned_on_fails(tmp_path):
 
 @pytest.mark.parametrize("start, stop", [(19e-6, 27e-6), (19e-6, STOP_S - 10e-9), (21e-6, STOP_S)])
 def test_record_cut_short_fails(tmp_path, start, stop):
-    with pytest.raises(MeasureError, match="the post needs"):
+    with pytest.raises(MeasureError, match="the bench needs"):
         figures(write(tmp_path / "overload.dat", steady(), start=start, stop=stop))
 
 
@@ -146,25 +148,20 @@ def test_post_exits_non_zero_on_a_latch(tmp_path):
 
 # the deck
 
-def seconds(text):
-    scale = {"n": 1e-9, "u": 1e-6}
-    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-
-
 def test_deck_times_match_the_post():
     deck = DECK.read_text()
-    params = dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", deck, re.MULTILINE))
+    params = deck_params(deck)
     tran = re.search(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)", deck, re.MULTILINE)
     windows = re.findall(r"^meas\s+tran\s+\w+\s+\w+\s+\w+\s+from=(\S+)\s+to=(\S+)", deck, re.MULTILINE)
     burst = re.search(r"^bburst\s.*sin\(2 \* pi \* (\S+) \* \(time - t_burst\)\)", deck, re.MULTILINE)
 
-    assert seconds(params["t_burst"]) == pytest.approx(BURST_S)
-    assert seconds(params["t_burst"]) + seconds(params["burst_length"]) == pytest.approx(BURST_END_S)
-    assert tran and seconds(tran.group(2)) == pytest.approx(STOP_S)
-    assert seconds(tran.group(3)) < BEFORE_S
+    assert value(params["t_burst"]) == pytest.approx(BURST_S)
+    assert value(params["t_burst"]) + value(params["burst_length"]) == pytest.approx(BURST_END_S)
+    assert tran and value(tran.group(2)) == pytest.approx(STOP_S)
+    assert value(tran.group(3)) < BEFORE_S
     assert windows
     for start, stop in windows:
-        assert BEFORE_S - 1e-12 < seconds(start) < seconds(stop) < BURST_S + 1e-12
+        assert BEFORE_S - 1e-12 < value(start) < value(stop) < BURST_S + 1e-12
     assert burst
-    periods = float(burst.group(1).replace("meg", "e6")) * seconds(params["burst_length"])
+    periods = value(burst.group(1)) * value(params["burst_length"])
     assert periods == pytest.approx(round(periods))
