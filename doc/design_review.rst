@@ -304,7 +304,7 @@ The plan of the two modes was read by a reviewer who had no part in it, by hand 
      - The modes' rows could break the CPU budget of 150 CPU minutes.
      - serious
      - Start-up, overload and power with gn high share one transient deck (benches/overload.sp). The drawn core is simulated through its merged netlist, and the leaves stay schematics.
-     - The timed clean-clone run B: 62.6 CPU minutes and 708 s on 8 cores against 150 CPU minutes and 25 minutes, bench by bench in doc/cpu_time.md.
+     - The timed clean-clone run B: 62.6 CPU minutes and 708 s on 8 cores against 150 CPU minutes and 25 minutes; a later clean-clone run at 0d1af97 with the same figures took 69.4 CPU minutes and 789 s, bench by bench in doc/cpu_time.md.
    * - V8
      - The gn setting's in-band gain is capped near its row. Found here: the product comes from stage 3 and follows the network's noise gain at 5 MHz, which the cell lowers by cancelling the conductance at the virtual grounds but not their susceptance; no source outside the loop was found.
      - serious

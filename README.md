@@ -93,7 +93,7 @@ Every row, locked and the project's own, is given at tt and at its worst corner,
 | power_gn | at most 9 mW | 8.634 | 8.634 (tt gn=1) | 8.626 | 8.626 (tt gn=1) |
 | pm_dm_drawn | at least 50 deg | 64.68 | 57.47 (ff_cold) | | |
 
-The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row but one, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The row that is not met is im3_inband_gain, the gn setting's in-band IM3 gain, with 5.35 and 5.15 dB against 6 at ss_cold and ss_hot; it stands in the pending list with its reason (the datasheet, Negative-conductance setting). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the modes: from zt_narrow to mode_switch with nb high, and from gneg_ms to power_gn with gn high (pm_dm_both with both). Every other row runs with nb and gn low and the narrow branch and the gn cell in place. The stretch row for IM3 is printed and gates nothing; at ss_cold it is missed by 0.2 dB. The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with only im3_inband_gain open, and `signoff run signoff/tisal_core.toml` SIGNOFF PASS, with the five circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds that row and the work not built yet: the drawn leaves and the macro. That run of `.ci/run` took 708 s on 8 cores and 62.6 CPU minutes (user and system time) with the machine's own PATH, and doc/cpu_time.md gives it bench by bench.
+The core as drawn covers 495.5 um by 483.1 um, 239,380 um2 (the figure tisal_core.area_um2 of the same run). Every row but one, locked and the project's own, is met on the extracted core at the five corners: tt (1.2 V, 27 C), ss_cold and ss_hot (1.08 V, -40 and 85 C, wcs passives) and ff_cold and ff_hot (1.32 V, -40 and 85 C, bcs passives). The row that is not met is im3_inband_gain, the gn setting's in-band IM3 gain, with 5.35 and 5.15 dB against 6 at ss_cold and ss_hot; it stands in the pending list with its reason (the datasheet, Negative-conductance setting). The rows iq3, im3_mismatch, im3_model, pm_s2cm, turnon, turnon_mismatch, pm_dm_mismatch and pm_dm_drawn are the project's own, and so are the rows of the modes: from zt_narrow to mode_switch with nb high, and from gneg_ms to power_gn with gn high (pm_dm_both with both). Every other row runs with nb and gn low and the narrow branch and the gn cell in place. The stretch row for IM3 is printed and gates nothing; at ss_cold it is missed by 0.2 dB. The model rows compare the Verilog-A model, fitted at each corner, with the transistors at the IM3 test point: model_im3 is their difference and im3_model the model's own figure. In that run `signoff run signoff/tisal.toml` ended SIGNOFF OPEN, with only im3_inband_gain open, and `signoff run signoff/tisal_core.toml` SIGNOFF PASS, with the five circuit faults, the route fault and the layout fault caught, and the pending list (`signoff/pending`, which CI prints) holds that row and the work not built yet: the drawn leaves and the macro. That run of `.ci/run` took 708 s on 8 cores and 62.6 CPU minutes (user and system time) with the machine's own PATH. A later clean-clone run at commit 0d1af97, whose circuits, benches and configurations give every figure of that run unchanged, was green in 789 s and 69.4 CPU minutes, and doc/cpu_time.md gives it bench by bench.
 
 The extraction holds the wiring's capacitance but not its resistance, so the benches carry the routes of inp, inn, outp, outn, vsop and vson at the core's pins, and the rest of the wiring is judged in doc/wiring.md, where it is put back into the schematic: at ff_cold it takes pm_dm from 66.3 to 60.4 deg, and it moves no other row by more than a few percent (Layout, and the design note Wiring resistance of the drawn core).
 
